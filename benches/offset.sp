@@ -1,0 +1,78 @@
+Comparator input-referred offset
+
+* The rail capacitance to ground and the injected charge are estimates until
+* the whole core is extracted.
+* cdiff is the input capacitor alone, as in the first step, where kickback
+* moves the rails most.
+.param cgnd=25f cdiff=100f qinj=0.5f
+.param tclock=2n tedge=0.2n twindow=6n tinject=0.1n cload=5f
+.csparam supply={vdd}
+.csparam tstop={tclock+twindow}
+
+* drive the supply and the differential input
+vsupply vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vdiff diff 0 0
+esourcep sourcep mid diff 0 0.5
+esourcem sourcem mid diff 0 -0.5
+
+* sample the rails until 1 ns before the clock, then float them
+vsample sample 0 pulse(1 0 {tclock-1n-5p} 10p 10p 1 2)
+ssamplep sourcep vcp sample 0 sampler
+ssamplem sourcem vcm sample 0 sampler
+.model sampler sw vt=0.5 vh=0 ron=10 roff=1e15
+cgndp vcp 0 {cgnd}
+cgndm vcm 0 {cgnd}
+crails vcp vcm {cdiff}
+iinjectp 0 vcp pulse(0 {qinj/tinject} {tclock-1n} 10p 10p {tinject-10p} 1)
+iinjectm 0 vcm pulse(0 {qinj/tinject} {tclock-1n} 10p 10p {tinject-10p} 1)
+
+* clock the comparator with both trim codes at zero
+vclock clkc 0 pulse(0 {vdd} {tclock} {tedge} {tedge} 1 2)
+xdut vdd 0 vcp vcm clkc outp outm 0 0 0 0 0 0 0 0 0 0 comparator
+cloadp outp 0 {cload}
+cloadm outm 0 {cload}
+
+.control
+set num_threads=1
+
+* The range is shifted by 10 uV so that no step lands exactly on the trip
+* point of a symmetric comparator, where the latch would stay balanced.
+let low = -29.99m
+let high = 30.01m
+let vhalf = supply / 2
+
+* bisect on the differential input
+* Steps are held to 10 ps, because 20 ps moved the trip point of some
+* mismatch samples by up to 0.07 mV.
+let lowmoved = 0
+let highmoved = 0
+let step = 0
+while step lt 12
+  let input = (low + high) / 2
+  alter vdiff dc = $&input
+  tran 10p $&tstop
+  let swing = v(outp)[length(time) - 1] - v(outm)[length(time) - 1]
+  if abs(swing) lt vhalf
+    echo "Error: the comparator did not decide at $&input V"
+    quit 1
+  end
+  if swing gt 0
+    let high = input
+    let highmoved = 1
+  else
+    let low = input
+    let lowmoved = 1
+  end
+  let step = step + 1
+  echo "bisection step $&step at $&input V, swing $&swing V"
+  destroy all
+end
+if lowmoved eq 0 or highmoved eq 0
+  echo "Error: the trip point lies outside the search range"
+  quit 1
+end
+
+let vos_mv = 1000 * (low + high) / 2
+print vos_mv
+.endc

@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was given with the requirements and the locked limits to three
+reviewers who had no part in writing it. They worked concrete cases through it
+with short ngspice runs and small charge-conservation models, and reported
+only faults they could show. Every finding was then fixed in the plan, and
+no limit was eased. A second review worked further cases through the fixed
+plan.
+
+Coverage is given as the project stands after build step 1 (the comparator),
+with steps numbered as in the plan's build order. A row that is not built yet
+stands in ``signoff/pending`` under ``valdra:`` until its step lands, so you
+can read there what is still open.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The loop misses 10.3 to 12.1 fF of idle switches on each rail, so
+       code 32 moves by about 4 LSB against the 0.5 LSB ``carry_model`` row.
+     - high
+     - MIM units from w and l, device capacitance from a small-signal run per
+       FSM phase.
+     - Not built yet (steps 5 and 6).
+   * - R2
+     - A 0.42/0.84 um gate peaks at 44 kOhm at ss 125 C but 1.1 MOhm at
+       ss -40 C. At ff -40 C, tracking leaves 39 to 75 mV on C0.
+     - high
+     - On-resistance from 0 to 1.8 V at every corner and crossing.
+     - Not built yet. Step 2 sizes each switch role from its peak
+       on-resistance over the voltages it passes, at every corner and
+       crossing.
+   * - R3
+     - DNL at codes 127 and 128 is 7 Vos/LSB, so a 2.01 mV residual gives a
+       missing code. The plan allowed a 4 mV step.
+     - high
+     - Residual within 0.7 mV, step within 1.4 mV, range from the measured
+       sigma (about 14 mV).
+     - Partly. The trim is drawn in step 1. The trimmed rows and the sizing
+       case with a 1.82 mV residual come in steps 3 and 6.
+   * - R4
+     - With CLKC low the pair's gm is zero, and with CLKC high the operating
+       point is the latch's metastable point.
+     - high
+     - CLKC and both integration nets held at mid-integration.
+     - Not built yet. The ``noise_model`` bench comes in step 5 and the
+       noise factor in step 3.
+   * - R5
+     - A doubled kT term moves the model by only 1.41 in V/sqrt(Hz), so a
+       model at 0.85 of ``.noise`` still passes with the fault.
+     - high
+     - Compare in V^2/Hz at 100 MHz.
+     - Not built yet, as R4.
+   * - R6
+     - An error frozen when a switch opens is also in the reference value,
+       so it reads zero.
+     - high
+     - The reference is the same conversion with every low phase ten times
+       longer. Codes near 100, 108, 148 and 156 are added.
+     - Not built yet (steps 5 and 6).
+   * - R7
+     - ``trnoise`` does not repeat under a seed, so a 0.9 mV comparator
+       fails the 1.0 mV row in about 11 % of CI runs.
+     - medium
+     - Noise sources only in the ``noise`` and ``spectrum`` benches.
+     - Fixed for step 1. A unit test runs the noiseless offset bench twice
+       with one seed and requires identical figures.
+   * - R8
+     - A pair sized to 3.33 mV predicted fails the clean row if the bench
+       reads 30 % high, and passes the halved-pair fault if it reads 30 %
+       low.
+     - high
+     - Close the pair on the 40-sample bench at 3.3 to 3.5 mV measured.
+     - Fixed. The ``offset_sigma`` row on the extracted comparator, and the
+       halved-pair fault, which must fail it.
+   * - R9
+     - With the DAC's kT/C noise, 1.0 mV of comparator noise gives 43.8 dB,
+       below the 44 dB stretch row.
+     - medium
+     - ``valdra size`` budgets 0.6 mV rms at ss 125 C.
+     - Not built yet. Budget in step 3, spectrum bench in step 5.
+   * - R10
+     - With one unit at 70 fF, DNL is 0.00 LSB for C0 and +/-0.18 LSB for
+       C8, so a fault on an end unit would not be caught.
+     - medium
+     - The fault shrinks C3 (about +11 LSB) and states why.
+     - Not built yet. The fault on C3 comes with the whole core's layout in
+       step 6.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - With VIP at 1.8 V and VIM at 0 V, an off crossed switch with its
+       body tied to a terminal has its body junction forward biased by
+       1.35 V.
+     - Bodies stay at VSS and VDD. The chosen switch is proved off with
+       1.8 V across it.
+     - Not built yet (step 2).
+   * - C2
+     - A capacitive trim scales with the pair's I/gm, roughly with absolute
+       temperature. A part trimmed from 8 mV at 27 C keeps 2.6 mV at 125 C
+       (1.3 LSB of DNL).
+     - Trimmed samples are also run at 125 C and -40 C under a stated retrim
+       rule, with the range sized at -40 C and the step at 125 C.
+     - Not built yet (step 6).
+   * - C3
+     - The floating rails' common mode rises during evaluation, by about 100
+       to 200 mV in an exploratory transient with 25 fF from each rail to
+       ground.
+     - The offset and decision benches drive the comparator from floating
+       rails.
+     - Fixed in step 1. The decision inside the extracted core comes in
+       step 6.
+   * - C4
+     - The settling and carry benches can start with tracking complete,
+       because the operating point puts the input on C0 at t = 0.
+     - Both benches run one whole conversion and measure the next.
+     - Not built yet (steps 5 and 6).
+   * - C5
+     - The power row leaves out about 2.7 uW that the control pins deliver
+       to the switch gates at 2.0833 MS/s.
+     - The power bench also counts every control-pin source, against the
+       unchanged 15 uW limit.
+     - Not built yet (step 5).
+
+Comparator
+----------
+
+Each trim bit k is 2^k unit nfets (0.42/0.15 um), five bits on each side,
+used as MOS capacitors with the gate on the integration node and source and
+drain driven from the trim pin by an inverter. Driving the channel side keeps
+the channel off early in the integration, which lowers the step. In an
+exploratory run at tt 27 C on the first-cut sizes, one unit moved the offset
+by 1.09 mV and all 31 units by 15.7 mV, against 1.86 mV and 29.7 mV with the
+gate on the trim pin. The step is then inside 1.4 mV and the span covers the
+range of about 14 mV.
+
+The input pair is 32 um on each side at L = 0.15 um (about 4.8 um2). An
+exploratory run with a pair twelve times larger left about 1.9 mV, which puts
+roughly a quarter of the variance in the rest of the circuit, mostly in the
+latch PMOS (widened to 8 um for this reason). L = 0.2 um was not used because
+the decision at ff -40 C then took 9 to 12 ns.
+
+The floating rails have 25 fF from each rail to ground, 0.5 fC of common-mode
+switch injection, and 100 fF between them in the offset bench (as at
+conversion step 1) or 800 fF in the decision bench (as at conversion step 8).
+These values are estimates until the core is extracted. Decision times on the
+extracted comparator are in its datasheet figures from the sign-off run. Note
+that at the crossing ss -40 C, which is not a locked corner, the exploratory
+decision took about 16.5 ns, over the 10 ns row. The crossings are run in
+step 8 and stand in ``signoff/pending`` until then.

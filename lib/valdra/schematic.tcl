@@ -1,0 +1,328 @@
+# Comparator schematic writer
+
+package require Tcl 8.6
+
+namespace eval valdra::schematic {
+    # Device kind of each role
+    variable roles {
+        clock_n nfet clock_p pfet tail pfet pair pfet latch_p pfet latch_n nfet
+        reset nfet out_p pfet out_n nfet trim_inv_p pfet trim_inv_n nfet trim_unit nfet
+    }
+    variable xschem_version 3.4.7
+
+    # Records of the drawing being typed out, and its label count
+    variable records {}
+    variable labels 0
+}
+
+proc valdra::schematic::fail {message} {
+    throw {VALDRA} $message
+}
+
+proc valdra::schematic::main {arguments} {
+    set options [dict create --sizes design/sizes.tcl --out build/xschem]
+    if {[llength $arguments] % 2} {
+        fail "option [lindex $arguments end] has no value"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            fail "unknown option $option (known: [join [dict keys $options] {, }])"
+        }
+        dict set options $option $value
+    }
+    set source [dict get $options --sizes]
+    set out [dict get $options --out]
+
+    # Build both files before anything is written
+    set comparator [read_sizes $source]
+    set files [dict create \
+        comparator.sch [schematic_text $comparator $source] \
+        comparator.sym [symbol_text $comparator $source]]
+
+    file mkdir $out
+    dict for {name text} $files {
+        set path [file join $out $name]
+        set channel [open $path w]
+        fconfigure $channel -translation lf -encoding utf-8
+        puts -nonewline $channel $text
+        close $channel
+        puts "wrote $path"
+    }
+}
+
+# Sizes file
+
+proc valdra::schematic::read_sizes {path} {
+    variable roles
+    if {![file isfile $path]} {
+        fail "$path: no such sizes file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Evaluate the file in a safe interpreter so that it can only set variables
+    set interpreter [interp create -safe]
+    try {
+        if {[catch {$interpreter eval $text} message]} {
+            fail "$path: does not parse as Tcl ($message)"
+        }
+        if {![$interpreter eval {info exists sizes}]} {
+            fail "$path: sets no variable sizes"
+        }
+        set sizes [$interpreter eval {set sizes}]
+    } finally {
+        interp delete $interpreter
+    }
+
+    if {![is_dict $sizes] || ![dict exists $sizes comparator]} {
+        fail "$path: sizes has no key comparator"
+    }
+    set comparator [dict get $sizes comparator]
+    if {![is_dict $comparator]} {
+        fail "$path: comparator is not a dict"
+    }
+    foreach role [dict keys $roles] {
+        if {![dict exists $comparator $role]} {
+            fail "$path: comparator role $role is missing"
+        }
+        set device [dict get $comparator $role]
+        if {![is_dict $device]} {
+            fail "$path: comparator role $role is not a dict: $device"
+        }
+        foreach key {w l} minimum {0.42 0.15} {
+            if {![dict exists $device $key]} {
+                fail "$path: comparator role $role has no $key"
+            }
+            set value [dict get $device $key]
+            if {![string is double -strict $value]} {
+                fail "$path: comparator role $role has $key $value, not a number"
+            }
+
+            # Catch sizes written in metres rather than um
+            if {$value < $minimum} {
+                fail "$path: comparator role $role has $key $value, below the kit's $minimum um"
+            }
+        }
+    }
+    if {![dict exists $comparator trim_bits]} {
+        fail "$path: comparator has no trim_bits"
+    }
+    set bits [dict get $comparator trim_bits]
+    if {![string is integer -strict $bits] || $bits < 1 || $bits > 8} {
+        fail "$path: comparator trim_bits is $bits, not an integer from 1 to 8"
+    }
+    return $comparator
+}
+
+proc valdra::schematic::is_dict {value} {
+    expr {[string is list $value] && [llength $value] % 2 == 0}
+}
+
+# Ports in the order of the subcircuit
+
+proc valdra::schematic::ports {bits} {
+    set high [expr {$bits - 1}]
+    return [list \
+        VDD inout VSS inout VIP in VIM in CLKC in OUTP out OUTM out \
+        "TRIMP\[$high:0\]" in "TRIMN\[$high:0\]" in]
+}
+
+proc valdra::schematic::header {source} {
+    variable xschem_version
+    return "v {xschem version=$xschem_version file_version=1.2\
+        * Written by tclsh bin/valdra schematic from $source. Do not edit.\n}\n"
+}
+
+# Drawing primitives
+
+proc valdra::schematic::emit {line} {
+    variable records
+    append records $line \n
+}
+
+proc valdra::schematic::text {x y content {size 0.4}} {
+    emit "T {$content} $x $y 0 0 $size $size {}"
+}
+
+proc valdra::schematic::label {x y net side} {
+    variable labels
+    incr labels
+    set flip [expr {$side eq "right" ? 1 : 0}]
+    emit "C {devices/lab_pin.sym} $x $y 0 $flip {name=l$labels lab=$net}"
+}
+
+# Draw a wire from a pin to a label at its end
+proc valdra::schematic::stub {x y dx dy net} {
+    set end_x [expr {$x + $dx}]
+    set end_y [expr {$y + $dy}]
+    emit "N $x $y $end_x $end_y {lab=$net}"
+    label $end_x $end_y $net [expr {$dx < 0 ? "left" : "right"}]
+}
+
+# Place one kit transistor and label its drain, gate, source and body
+proc valdra::schematic::device {name kind width length x y drain gate source body} {
+    emit "C {sky130_fd_pr/${kind}_01v8.sym} $x $y 0 0 {name=$name\nW=$width\nL=$length\nnf=1\nmult=1\nmodel=${kind}_01v8\nspiceprefix=X\n}"
+
+    # A pfet symbol has its source on top, an nfet its drain
+    if {$kind eq "pfet"} {
+        set top $source
+        set bottom $drain
+    } else {
+        set top $drain
+        set bottom $source
+    }
+    stub [expr {$x - 20}] $y -40 0 $gate
+    stub [expr {$x + 20}] [expr {$y - 30}] 0 -30 $top
+    stub [expr {$x + 20}] [expr {$y + 30}] 0 30 $bottom
+
+    # Run the body wire past the symbol's own texts
+    stub [expr {$x + 20}] $y 80 0 $body
+}
+
+proc valdra::schematic::role_device {comparator role name x y drain gate source body} {
+    variable roles
+    device $name [dict get $roles $role] [dict get $comparator $role w] [dict get $comparator $role l] \
+        $x $y $drain $gate $source $body
+}
+
+# Schematic
+
+proc valdra::schematic::schematic_text {comparator source} {
+    variable records {}
+    variable labels 0
+    set bits [dict get $comparator trim_bits]
+
+    # Grid of one transistor and its labels
+    set pitch 320
+    set row 200
+    set heading -180
+
+    text -640 -360 "Comparator, written by tclsh bin/valdra schematic from $source" 0.6
+
+    # Ports
+    text -640 $heading Ports
+    set number 0
+    foreach {name direction} [ports $bits] {
+        set symbol [dict get {in ipin out opin inout iopin} $direction]
+        set x [expr {$direction eq "in" ? -400 : -640}]
+        set y [expr {40 * $number - 40}]
+        incr number
+        emit "C {devices/$symbol.sym} $x $y 0 0 {name=p$number lab=$name}"
+    }
+
+    # Clock inverter
+    text -80 $heading "Clock inverter"
+    role_device $comparator clock_p MCKP 0 0 clkb CLKC VDD VDD
+    role_device $comparator clock_n MCKN 0 $row clkb CLKC VSS VSS
+
+    # Tail and input pair
+    set x [expr {2 * $pitch}]
+    text [expr {$x - 80}] $heading "Tail and input pair"
+    role_device $comparator tail MT [expr {$x + $pitch / 2}] 0 tail clkb VDD VDD
+    role_device $comparator pair MIP $x $row xp VIP tail VDD
+    role_device $comparator pair MIM [expr {$x + $pitch}] $row xm VIM tail VDD
+
+    # Latch
+    set x [expr {5 * $pitch}]
+    text [expr {$x - 80}] $heading Latch
+    role_device $comparator latch_p MLPP $x 0 lp lm xp VDD
+    role_device $comparator latch_p MLMP [expr {$x + $pitch}] 0 lm lp xm VDD
+    role_device $comparator latch_n MLPN $x $row lp lm VSS VSS
+    role_device $comparator latch_n MLMN [expr {$x + $pitch}] $row lm lp VSS VSS
+
+    # Resets
+    set x [expr {8 * $pitch}]
+    text [expr {$x - 80}] $heading Resets
+    foreach net {xp xm lp lm} column {0 1 0 1} line {0 0 1 1} {
+        role_device $comparator reset MR$net [expr {$x + $column * $pitch}] [expr {$line * $row}] \
+            $net clkb VSS VSS
+    }
+
+    # Output inverters
+    set x [expr {11 * $pitch}]
+    text [expr {$x - 80}] $heading "Output inverters"
+    foreach side {P M} node {lp lm} output {OUTP OUTM} column {0 1} {
+        set left [expr {$x + $column * $pitch}]
+        role_device $comparator out_p MO${side}P $left 0 $output $node VDD VDD
+        role_device $comparator out_n MO${side}N $left $row $output $node VSS VSS
+    }
+
+    # Offset trim, an inverter and 2^k unit capacitors for bit k
+    set columns 4
+    foreach side {P M} node {xp xm} pin {TRIMP TRIMN} left [list 0 [expr {7 * $pitch}]] {
+        set y [expr {3 * $row + 200}]
+        text [expr {$left - 80}] [expr {$y + $heading}] "Offset trim on $node ($pin)"
+        for {set k 0} {$k < $bits} {incr k} {
+            set inverted trim[string tolower $side]b$k
+            role_device $comparator trim_inv_p MTI${side}P$k $left $y $inverted "$pin\[$k\]" VDD VDD
+            role_device $comparator trim_inv_n MTI${side}N$k $left [expr {$y + $row}] \
+                $inverted "$pin\[$k\]" VSS VSS
+            set first [expr {$left + $pitch * 3 / 2}]
+            text [expr {$first - 80}] [expr {$y - 100}] "bit $k" 0.3
+            for {set unit 0} {$unit < (1 << $k)} {incr unit} {
+                set x [expr {$first + ($unit % $columns) * $pitch}]
+                role_device $comparator trim_unit MTC${side}${k}_$unit \
+                    $x [expr {$y + ($unit / $columns) * $row}] $inverted $node $inverted VSS
+            }
+            set lines [expr {max(2, ((1 << $k) + $columns - 1) / $columns)}]
+            incr y [expr {$lines * $row + 160}]
+        }
+    }
+
+    return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+}
+
+# Symbol
+
+proc valdra::schematic::symbol_text {comparator source} {
+    variable records {}
+    set bits [dict get $comparator trim_bits]
+    set left {}
+    set right {}
+    foreach {name direction} [ports $bits] {
+        switch $direction {
+            in {lappend left $name}
+            out {lappend right $name}
+        }
+    }
+    set half [expr {([llength $left] + 1) * 10}]
+
+    # Body
+    emit "P 4 5 -80 -$half 80 -$half 80 $half -80 $half -80 -$half {}"
+    emit "T {@symname} 0 [expr {$half + 25}] 0 0 0.25 0.25 {hcenter=true}"
+    emit "T {@name} 0 [expr {-$half - 45}] 0 0 0.25 0.25 {hcenter=true}"
+
+    # Pins, in the order of the subcircuit
+    set top [expr {-$half - 20}]
+    set bottom [expr {$half + 20}]
+    foreach {name direction} [ports $bits] {
+        switch $direction {
+            inout {
+                set y [expr {$name eq "VDD" ? $top : $bottom}]
+                set edge [expr {$name eq "VDD" ? -$half : $half}]
+                set offset [expr {$name eq "VDD" ? 5 : -20}]
+                emit "L 4 0 $y 0 $edge {}"
+                emit "B 5 -2.5 [expr {$y - 2.5}] 2.5 [expr {$y + 2.5}] {name=$name dir=inout}"
+                emit "T {$name} 0 [expr {$edge + $offset}] 0 0 0.2 0.2 {hcenter=true}"
+            }
+            in {
+                set y [expr {20 * [lsearch -exact $left $name] - $half + 20}]
+                emit "L 4 -100 $y -80 $y {}"
+                emit "B 5 -102.5 [expr {$y - 2.5}] -97.5 [expr {$y + 2.5}] {name=$name dir=in}"
+                emit "T {$name} -75 [expr {$y - 6}] 0 0 0.2 0.2 {}"
+            }
+            out {
+                set y [expr {40 * [lsearch -exact $right $name] - 20}]
+                emit "L 4 80 $y 100 $y {}"
+                emit "B 5 97.5 [expr {$y - 2.5}] 102.5 [expr {$y + 2.5}] {name=$name dir=out}"
+                emit "T {$name} 75 [expr {$y - 6}] 0 1 0.2 0.2 {}"
+            }
+        }
+    }
+
+    set properties "type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\""
+    return "[header $source]G {}\nK {$properties}\nV {}\nS {}\nE {}\n$records"
+}
+
+package provide valdra::schematic 0.1

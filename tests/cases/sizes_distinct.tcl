@@ -1,0 +1,22 @@
+# Comparator sizes with a width or length of its own for every role, and three trim bits
+
+set sizes {
+    comparator {
+        clock_n    {w 1.01 l 0.15}
+        clock_p    {w 2.02 l 0.15}
+        tail       {w 4.04 l 0.5}
+        pair       {w 30.3 l 0.15 segments 2 fingers 3}
+        latch_p    {w 8.08 l 0.15}
+        latch_n    {w 2.22 l 0.15}
+        reset      {w 0.5  l 0.15}
+        out_p      {w 0.9  l 0.15}
+        out_n      {w 0.6  l 0.15}
+        trim_inv_p {w 0.7  l 0.15}
+        trim_inv_n {w 0.55 l 0.15}
+        trim_unit  {w 0.45 l 0.18}
+        trim_bits  3
+    }
+    dac {
+        unit_cap_ff 100
+    }
+}

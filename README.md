@@ -1,0 +1,54 @@
+# Valdra
+
+Valdra sizes the unit capacitor, the switches and the latched comparator of a SAR ADC on sky130, and proves the sizing on a real block: the analog core of an 8-bit, fully differential passive reference-sharing (PRS) SAR ADC. The core is a two-rail DAC of nine equal `sky130_fd_pr__cap_mim_m3_1` unit capacitors with their CMOS switches, plus a dynamic comparator, all in 1.8 V `nfet_01v8` and `pfet_01v8`. The reference design is the one of "Passive Reference-Sharing SAR ADC for Ultra Low Power Applications" (Jara Toro, 2016).
+
+Valdra is a Tcl 8.6 program, `bin/valdra`, run by tclsh. It writes the xschem schematics, draws the layout with Magic Tcl scripts, and drives ngspice for the testbenches. Every view is built from source, and the block is judged by the sign-off command `signoff` against the specification in `signoff/prs_core.limits.toml`.
+
+## Tools
+
+You need these on your PATH:
+
+| Tool | Version | Used for |
+|---|---|---|
+| tclsh with tcllib | 8.6, tcllib 2.0 | Valdra itself and its unit tests (tcltest) |
+| ngspice | 45 | testbenches |
+| Magic | 8.3 | layout, extraction inside sign-off |
+| netgen | 1.5 | LVS inside sign-off |
+| xschem | 3.4 | schematics and their netlists |
+| KLayout | 0.30 | the kit's DRC deck inside sign-off |
+| signoff | 1.6 | sign-off of the block |
+
+`PDK_ROOT` must point at a folder that holds `sky130A`. `.ci/run` installs the Debian packages it needs (make, tcl, tcllib, rsync, git) where they are missing, and stops with a message naming any other tool that is not there.
+
+## Use
+
+Two commands cover normal work:
+
+    make          # build the schematics, netlists and layouts, then sign off the PRS core
+    make test     # unit tests, then the same build and sign-off
+
+The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build. Reports are in `build/signoff/prs_core/`, and the figures of the last run in `spec/table.md`.
+
+While you work on one bench, `signoff sim signoff/prs_core.toml offset --samples 40` runs it alone and prints its figures. Add `--schematic` to run it on the schematic netlist instead of the extracted one.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `bin/`, `lib/valdra/` | the Valdra command and its package |
+| `design/` | device sizes (`sizes.tcl`) and the committed xschem schematics and symbols |
+| `layout/` | Magic Tcl scripts that draw each cell from `design/sizes.tcl` |
+| `benches/` | ngspice testbenches run by sign-off |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | the tcltest suite, with inputs written by the project in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
+| `doc/` | design notes, including the table of the plan's design review |
+
+Generated files that are committed (the schematics) name their generator in the first line. Run `make update` after a change of sizes to refresh them, because sign-off compares the committed copies with a fresh build.
+
+## Noise in transient benches
+
+ngspice has no device noise in `.tran`. In ngspice 45 `trnoise` sources do not repeat under a fixed `.option seed`, while Gaussian `trrandom` sources do. A figure that gates sign-off must repeat, so gating benches use `trrandom` in place of `trnoise`, and `trnoise` is kept for figures that are only reported. The offset and decision benches carry no noise sources at all.
+
+## Status
+
+The comparator is drawn, extracted and measured. The DAC unit, its switches, the whole core, the sizing commands and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason.
