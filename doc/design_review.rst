@@ -82,7 +82,7 @@ Findings
      - high
      - Close the pair on the 40-sample bench at 3.3 to 3.5 mV measured.
      - Fixed. The ``offset_sigma`` row on the extracted comparator, and the
-       halved-pair fault, which must fail it.
+       halved-pair fault (a ``[[fault]]`` entry), which must fail it.
    * - R9
      - With the DAC's kT/C noise, 1.0 mV of comparator noise gives 43.8 dB,
        below the 44 dB stretch row.
@@ -118,7 +118,8 @@ Second review
    * - C2
      - A capacitive trim scales with the pair's I/gm, roughly with absolute
        temperature. A part trimmed from 8 mV at 27 C keeps 2.6 mV at 125 C
-       (1.3 LSB of DNL).
+       (1.3 LSB of DNL). Held: the full trim moved by 27 % from 27 C to
+       125 C in an exploratory run (see Comparator below).
      - Trimmed samples are also run at 125 C and -40 C under a stated retrim
        rule, with the range sized at -40 C and the step at 125 C.
      - Not built yet (step 6).
@@ -148,23 +149,44 @@ Comparator
 Each trim bit k is 2^k unit nfets (0.42/0.15 um), five bits on each side,
 used as MOS capacitors with the gate on the integration node and source and
 drain driven from the trim pin by an inverter. Driving the channel side keeps
-the channel off early in the integration, which lowers the step. In an
-exploratory run at tt 27 C on the first-cut sizes, one unit moved the offset
-by 1.09 mV and all 31 units by 15.7 mV, against 1.86 mV and 29.7 mV with the
-gate on the trim pin. The step is then inside 1.4 mV and the span covers the
-range of about 14 mV.
+the channel off early in the integration, which lowers the step. Exploratory
+runs on the schematic netlist (tt models, no mismatch, outside CI) gave these
+offset shifts.
 
-The input pair is 32 um on each side at L = 0.15 um (about 4.8 um2). An
-exploratory run with a pair twelve times larger left about 1.9 mV, which puts
-roughly a quarter of the variance in the rest of the circuit, mostly in the
-latch PMOS (widened to 8 um for this reason). L = 0.2 um was not used because
-the decision at ff -40 C then took 9 to 12 ns.
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - One unit
+     - All 31 units
+   * - -40 C
+     - 0.46 mV
+     - 12.5 mV
+   * - 27 C
+     - 0.57 mV
+     - 15.1 mV
+   * - 125 C
+     - 0.77 mV
+     - 19.2 mV
+
+With the gate on the trim pin instead, one unit moved the offset by 1.86 mV
+at 27 C in an earlier exploratory run. The step is inside 1.4 mV at every
+temperature. The range falls short of about 14 mV at -40 C, as case C2
+predicts, so the trim is sized again with the trimmed rows in step 6.
+
+The input pair is 32 um on each side at L = 0.15 um (4.8 um2). On the
+schematic netlist, ``signoff sim --schematic --samples 40`` of the offset
+bench gave a sigma of 3.45 mV, and 4.83 mV with the pair halved. An
+exploratory run with the pair 12.5 times wider left 1.49 mV, which puts about
+11 % of the variance outside the pair once the wide pair's own share is taken
+off, mostly in the latch PMOS (widened to 8 um for this reason). L = 0.2 um
+was not used because the decision at ff -40 C then took 9 to 12 ns. The
+figures on the extracted comparator are those of the sign-off run.
 
 The floating rails have 25 fF from each rail to ground, 0.5 fC of common-mode
 switch injection, and 100 fF between them in the offset bench (as at
 conversion step 1) or 800 fF in the decision bench (as at conversion step 8).
-These values are estimates until the core is extracted. Decision times on the
-extracted comparator are in its datasheet figures from the sign-off run. Note
-that at the crossing ss -40 C, which is not a locked corner, the exploratory
-decision took about 16.5 ns, over the 10 ns row. The crossings are run in
-step 8 and stand in ``signoff/pending`` until then.
+These values are estimates until the core is extracted. Note that at the
+crossing ss -40 C, which is not a locked corner, an exploratory decision took
+about 16.5 ns, over the 10 ns row. The crossings are run in step 8 and stand
+in ``signoff/pending`` until then.

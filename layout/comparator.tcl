@@ -1,6 +1,6 @@
 # Comparator layout
 
-set started [clock milliseconds]
+set started [::tcl::clock::milliseconds]
 source design/sizes.tcl
 source layout/devices.tcl
 
@@ -9,11 +9,11 @@ proc w {role} { dict get $::c $role w }
 proc l {role} { dict get $::c $role l }
 proc say {text} { puts "comparator: $text"; flush stdout }
 
-# Check the sizes that the floorplan relies on
+# Check the sizes that the floorplan relies on, since rows share columns
 set length [l pair]
 foreach role {clock_n clock_p tail latch_p latch_n reset out_p out_n trim_inv_p trim_inv_n trim_unit} {
     if {[l $role] != $length} {
-        error "comparator: $role has l = [l $role], but the rows share columns and need one length ($length)"
+        error "comparator: $role has l = [l $role], but every device needs the pair's length ($length)"
     }
 }
 set segments [dict get $c pair segments]
@@ -23,7 +23,7 @@ if {$segments % 4 || $fingers % 2} {
 }
 set bits [dict get $c trim_bits]
 
-# Finger widths
+# Split each device into fingers
 set wa [expr {[w pair] / ($segments / 2 * $fingers)}]
 set wtail [expr {[w tail] / 4.0}]
 set wclock [expr {[w clock_p] / 2.0}]
@@ -34,14 +34,15 @@ set wd [expr {[w latch_n] / 2.0}]
 set wreset [w reset]
 set wclockn [expr {[w clock_n] / 2.0}]
 set we [expr {max($wreset, $wclockn)}]
-set wp [expr {max([w out_p], [w trim_inv_p])}]
 set wn [expr {max([w out_n], [w trim_inv_n])}]
 set wu [w trim_unit]
 if {$wa < 1.2 || $wc < 0.8 || $wbmin < 0.4} {
     error "comparator: the pair, latch and tail fingers are too narrow for the tracks over them"
 }
 
-# Horizontal plan: P is the column pitch, and the left half is drawn at x < 0
+# Set the columns: P is the gate pitch, lpx the latch drain column, and the
+# xp trunk, clock trunk and VSS strip lie between the core rows and the side
+# rows. The left half is drawn at x < 0.
 set P [dev::pitch $length]
 set E $dev::end
 set G $dev::gap
@@ -51,7 +52,9 @@ set clocktrunk 2.4
 set strip [expr {-($trunk + 0.6)}]
 set step [expr {2 * $E + $P + $G}]
 
-# Vertical plan, from the top edge of the NMOS latch row at y = 0
+# Set the rows, from the top edge of the NMOS latch row at y = 0. The 1.3 um
+# between the latch rows holds both rows' gate bars, the lp and lm tracks and
+# the edge of the n-well.
 set yd 0.0
 set yc 1.30
 set ylm 0.40
@@ -77,66 +80,85 @@ drc off
 cellname rename (UNNAMED) comparator
 load comparator
 
-# Place the trim capacitor units in rows of at most a quarter of the range
+# Group the trim capacitor units in rows of at most a quarter of the range.
+# The bits below that share one row when their islands fit under their
+# strips, and take a row each otherwise.
 set most [expr {1 << max($bits - 2, 0)}]
-set caprows {}
+set big {}
 set small {}
 for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
-    set units [expr {1 << $k}]
-    if {$units >= $most} {
-        for {set r 0} {$r < $units / $most} {incr r} { lappend caprows [list [list $k $most]] }
-    } else {
-        set small [linsert $small 0 [list $k $units]]
-    }
+    if {(1 << $k) >= $most} { lappend big $k } else { set small [linsert $small 0 [list $k [expr {1 << $k}]]] }
 }
-if {[llength $small]} { lappend caprows $small }
 
-# Column of each inverter source: 0 is the output inverter, k + 1 trims bit k
+# Order the trim inverters so that the bits sharing a row have strips two
+# places apart, which leaves room for their islands
+set order {}
+set spare $big
+foreach island $small {
+    lappend order [lindex $island 0]
+    if {[llength $spare]} { lappend order [lindex $spare end]; set spare [lrange $spare 0 end-1] }
+}
+set order [concat $order [lreverse $spare]]
+for {set i 0} {$i < $bits} {incr i} { set slot([lindex $order $i]) [expr {$i + 1}] }
+
+# Find the source column of an inverter: 0 is the output inverter, then the
+# trim inverters in slot order
 proc source_x {index} {
-    expr {$::strip - 1.0 - $index * $::step}
+    expr {$::strip - ($index + 1) * $::step}
 }
 proc drain_x {index} {
     expr {[source_x $index] - $::P}
 }
-
-# Find the inner edge of a row of capacitor islands so that every island
-# lies under its own bit's strip
-proc cap_row_start {row} {
-    set first [expr {$::strip - $::P - 2 * $::E - $::G}]
-    for {set s $first} {$s > $first - 12.0} {set s [expr {$s - 0.005}]} {
-        set inner $s
-        set fits 1
-        foreach island $row {
-            lassign $island k units
-            set outer [expr {$inner - $units * $::P - 2 * $::E}]
-            set x [drain_x [expr {$k + 1}]]
-            if {$x < $outer + 0.2 || $x > $inner - 0.2} { set fits 0; break }
-            set inner [expr {$outer - $::G}]
-        }
-        if {$fits} { return $s }
-    }
-    error "comparator: no place for the trim row $row"
+proc bit_drain {k} {
+    drain_x $::slot($k)
 }
 
-# Lowest row of each bit, for the length of its strip
+# Place a row of capacitor islands, inner first, each under its own bit's
+# strip; returns the inner and outer edge of every island
+proc cap_row_place {row} {
+    set limit [expr {$::strip - $::P - $::E - $::G}]
+    set edges {}
+    foreach island $row {
+        lassign $island k units
+        set width [expr {$units * $::P + 2 * $::E}]
+        set x [bit_drain $k]
+        set inner [expr {min($x + $width - 0.2, $limit)}]
+        if {$inner < $x + 0.2} { error "comparator: no place for trim bit $k in the row $row" }
+        lappend edges [list $inner [expr {$inner - $width}]]
+        set limit [expr {$inner - $width - $::G}]
+    }
+    return $edges
+}
+
+# Fill the rows, largest bit first
+set caprows {}
+foreach k $big {
+    for {set r 0} {$r < (1 << $k) / $most} {incr r} { lappend caprows [list [list $k $most]] }
+}
+if {[llength $small]} {
+    if {[catch {cap_row_place $small}]} {
+        foreach island [lreverse $small] { lappend caprows [list $island] }
+    } else {
+        lappend caprows $small
+    }
+}
+
+# Note the lowest row of each bit, which ends its strip
 array set lowest {}
 for {set r 0} {$r < [llength $caprows]} {incr r} {
     foreach island [lindex $caprows $r] { set lowest([lindex $island 0]) $r }
 }
 set caplast [expr {$capfirst - ([llength $caprows] - 1) * $cappitch}]
 
-# Outer edges of the n-well taps and of the guard ring
+# Set the outer edges of the n-well taps and of the guard ring
 set sideouter [expr {[source_x $bits] - $P - $E - $G - 2 * $E - $P}]
 set ntapx [expr {$sideouter - 0.40 - 0.41}]
 set wellx [expr {$ntapx - 0.18}]
 set ringx [expr {$wellx - 0.25 - 0.41}]
 set welltop [expr {$ytap + 0.41 + 0.18}]
 set ringtop [expr {$welltop + 0.20 + 0.41}]
-set lowest_y [expr {min($yclkn - 0.16, $caplast - 0.435)}]
-set ringbottom [expr {$lowest_y - 0.30 - 0.41}]
-foreach left {0} {
-    set rowcount [llength $caprows]
-}
+set bottom [expr {min($yclkn - 0.16, $caplast - 0.435)}]
+set ringbottom [expr {$bottom - 0.30 - 0.41}]
 
 # Land a trunk on each listed height, joining heights too close for two vias
 proc trunk {x ys} {
@@ -155,13 +177,12 @@ proc trunk {x ys} {
 
 # Draw one half of the mirrored part; flip -1 gives the right half
 proc half {flip} {
-    global P E G lpx trunk clocktrunk strip step bits caprows lowest length
-    global yd yc ylm ylp yb yclk ye yreset yclkn yvdd yvss wc wd wreset we wp wn wu
-    global wb wclock ya wa capfirst cappitch ringx ringbottom
+    global P E G lpx trunk clocktrunk strip bits caprows lowest order
+    global yd yc yb yclk ye yreset yclkn yvdd yvss ytap ya wa wc wd wreset we wclock wtail wu
+    global capfirst cappitch ringx ringbottom segments fingers
     set dev::flip $flip
-    set side [expr {$flip > 0 ? "P" : "N"}]
 
-    # Latch PMOS and NMOS share columns, with their gates facing each other
+    # Draw the latch PMOS and NMOS on shared columns, gate bars facing
     set x0 [expr {-$lpx - $P}]
     dev::island p $x0 $yc 1 [list $wc $wc]
     dev::bar p $yc 1 [expr {$x0 - 0.165}] [expr {$x0 + 2 * $P - 0.14}] -metal [list [expr {$x0 - 0.085}] [expr {$x0 + 0.085}]]
@@ -169,7 +190,7 @@ proc half {flip} {
     dev::bar n $yd -1 [expr {$x0 - 0.165}] [expr {$x0 + 2 * $P - 0.14}] -metal [list [expr {$x0 - 0.085}] [expr {$x0 + 0.085}]]
     dev::vwire metal1 $x0 [dev::barcentre p $yc 1] [dev::barcentre n $yd -1]
 
-    # Resets of xp and lp below the latch, sharing the latch's source column
+    # Draw the xp and lp resets below, on the latch's source and drain columns
     set xr [expr {-$lpx - 2 * $P}]
     dev::island n $xr $ye 1 [list $wreset $wreset]
     dev::bar n $ye 1 [expr {$xr + 0.14}] [expr {$xr + 2 * $P - 0.14}] -metal [list [expr {$x0 - 0.085}] [expr {$x0 + 0.085}]]
@@ -182,7 +203,7 @@ proc half {flip} {
     set inner [expr {-$lpx + $P}]
     dev::rect metal1 [expr {$inner - 0.115}] [expr {$ye + $we}] [expr {-$P + 0.115}] [expr {$yd - $wd}]
 
-    # Connect xp of the latch and the reset to its trunk
+    # Take xp of the latch and the reset to the trunk, and the sources to VSS
     dev::via1 $x0 [expr {$yc + 0.63}]
     dev::via1 $inner [expr {$yc + 0.63}]
     dev::hwire metal2 [expr {$yc + 0.63}] $inner [expr {-$trunk}]
@@ -191,7 +212,7 @@ proc half {flip} {
     dev::via1 $x0 $yvss
     dev::via1 $inner $yvss
 
-    # Dummies at the ends of the latch and reset rows
+    # End the latch and reset rows with dummies
     set dummy [expr {$x0 - 2 * $E - $G - $P}]
     dev::dummy p $dummy $yc 1 $wc
     dev::dummy n $dummy $yd -1 $wd
@@ -204,18 +225,20 @@ proc half {flip} {
     dev::dummy n $edummy $ye 1 $wreset -bare 0
     dev::vwire metal1 $dummy $ye $yd
 
-    # Dummies at the ends of the tail and pair rows
+    # End the tail and pair rows with dummies, the pair's tied up to the well tap
     set bdummy [expr {-3 * $P - 2 * $E - $G - $P}]
     dev::dummy p $bdummy $yb 1 $wclock
-    set ymid [expr {$yb + min($::wtail, $wclock) / 2.0}]
+    set ymid [expr {$yb + min($wtail, $wclock) / 2.0}]
     dev::via1 $bdummy $ymid
     dev::via1 [expr {$bdummy + $P}] $ymid
-    set count [expr {$::segments * $::fingers}]
+    set count [expr {$segments * $fingers}]
     set adummy [expr {-$count / 2.0 * $P - 2 * $E - $G - $P}]
     dev::dummy p $adummy $ya -1 $wa -bare all
-    dev::rect locali [expr {$adummy - 0.085}] [expr {$ya + 0.2}] [expr {$adummy + $P + 0.085}] [expr {$::ytap + 0.2}]
+    dev::rect locali [expr {$adummy - 0.085}] [expr {$ya + 0.2}] [expr {$adummy + $P + 0.085}] [expr {$ytap + 0.2}]
 
-    # Inverter rows beside the latch: the output inverter, then one per trim bit
+    # Draw the inverter rows beside the latch, the output inverter innermost.
+    # Each drain strip runs from the PMOS through the NMOS, and a trim
+    # inverter's strip goes on down to its capacitor rows.
     dev::dummy p [expr {$strip - $P}] $yc 1 [w out_p]
     dev::dummy n [expr {$strip - $P}] $yd -1 [w out_n]
     foreach x [list $strip [expr {$strip - $P}]] {
@@ -237,18 +260,17 @@ proc half {flip} {
         if {$i == 0} {
             dev::vwire metal1 $xd [expr {$yd - $nw}] [expr {$yc + $pw}]
             set name [expr {$flip > 0 ? "OUTP" : "OUTM"}]
-            dev::pin $name metal1 [expr {$xd - 0.115}] 0.2 [expr {$xd + 0.115}] 1.1 [expr {$flip > 0 ? 6 : 7}]
+            dev::pin $name metal1 [expr {$xd - 0.115}] 0.4 [expr {$xd + 0.115}] 0.9 [expr {$flip > 0 ? 6 : 7}]
             continue
         }
-        set k [expr {$i - 1}]
+        set k [lindex $order [expr {$i - 1}]]
         set bottom [expr {$capfirst - $lowest($k) * $cappitch + $wu - 0.06}]
         dev::vwire metal1 $xd $bottom [expr {$yc + $pw}]
         set name [expr {$flip > 0 ? "TRIMP" : "TRIMN"}]\[$k\]
         set index [expr {($flip > 0 ? 8 : 13) + $bits - 1 - $k}]
-        dev::pin $name metal1 [expr {$xs - 0.115}] 0.2 [expr {$xs + 0.115}] 1.1 $index
+        dev::pin $name metal1 [expr {$xs - 0.115}] 0.4 [expr {$xs + 0.115}] 0.9 $index
     }
     set last [source_x $bits]
-    set outer [expr {$last - $P - 2 * $E - $G - $P - $P}]
     set outer [expr {$last - $P - $E - $G - $E - $P}]
     dev::dummy p $outer $yc 1 [w trim_inv_p]
     dev::dummy n $outer $yd -1 [w trim_inv_n]
@@ -257,32 +279,32 @@ proc half {flip} {
         dev::via1 $x $yvss
     }
 
-    # Trim capacitor rows: units with gate on xp, source and drain on the bit's net
+    # Draw the trim capacitor rows: gates on xp, sources and drains joined in
+    # local interconnect and reached by the bit's strip
     set landings {}
     for {set r 0} {$r < [llength $caprows]} {incr r} {
         set row [lindex $caprows $r]
         set edge [expr {$capfirst - $r * $cappitch}]
-        set start [cap_row_start $row]
-        set inner $start
-        set first {}
-        foreach island $row {
+        set edges [cap_row_place $row]
+        foreach island $row span $edges {
             lassign $island k units
-            set outeredge [expr {$inner - $units * $P - 2 * $E}]
+            lassign $span inner outeredge
             dev::island n [expr {$outeredge + $E}] $edge 1 [lrepeat $units $wu] -bare all
             dev::rect locali [expr {$outeredge + $E - 0.085}] [expr {$edge + $wu}] [expr {$inner - $E + 0.085}] [expr {$edge + $wu + 0.17}]
-            dev::square viali [drain_x [expr {$k + 1}]] [expr {$edge + $wu + 0.085}] 0.17
-            if {$first eq {}} { set first [expr {$inner - $E - 0.14}] }
-            set inner [expr {$outeredge - $G}]
+            dev::square viali [bit_drain $k] [expr {$edge + $wu + 0.085}] 0.17
         }
-        set barleft [expr {$inner + $G + $E + 0.14}]
+        set start [lindex $edges 0 0]
+        set inner [expr {[lindex $edges end 1] - $G}]
+        set barright [expr {$start + 0.12}]
+        set barleft [expr {$inner + $G - 0.12}]
 
-        # Choose a gate pad clear of every strip that runs past this row's bar
+        # Choose a gate pad clear of every strip that runs on past this row
         set blocked [list $strip]
         foreach k [array names lowest] {
-            if {$lowest($k) > $r} { lappend blocked [drain_x [expr {$k + 1}]] }
+            if {$lowest($k) > $r} { lappend blocked [bit_drain $k] }
         }
         set pad {}
-        for {set x [expr {$first - 0.165}]} {$x > $barleft + 0.165} {set x [expr {$x - 0.005}]} {
+        for {set x [expr {$barright - 0.165}]} {$x > $barleft + 0.165} {set x [expr {$x - 0.005}]} {
             set clear 1
             foreach b $blocked {
                 if {abs($x - $b) < 0.45} { set clear 0; break }
@@ -290,12 +312,12 @@ proc half {flip} {
             if {$clear} { set pad $x; break }
         }
         if {$pad eq {}} { error "comparator: no gate pad in trim row $r" }
-        set ybar [dev::bar n $edge 1 $barleft $first -metal [list [expr {$pad - 0.085}] [expr {$pad + 0.085}]]]
+        set ybar [dev::bar n $edge 1 $barleft $barright -metal [list [expr {$pad - 0.085}] [expr {$pad + 0.085}]]]
         dev::via1 $pad $ybar
         dev::hwire metal2 $ybar $pad [expr {-$trunk}]
         lappend landings $ybar
 
-        # Row dummies: the inner one ties to the VSS strip, the outer one to the ring
+        # End the row with dummies, tied to the VSS strip and to the ring
         set ymid [expr {$edge + $wu / 2.0}]
         set innerdummy [expr {$start + $G + $E}]
         dev::dummy n $innerdummy $edge 1 $wu -bare all
@@ -303,13 +325,18 @@ proc half {flip} {
         dev::square viali $strip $ymid 0.17
         set outerdummy [expr {$inner - $E - $P}]
         dev::dummy n $outerdummy $edge 1 $wu -bare all
-        dev::rect locali [expr {$ringx + 0.2}] [expr {$ymid - 0.085}] [expr {$outerdummy}] [expr {$ymid + 0.085}]
+        dev::rect locali [expr {$ringx + 0.2}] [expr {$ymid - 0.085}] $outerdummy [expr {$ymid + 0.085}]
+        if {$outerdummy - $E < $ringx + 0.41 + 0.3} { error "comparator: trim row $r runs into the guard ring" }
     }
     dev::vwire metal1 $strip [expr {$ringbottom + 0.2}] $yd
 
-    # Trunks of xp and the clock input
-    set landings [concat $landings [list [expr {$ya - $wa / 2.0 + 0.25}] [expr {$yc + 0.63}] [expr {$ye + $wreset / 2.0}]]]
+    # Run the trunks of xp and of the clock input. The xm track of the pair
+    # lies below the xp track, so the trunk is carried up to the higher one
+    # on both sides.
+    set ypair [expr {$ya - $wa / 2.0 + ($flip > 0 ? 0.25 : -0.25)}]
+    set landings [concat $landings [list $ypair [expr {$yc + 0.63}] [expr {$ye + $wreset / 2.0}]]]
     trunk [expr {-$trunk}] $landings
+    dev::vwire metal3 [expr {-$trunk}] $ypair [expr {$ya - $wa / 2.0 + 0.45}] 0.40
     trunk [expr {-$clocktrunk}] [list $yclk $yclkn]
     set dev::flip 1
 }
@@ -317,9 +344,10 @@ proc half {flip} {
 half 1
 half -1
 
-# Input pair: ABBA segments, A on xp and VIP, B on xm and VIM
-say "drawing the pair, $count fingers of $wa um"
+# Draw the input pair in ABBA segments, A on xp and VIP, B on xm and VIM.
+# The xp and xm tracks both span every drain column, so their loads match.
 set count [expr {$segments * $fingers}]
+say "drawing the pair, $count fingers of $wa um"
 set x0 [expr {-$count / 2.0 * $P}]
 set pair [dev::island p $x0 $ya -1 [lrepeat $count $wa]]
 set cols [dict get $pair cols]
@@ -343,7 +371,7 @@ for {set i 0} {$i <= $count} {incr i 2} {
 }
 dev::hwire metal1 $ytail [lindex $cols 0] [lindex $cols end] 0.23
 
-# Gate bars of the pair, grouped by segment runs
+# Bar the pair's gates in runs of equal segments, VIP joined in metal 2
 set ygate [dev::barcentre p $ya -1]
 set groups {}
 set f 0
@@ -372,11 +400,12 @@ foreach group $groups {
     }
 }
 dev::hwire metal2 $ygate [lindex $vip 0] [lindex $vip end]
-dev::hwire metal2 [expr {$ya + 0.77}] [lindex $vim 0] [lindex $vim end]
+dev::hwire metal2 [expr {$ya + 0.77}] [lindex $vip 0] [lindex $vip end]
 dev::pin VIP metal2 -0.14 [expr {$ygate - 0.14}] 0.14 [expr {$ygate + 0.14}] 3
 dev::pin VIM metal2 -0.14 [expr {$ya + 0.63}] 0.14 [expr {$ya + 0.91}] 4
 
-# Tail and clock PMOS row: clkb | CLKC | VDD | tail fingers | VDD | CLKC | clkb
+# Draw the tail and clock PMOS row: clkb, CLKC, VDD, four tail fingers on
+# clkb, VDD, CLKC, clkb
 say "drawing the tail and clock rows"
 set widths [list $wclock $wtail $wtail $wtail $wtail $wclock]
 set row [dev::island p [expr {-3 * $P}] $yb 1 $widths]
@@ -393,7 +422,7 @@ foreach i {0 6} {
 }
 dev::hwire metal2 $yclkb [lindex $cols 0] [lindex $cols 6]
 
-# Clock gate bars: CLKC at the two outer fingers, clkb on the tail
+# Bar the clock gates: CLKC at the two outer fingers, clkb on the tail
 set ybar [dev::barcentre p $yb 1]
 foreach sign {-1 1} {
     set dev::flip $sign
@@ -408,7 +437,7 @@ dev::via1 0 $ybar
 dev::hwire metal2 $yclk -$clocktrunk $clocktrunk
 dev::pin CLKC metal2 -0.14 [expr {$yclk - 0.14}] 0.14 [expr {$yclk + 0.14}] 5
 
-# Clock inverter NMOS: VSS | CLKC | clkb | CLKC | VSS
+# Draw the clock inverter NMOS on the axis: VSS, CLKC, clkb, CLKC, VSS
 set row [dev::island n [expr {-$P}] $ye 1 [list $wclockn $wclockn]]
 dev::bar n $ye 1 [expr {-$P + 0.14}] [expr {0.14 + $length}] -metal {-0.085 0.085}
 dev::vwire metal1 0 [dev::barcentre n $ye 1] [expr {$yclkn - 0.16}] 0.29
@@ -417,17 +446,17 @@ dev::via1 0 [expr {$ye + $wclockn / 2.0}]
 dev::hwire metal2 $yclkn -$clocktrunk $clocktrunk
 dev::hwire metal2 $yreset [expr {-$lpx - $P}] [expr {$lpx + $P}]
 
-# clkb trunk down the axis
+# Run the clkb trunk down the axis
 dev::vwire metal3 0 $yreset $yclkb 0.40
 foreach y [list $yclkb $ybar [expr {$ye + $wclockn / 2.0}] $yreset] { dev::via2 0 $y }
 
-# Latch cross-coupling between the PMOS and NMOS gate bars
+# Cross-couple the latch between the PMOS and NMOS rows
 dev::hwire metal2 $ylp [source_x 0] [expr {$lpx + $P}]
 dev::hwire metal2 $ylm [expr {-$lpx - $P}] [expr {-[source_x 0]}]
 foreach x [list -$lpx [expr {$lpx + $P}] [source_x 0]] { dev::via1 $x $ylp }
 foreach x [list $lpx [expr {-$lpx - $P}] [expr {-[source_x 0]}]] { dev::via1 $x $ylm }
 
-# Supply tracks
+# Run the supply tracks to the well taps and the guard ring
 dev::hwire metal2 $yvdd [expr {$ntapx + 0.205}] [expr {-$ntapx - 0.205}]
 dev::hwire metal2 $ymid [expr {$ntapx + 0.205}] [expr {-$ntapx - 0.205}]
 dev::hwire metal2 $yvss [expr {$ringx + 0.205}] [expr {-$ringx - 0.205}]
@@ -437,7 +466,7 @@ foreach x [list [expr {$ntapx + 0.205}] [expr {-$ntapx - 0.205}]] {
 }
 foreach x [list [expr {$ringx + 0.205}] [expr {-$ringx - 0.205}]] { dev::via1 $x $yvss }
 
-# N-well with its taps on three sides
+# Draw the n-well with its taps on three sides
 say "drawing the well and the guard ring"
 dev::rect nwell $wellx $ywell [expr {-$wellx}] $welltop
 dev::tap n $ntapx $ytap [expr {-$ntapx}] [expr {$ytap + 0.41}]
@@ -446,7 +475,7 @@ foreach x [list $ntapx [expr {-$ntapx - 0.41}]] {
 }
 dev::pin VDD metal1 -0.5 [expr {$ytap + 0.06}] 0.5 [expr {$ytap + 0.35}] 1
 
-# Guard ring of substrate taps around the whole comparator
+# Close a guard ring of substrate taps around the whole comparator
 dev::ring p $ringx $ringbottom [expr {-$ringx}] $ringtop 0.41
 dev::pin VSS metal1 -0.5 [expr {$ringbottom + 0.06}] 0.5 [expr {$ringbottom + 0.35}] 2
 
@@ -458,5 +487,5 @@ file mkdir build/layout
 cd build/layout
 save comparator
 gds write comparator.gds
-say [format "wrote build/layout/comparator.gds in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+say [format "wrote build/layout/comparator.gds in %.1f s" [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]]
 quit -noprompt

@@ -12,14 +12,17 @@ namespace eval dev {
     variable barstart {n 0.14 p 0.185}
 }
 
+# Round to the 5 nm grid
 proc dev::snap {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
 
+# Give the gate pitch with one diffusion contact between gates
 proc dev::pitch {length} {
     expr {$length + 0.28}
 }
 
+# Set the box, mirrored about x = 0 while flip is -1
 proc dev::setbox {x0 y0 x1 y1} {
     variable flip
     if {$flip < 0} {
@@ -35,7 +38,7 @@ proc dev::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Wires are given by their centre line and width
+# Draw wires from their centre line and width
 proc dev::hwire {layer y x0 x1 {width 0.28}} {
     set half [expr {$width / 2.0}]
     if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
@@ -48,24 +51,29 @@ proc dev::vwire {layer x y0 y1 {width 0.23}} {
     rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
+# Draw a square about its centre
 proc dev::square {layer x y size} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Via 1 and via 2 with the metal that encloses them on every side
+# Draw via 1 with its metal 1 reaching past it up and down and its metal 2
+# left and right, so that vias on neighbouring columns or tracks keep their
+# spacing
 proc dev::via1 {x y} {
-    square metal1 $x $y 0.32
-    square metal2 $x $y 0.32
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     square via1 $x $y 0.26
 }
 
+# Draw via 2 with its metal 2 reaching past it left and right
 proc dev::via2 {x y} {
-    square metal2 $x $y 0.37
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
     square metal3 $x $y 0.40
     square via2 $x $y 0.28
 }
 
+# Label a port on metal, with its place in the port order
 proc dev::pin {text layer x0 y0 x1 y1 index} {
     setbox $x0 $y0 $x1 $y1
     label $text center $layer
@@ -133,8 +141,9 @@ proc dev::island {type x0 edge dir widths args} {
     return [dict create cols $cols heights $heights fingers $fingers]
 }
 
-# Gate bar from x0 to x1 on the bar side of edge: poly, contacts and local
-# interconnect, with mcon and metal 1 over each range in -metal
+# Draw a gate bar from x0 to x1 on the bar side of edge: poly, contacts and
+# local interconnect, with mcon and metal 1 over each range in -metal.
+# Returns the bar's centre line.
 proc dev::bar {type edge dir x0 x1 args} {
     variable barstart
     array set option {-metal {}}
@@ -143,7 +152,7 @@ proc dev::bar {type edge dir x0 x1 args} {
     rect poly $x0 [expr {$edge - $dir * $start}] $x1 [expr {$edge - $dir * ($start + 0.27)}]
     set y0 [expr {$edge - $dir * ($start + 0.05)}]
     set y1 [expr {$edge - $dir * ($start + 0.22)}]
-    rect polycontact [expr {$x0 + 0.08}] $y0 [expr {$x1 - 0.08}] $y1
+    rect pc [expr {$x0 + 0.08}] $y0 [expr {$x1 - 0.08}] $y1
     rect locali $x0 $y0 $x1 $y1
     foreach {m0 m1} $option(-metal) {
         rect viali $m0 $y0 $m1 $y1
@@ -152,13 +161,14 @@ proc dev::bar {type edge dir x0 x1 args} {
     return [barcentre $type $edge $dir]
 }
 
+# Find the centre line of a gate bar
 proc dev::barcentre {type edge dir} {
     variable barstart
     expr {$edge - $dir * ([dict get $barstart $type] + 0.135)}
 }
 
-# A single-finger dummy whose gate, source and drain are joined in local
-# interconnect; its columns get metal 1 unless -bare all is given
+# Draw a single-finger dummy whose gate, source and drain are joined in
+# local interconnect. Its columns get metal 1 unless -bare says otherwise.
 proc dev::dummy {type x0 edge dir width args} {
     array set option {-length 0.15 -bare {}}
     array set option $args
@@ -173,8 +183,9 @@ proc dev::dummy {type x0 edge dir width args} {
     return $island
 }
 
-# Substrate or well tap strip: diffusion, contacts, local interconnect and metal 1
-#   -cut shortens the contact row at both ends along the strip
+# Draw a substrate or well tap strip with contacts, local interconnect and
+# metal 1. -cut shortens the contact row at both ends, so that strips can
+# overlap at corners without their contacts merging.
 proc dev::tap {type x0 y0 x1 y1 args} {
     array set option {-cut 0}
     array set option $args
@@ -198,7 +209,7 @@ proc dev::tap {type x0 y0 x1 y1 args} {
     rect metal1 [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
 }
 
-# Closed tap ring whose outer edge is the given box, strips of the given width
+# Draw a closed tap ring inside the given box, with strips of the given width
 proc dev::ring {type x0 y0 x1 y1 width} {
     tap $type $x0 $y0 $x1 [expr {$y0 + $width}]
     tap $type $x0 [expr {$y1 - $width}] $x1 $y1
