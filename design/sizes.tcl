@@ -1,12 +1,12 @@
-# First cut of device sizes, chosen by hand from the thesis's section 3.3 scaled to sky130 until valdra size writes this file
+# First-cut device sizes, not yet computed by valdra size: scaled from the thesis section 3.3 to sky130, then closed on the offset and decision benches
 
 # Widths and lengths are in um. A pair width is the total of one side.
 set sizes {
     comparator {
         clock_n    {w 1.0  l 0.15}
-        clock_p    {w 2.0  l 0.15}
-        tail       {w 4.0  l 0.15}
-        pair       {w 32.0 l 0.15 segments 4 fingers 2}
+        clock_p    {w 4.0  l 0.15}
+        tail       {w 8.0  l 0.15}
+        pair       {w 44.0 l 0.15 segments 4 fingers 2}
         latch_p    {w 8.0  l 0.15}
         latch_n    {w 2.0  l 0.15}
         reset      {w 0.42 l 0.15}

@@ -18,7 +18,7 @@ C {devices/ipin.sym} -400 240 0 0 {name=p8 lab=TRIMP[4:0]}
 C {devices/ipin.sym} -400 280 0 0 {name=p9 lab=TRIMN[4:0]}
 T {Clock inverter} -80 -180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCKP
-W=2.0
+W=4.0
 L=0.15
 nf=1
 mult=1
@@ -51,7 +51,7 @@ N 20 200 100 200 {lab=VSS}
 C {devices/lab_pin.sym} 100 200 0 1 {name=l8 lab=VSS}
 T {Tail and input pair} 560 -180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MT
-W=4.0
+W=8.0
 L=0.15
 nf=1
 mult=1
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 820 60 0 1 {name=l11 lab=tail}
 N 820 0 900 0 {lab=VDD}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l12 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 640 200 0 0 {name=MIP
-W=32.0
+W=44.0
 L=0.15
 nf=1
 mult=1
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 660 260 0 1 {name=l15 lab=xp}
 N 660 200 740 200 {lab=VDD}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l16 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=MIM
-W=32.0
+W=44.0
 L=0.15
 nf=1
 mult=1
