@@ -1,6 +1,5 @@
 # Valdra build and sign-off
 
-SHELL := /bin/bash
 TCLSH ?= tclsh
 MAGIC ?= magic
 SIGNOFF ?= signoff

@@ -171,17 +171,22 @@ offset shifts.
 
 With the gate on the trim pin instead, one unit moved the offset by 1.86 mV
 at 27 C in an earlier exploratory run. The step is inside 1.4 mV at every
-temperature. The range falls short of about 14 mV at -40 C, as case C2
-predicts, so the trim is sized again with the trimmed rows in step 6.
+temperature. These runs used the first-cut pair (32 um) and tail (4 um)
+and were not repeated with the final sizes. The range falls short of about
+14 mV at -40 C, as case C2 predicts, so the trim is sized again with the
+trimmed rows in step 6.
 
-The input pair is 32 um on each side at L = 0.15 um (4.8 um2). On the
-schematic netlist, ``signoff sim --schematic --samples 40`` of the offset
-bench gave a sigma of 3.45 mV, and 4.83 mV with the pair halved. An
-exploratory run with the pair 12.5 times wider left 1.49 mV, which puts about
-11 % of the variance outside the pair once the wide pair's own share is taken
-off, mostly in the latch PMOS (widened to 8 um for this reason). L = 0.2 um
-was not used because the decision at ff -40 C then took 9 to 12 ns. The
-figures on the extracted comparator are those of the sign-off run.
+The input pair is 44 um on each side at L = 0.15 um (6.6 um2), with an 8 um
+tail. It was closed on the offset bench over the 40 sign-off samples of the
+extracted comparator, where a 32 um pair read 4.05 mV. With 44 um the sign-off
+run of ``make`` reads 3.40 mV, and the halved-pair fault reads 4.68 mV. The
+40-sample figure moves by more than 10 % when the device count of the
+extracted netlist changes, because the draws then fall on other devices, so
+the margin to the 4 mV row is thin in both directions. An exploratory run on
+the first-cut schematic with the pair 12.5 times wider left 1.49 mV, which
+puts about 11 % of the variance outside the pair, mostly in the latch PMOS
+(widened to 8 um for this reason). L = 0.2 um was not used because the
+decision at ff -40 C then took 9 to 12 ns.
 
 The floating rails have 25 fF from each rail to ground, 0.5 fC of common-mode
 switch injection, and 100 fF between them in the offset bench (as at
