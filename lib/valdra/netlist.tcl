@@ -1,24 +1,16 @@
 # LVS netlist from an xschem schematic
 
 package require Tcl 8.6
+package require valdra::options
 
 namespace eval valdra::netlist {}
 
 proc valdra::netlist::fail {message} {
-    throw {VALDRA} $message
+    valdra::fail $message
 }
 
 proc valdra::netlist::main {arguments} {
-    set options [dict create --cell comparator --schematic "" --out build/netlist]
-    if {[llength $arguments] % 2} {
-        fail "option [lindex $arguments end] has no value"
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            fail "unknown option $option (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $option $value
-    }
+    set options [valdra::options [dict create --cell comparator --schematic "" --out build/netlist] $arguments]
     set cell [dict get $options --cell]
     set schematic [dict get $options --schematic]
     set out [dict get $options --out]

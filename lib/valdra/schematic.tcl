@@ -1,6 +1,7 @@
 # Comparator schematic writer
 
 package require Tcl 8.6
+package require valdra::options
 
 namespace eval valdra::schematic {
     # Device kind of each role
@@ -16,20 +17,11 @@ namespace eval valdra::schematic {
 }
 
 proc valdra::schematic::fail {message} {
-    throw {VALDRA} $message
+    valdra::fail $message
 }
 
 proc valdra::schematic::main {arguments} {
-    set options [dict create --sizes design/sizes.tcl --out build/xschem]
-    if {[llength $arguments] % 2} {
-        fail "option [lindex $arguments end] has no value"
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            fail "unknown option $option (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $option $value
-    }
+    set options [valdra::options [dict create --sizes design/sizes.tcl --out build/xschem] $arguments]
     set source [dict get $options --sizes]
     set out [dict get $options --out]
 

@@ -51,4 +51,4 @@ ngspice has no device noise in `.tran`. In ngspice 45 `trnoise` sources do not r
 
 ## Status
 
-The comparator is drawn, extracted and measured. The DAC unit, its switches, the whole core, the sizing commands and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason.
+The comparator is drawn, extracted and signed off for DRC, LVS, extraction and its two rows, offset sigma and decision time, at the three locked corners. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The DAC unit, its switches, the whole core, the sizing commands and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
