@@ -33,11 +33,16 @@ netlist: schematic
 	for cell in $(CELLS); do $(TCLSH) bin/valdra netlist --cell $$cell || exit 1; done; \
 	echo "== netlists took $$(( $$(date +%s) - start )) s"
 
+# Magic exits 0 even when its script fails, so the old GDS is removed first
+# and the log is searched for the error
 layout:
 	@start=$$(date +%s); echo "== layouts"; mkdir -p build/layout; \
 	for cell in $(CELLS); do \
+	  rm -f build/layout/$$cell.gds build/layout/$$cell.mag; \
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null > build/layout/$$cell.log 2>&1 \
 	    || { tail -n 30 build/layout/$$cell.log; echo "layout of $$cell failed"; exit 1; }; \
+	  if grep -q "^Error" build/layout/$$cell.log; then \
+	    tail -n 30 build/layout/$$cell.log; rm -f build/layout/$$cell.gds; echo "layout of $$cell failed"; exit 1; fi; \
 	  test -s build/layout/$$cell.gds || { tail -n 30 build/layout/$$cell.log; echo "layout of $$cell wrote no GDS"; exit 1; }; \
 	done; \
 	echo "== layouts took $$(( $$(date +%s) - start )) s"
