@@ -61,9 +61,18 @@ proc read_netlist {path} {
             }
             .ends {}
             x* {
-                lassign $words name drain gate source body model
+                # A MIM capacitor has two plates, a transistor four terminals
+                if {[string match *cap_mim* [lindex $words 3]]} {
+                    lassign $words name top bottom model
+                    set nets [list $top $bottom]
+                    set first 4
+                } else {
+                    lassign $words name drain gate source body model
+                    set nets [list $drain $gate $source $body]
+                    set first 6
+                }
                 set parameters {}
-                foreach word [lrange $words 6 end] {
+                foreach word [lrange $words $first end] {
                     if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
                         error "$path: unparsed parameter $word of $name"
                     }
@@ -75,7 +84,7 @@ proc read_netlist {path} {
                     }
                 }
                 lappend devices [dict create name $name model $model \
-                    nets [list $drain $gate $source $body] parameters $parameters]
+                    nets $nets parameters $parameters]
             }
             default {
                 error "$path: unparsed card: $card"
@@ -170,13 +179,14 @@ test schematic-2.3 {the netlist has the reference devices on the same nets} -bod
     set built [connections [read_netlist $work/netlist/comparator.spice]]
     set wanted [connections [read_netlist $cases/comparator_reference.spice]]
     list [llength $built] [expr {$built eq $wanted}]
-} -result {99 1}
+} -result {101 1}
 
-test schematic-2.4 {every device is a single kit transistor, with no m or nf above 1} -body {
+test schematic-2.4 {every device is a single kit transistor or MIM, with no m or nf above 1} -body {
     set odd {}
+    set kit {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__cap_mim_m3_1}
     foreach device [dict get [read_netlist $work/netlist/comparator.spice] devices] {
         set parameters [dict get $device parameters]
-        if {[dict get $device model] ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}} {
+        if {[dict get $device model] ni $kit} {
             lappend odd [dict get $device name]
         }
         foreach key {m nf mult} {
@@ -205,6 +215,7 @@ test schematic-2.5 {every role takes its own size, and trim_bits sets the ports 
     {sky130_fd_pr__pfet_01v8 w=0.7 l=0.15} 6
     {sky130_fd_pr__nfet_01v8 w=0.55 l=0.15} 6
     {sky130_fd_pr__nfet_01v8 w=0.45 l=0.18} 14
+    {sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.7} 2
 }]]
 
 test schematic-2.6 {the netlist names its generator and holds no models} -body {

@@ -8,7 +8,11 @@ namespace eval valdra::schematic {
     variable roles {
         clock_n nfet clock_p pfet tail pfet pair pfet latch_p pfet latch_n nfet
         reset nfet out_p pfet out_n nfet trim_inv_p pfet trim_inv_n nfet trim_unit nfet
+        cancel_cap mim
     }
+
+    # Smallest drawn W and L of each device kind, in um (the MIM's from capm.1)
+    variable minimums {nfet {0.42 0.15} pfet {0.42 0.15} mim {1.0 1.0}}
     variable xschem_version 3.4.7
 
     # Records of the drawing being typed out, and its label count
@@ -46,6 +50,7 @@ proc valdra::schematic::main {arguments} {
 
 proc valdra::schematic::read_sizes {path} {
     variable roles
+    variable minimums
     if {![file isfile $path]} {
         fail "$path: no such sizes file"
     }
@@ -82,7 +87,7 @@ proc valdra::schematic::read_sizes {path} {
         if {![is_dict $device]} {
             fail "$path: comparator role $role is not a dict: $device"
         }
-        foreach key {w l} minimum {0.42 0.15} {
+        foreach key {w l} minimum [dict get $minimums [dict get $roles $role]] {
             if {![dict exists $device $key]} {
                 fail "$path: comparator role $role has no $key"
             }
@@ -172,6 +177,13 @@ proc valdra::schematic::device {name kind width length x y drain gate source bod
     stub [expr {$x + 20}] $y 80 0 $body
 }
 
+# Place one kit MIM capacitor, top plate (c0) up
+proc valdra::schematic::capacitor {name width length x y top bottom} {
+    emit "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name\nmodel=cap_mim_m3_1\nW=$width\nL=$length\nMF=1\nspiceprefix=X\n}"
+    stub $x [expr {$y - 30}] 0 -30 $top
+    stub $x [expr {$y + 30}] 0 30 $bottom
+}
+
 proc valdra::schematic::role_device {comparator role name x y drain gate source body} {
     variable roles
     device $name [dict get $roles $role] [dict get $comparator $role w] [dict get $comparator $role l] \
@@ -229,6 +241,14 @@ proc valdra::schematic::schematic_text {comparator source} {
     foreach net {xp xm lp lm} column {0 1 0 1} line {0 0 1 1} {
         role_device $comparator reset MR$net [expr {$x + $column * $pitch}] [expr {$line * $row}] \
             $net clkb VSS VSS
+    }
+
+    # Kickback cancellation, falling clkb against the pair's channel charge
+    set x [expr {-2 * $pitch}]
+    text [expr {$x - 80}] [expr {$row + 160}] "Kickback cancellation"
+    foreach name {CKP CKM} rail {VIP VIM} column {0 1} {
+        capacitor $name [dict get $comparator cancel_cap w] [dict get $comparator cancel_cap l] \
+            [expr {$x + $column * $pitch / 2}] [expr {2 * $row + 160}] clkb $rail
     }
 
     # Output inverters

@@ -1,4 +1,4 @@
-* Reference comparator netlist, written by the stand-in script build/ref/write_ref.tcl from the first-cut sizes that tests/cases/sizes_reference.tcl repeats, and kept fixed as a test input
+* Reference comparator netlist of the first-cut sizes that tests/cases/sizes_reference.tcl repeats, first written by a stand-in script and kept fixed as a test input, with the two kickback cancellation capacitors added since
 .subckt comparator VDD VSS VIP VIM CLKC OUTP OUTM TRIMP[4] TRIMP[3] TRIMP[2] TRIMP[1] TRIMP[0] TRIMN[4] TRIMN[3] TRIMN[2] TRIMN[1] TRIMN[0]
 XMCKN clkb CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMCKP clkb CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
@@ -99,4 +99,6 @@ XMTCM4_12 trimmb4 xm trimmb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMTCM4_13 trimmb4 xm trimmb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMTCM4_14 trimmb4 xm trimmb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMTCM4_15 trimmb4 xm trimmb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XCKP clkb VIP sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 m=1
+XCKM clkb VIM sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 m=1
 .ends comparator

@@ -14,6 +14,7 @@ set sizes {
         trim_inv_p {w 0.7  l 0.15}
         trim_inv_n {w 0.55 l 0.15}
         trim_unit  {w 0.45 l 0.18}
+        cancel_cap {w 1.6  l 1.7}
         trim_bits  3
     }
     dac {

@@ -13,6 +13,7 @@ set sizes {
         trim_inv_p {w 0.42 l 0.15}
         trim_inv_n {w 0.42 l 0.15}
         trim_unit  {w 0.42 l 0.15}
+        cancel_cap {w 1.5  l 1.5}
         trim_bits  5
     }
 }
