@@ -1,15 +1,17 @@
 Comparator decision time at half an LSB of step 8
 
 * The rail capacitance to ground and the injected charge are estimates until
-* the whole core is extracted.
-* cdiff is eight unit capacitors, as in the eighth step. The window runs past
-* the limit of the decision_time row, so a slow decision is timed, not lost.
+* the whole core is extracted. cgnd counts only what lies outside the
+* comparator, whose input capacitance is in its own netlist.
+* cdiff is eight unit capacitors, as in the eighth step. The window is the
+* converter's whole evaluate phase, so a slow decision is timed, not lost.
 .param cgnd=25f cdiff=800f qinj=0.5f
 .param overdrive=0.8789m
-.param tclock=2n tedge=0.2n twindow=15n tinject=0.1n cload=5f
+.param tclock=2n tedge=0.2n twindow=30n tinject=0.1n cload=5f
 .csparam supply={vdd}
 .csparam tstop={tclock+twindow}
 .csparam overdrive={overdrive}
+.csparam cgnd={cgnd}
 
 * drive the supply and the differential input
 vsupply vdd 0 {vdd}
@@ -37,6 +39,14 @@ cloadm outm 0 {cload}
 
 .control
 set num_threads=1
+let cgnd_ff = 1e15 * cgnd
+print cgnd_ff
+
+* End each transient once an output has fallen below the level that the
+* timing needs, so that a fast decision costs no more than a short window
+let vstop = 0.2 * supply
+stop when v(outp) < $&vstop
+stop when v(outm) < $&vstop
 
 * The range is shifted by 10 uV so that no step lands exactly on the trip
 * point of a symmetric comparator, where the latch would stay balanced.

@@ -1,13 +1,15 @@
 Comparator input-referred offset
 
 * The rail capacitance to ground and the injected charge are estimates until
-* the whole core is extracted.
+* the whole core is extracted. cgnd counts only what lies outside the
+* comparator, whose input capacitance is in its own netlist.
 * cdiff is the input capacitor alone, as in the first step, where kickback
 * moves the rails most.
 .param cgnd=25f cdiff=100f qinj=0.5f
-.param tclock=2n tedge=0.2n twindow=6n tinject=0.1n cload=5f
+.param tclock=2n tedge=0.2n twindow=30n tinject=0.1n cload=5f
 .csparam supply={vdd}
 .csparam tstop={tclock+twindow}
+.csparam cgnd={cgnd}
 
 * drive the supply and the differential input
 vsupply vdd 0 {vdd}
@@ -35,6 +37,14 @@ cloadm outm 0 {cload}
 
 .control
 set num_threads=1
+let cgnd_ff = 1e15 * cgnd
+print cgnd_ff
+
+* End each transient once an output has fallen, so that the converter's
+* whole evaluate phase is the window but a fast decision costs no more
+let vstop = 0.2 * supply
+stop when v(outp) < $&vstop
+stop when v(outm) < $&vstop
 
 * The range is shifted by 10 uV so that no step lands exactly on the trip
 * point of a symmetric comparator, where the latch would stay balanced.

@@ -8,10 +8,10 @@ only faults they could show. Every finding was then fixed in the plan, and
 no limit was eased. A second review worked further cases through the fixed
 plan.
 
-Coverage is given as the project stands after build step 1 (the comparator),
-with steps numbered as in the plan's build order. A row that is not built yet
-stands in ``signoff/pending`` under ``valdra:`` until its step lands, so you
-can read there what is still open.
+Coverage is given as the project stands after build step 1 (the comparator)
+and its repair for the cold, with steps numbered as in the plan's build
+order. A row that is not built yet stands in ``signoff/pending`` under
+``valdra:`` until its step lands, so you can read there what is still open.
 
 Findings
 --------
@@ -143,6 +143,80 @@ Second review
        unchanged 15 uW limit.
      - Not built yet (step 5).
 
+Second turn
+-----------
+
+The plan's new parts were read again against the requirements and the
+measured comparator. These findings were fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Each rail's capacitance Cg to ground is sampled with C0, so every
+       transition moves by 1/(1+k) with k = Cg/(2 Cunit). A 100 fF rail
+       capacitor with 100 fF units shrinks the full scale to +/-1.2 V, and
+       the 10 pF that removed the lift in a probe to +/-35 mV, while DNL,
+       INL, decision and kickback read easier.
+     - high
+     - No rail capacitance is added to mend the comparator. The cold
+       decision is mended at the pair by the kickback cancellation
+       capacitors (see Comparator below). The loop prints the full scale,
+       which becomes a row of the project's own.
+     - ``crossing_decision_cold`` with 25 fF per rail. The full-scale row
+       comes with the behavioural loop (step 5) and stands in
+       ``signoff/pending`` as ``valdra:review:full_scale``.
+   * - R12
+     - Sizing every switch for ss -40 C by width alone takes about
+       1,350 um of gate, more than 20 uW of drive and about 0.9 nA of
+       sampling-switch leakage at ss 125 C.
+     - high
+     - A leakage ceiling at ss 125 C and ff 125 C and a 4 uW share for the
+       switches and their inverters bound every switch size. A crossing is
+       closed inside them or listed.
+     - Not built yet. ``valdra size`` (step 3) and the DAC unit (step 2).
+   * - R13
+     - SAMPLE decoded from the state register rises during S7's
+       evaluation, and the test pair 10110010 and 01001101 lets a
+       bit-reversed FSM with an inverted comparator pass.
+     - high
+     - SAMPLE falls at least 1 ns before CLKC rises, RS opens at least
+       1 ns before the same unit's rail switch closes, rail switches change
+       only while CLKC is low, and the test codes are 11010000 and
+       01100111.
+     - Not built yet. The FSM and its bench come with the bench writer
+       (step 4).
+   * - R14
+     - A 30 ns window on every offset transient makes about 1,700
+       transients four times longer, and a noise bench that runs until its
+       scatter is small enough needs about 9,400 decisions near 0.95 mV.
+     - medium
+     - Each transient of the offset, decision, kickback and energy benches
+       ends once an output has fallen (``stop when``), with the
+       converter's whole 30 ns evaluate phase as the window. The noise
+       bench's decision count is fixed in advance.
+     - Tests ``benches-2.1`` (a 29 ns decision is timed) and
+       ``benches-2.2`` (a 31 ns one gives no figure). The noise bench
+       comes in step 5.
+   * - R15
+     - The comparator's input capacitance is already in its extracted
+       netlist, and no step has all nine units on the rails, so adding
+       both to the bench's 25 fF could pass the cold row in the bench while
+       the core misses it.
+     - medium
+     - Each bench takes only what lies outside the comparator, with the
+       switches set as at its step, and prints it (``cgnd_ff``). It stays
+       25 fF until the core is extracted.
+     - The printed ``cgnd_ff`` of every comparator bench. The decision
+       inside the extracted core comes in step 6 and stands in
+       ``signoff/pending`` as ``valdra:review:decision_in_core``.
+
 Comparator
 ----------
 
@@ -195,3 +269,13 @@ These values are estimates until the core is extracted. Note that at the
 crossing ss -40 C, which is not a locked corner, an exploratory decision took
 about 16.5 ns, over the 10 ns row. The crossings are run in step 8 and stand
 in ``signoff/pending`` until then.
+
+The cold decision was mended at the pair, as R11 asks. Two MIM capacitors of
+1.5 x 1.5 um (about 6 fF with their wiring) join the inverted clock to each
+input, so the falling clkb removes the charge that the pair's forming
+channels lift the rails with. On the extracted cell the decision at
+0.8789 mV now takes 3.05 ns at tt -40 C and 3.92 ns at ss -40 C, where the
+previous cell did not decide near its trip point within the 30 ns evaluate
+phase. The capacitors add about 0.028 to k, and 0.075 to 0.10 pJ to the
+energy a decision. The figures and the fixes that were rejected are in the
+comparator's design note, under Kickback cancellation and Results.

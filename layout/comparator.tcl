@@ -23,6 +23,13 @@ if {$segments % 4 || $fingers % 2} {
 }
 set bits [dict get $c trim_bits]
 
+# Check the cancellation capacitor against capm.1
+set capw [w cancel_cap]
+set capl [l cancel_cap]
+if {$capw < 1.0 || $capl < 1.0} {
+    error "comparator: cancel_cap is $capw x $capl um, but capm.1 needs at least 1.0 um on each side"
+}
+
 # Split each device into fingers
 set wa [expr {[w pair] / ($segments / 2 * $fingers)}]
 set wtail [expr {[w tail] / 4.0}]
@@ -449,6 +456,44 @@ dev::hwire metal2 $yreset [expr {-$lpx - $P}] [expr {$lpx + $P}]
 # Run the clkb trunk down the axis
 dev::vwire metal3 0 $yreset $yclkb 0.40
 foreach y [list $yclkb $ybar [expr {$ye + $wclockn / 2.0}] $yreset] { dev::via2 0 $y }
+
+# Draw the kickback cancellation capacitors over the trunk columns, CKP on
+# the VIP side and CKM mirrored on the VIM side. They hang from just under
+# the top n-tap and grow down and out, so that the plate covers both gate
+# tracks even at the 1.0 um minimum.
+say [format "drawing the kickback capacitors, %.2f x %.2f um" $capw $capl]
+set capinner [expr {-$trunk}]
+set capouter [expr {$capinner - $capw}]
+set captop [expr {$ya + 1.25}]
+set capbottom [expr {$captop - $capl}]
+set capx [expr {($capinner + $capouter) / 2.0}]
+set platevia [expr {$capinner + 0.25}]
+if {$capbottom - ($ya - $wa / 2.0 + 0.45) < 1.34} {
+    error "comparator: cancel_cap comes within 1.34 um (capm.11) of the xp and xm trunks"
+}
+if {$capouter - 0.14 < $ringx + 0.41} {
+    error "comparator: cancel_cap is too wide for the cell"
+}
+
+# Both gate tracks span the axis, so exact mirror routes would land on the
+# same net. Each plate meets its own track level instead, and the two routes
+# differ only by the 0.45 um between the tracks.
+foreach side {1 -1} track [list $ygate [expr {$ya + 0.77}]] {
+    set dev::flip $side
+    dev::mim $capouter $capbottom $capinner $captop
+
+    # Widen the bottom plate towards the pair for its via 2, which must keep
+    # 0.1 um from capm, and take it down to the end of its gate track
+    dev::rect metal3 $capinner [expr {$capbottom - 0.14}] [expr {$platevia + 0.2}] [expr {$captop + 0.14}]
+    dev::via2 $platevia $track
+    dev::hwire metal2 $track $platevia [lindex $vip 0]
+
+    # Bring clkb from the trunk round the pair to the top plate
+    dev::hwire metal4 $yclkb 0 $capx 0.40
+    dev::vwire metal4 $capx $yclkb [expr {$capbottom + 0.3}] 0.40
+}
+set dev::flip 1
+dev::via3 0 $yclkb
 
 # Cross-couple the latch between the PMOS and NMOS rows
 dev::hwire metal2 $ylp [source_x 0] [expr {$lpx + $P}]

@@ -73,6 +73,23 @@ proc dev::via2 {x y} {
     square via2 $x $y 0.28
 }
 
+# Draw via 3 with its metal 3 and metal 4 reaching past it on every side
+proc dev::via3 {x y} {
+    square metal3 $x $y 0.40
+    square metal4 $x $y 0.40
+    square via3 $x $y 0.32
+}
+
+# Draw a MIM capacitor from its capm box: the metal 3 bottom plate around it,
+# and the top plate contact with its metal 4. The contact is inset by the
+# 0.08 um of capm.4, which also gives the kit deck's 0.14 um around each cut.
+proc dev::mim {x0 y0 x1 y1} {
+    rect metal3 [expr {$x0 - 0.14}] [expr {$y0 - 0.14}] [expr {$x1 + 0.14}] [expr {$y1 + 0.14}]
+    rect mimcap $x0 $y0 $x1 $y1
+    rect metal4 [expr {$x0 + 0.02}] [expr {$y0 + 0.02}] [expr {$x1 - 0.02}] [expr {$y1 - 0.02}]
+    rect mimcapcontact [expr {$x0 + 0.08}] [expr {$y0 + 0.08}] [expr {$x1 - 0.08}] [expr {$y1 - 0.08}]
+}
+
 # Label a port on metal, with its place in the port order
 proc dev::pin {text layer x0 y0 x1 y1 index} {
     setbox $x0 $y0 $x1 $y1

@@ -1,8 +1,11 @@
 * Behavioural stand-in of the comparator
 
-* The test header sets standin_offset (V) and standin_delay_pos and
-* standin_delay_neg, the clock-to-output delays of a high and a low decision.
 .subckt comparator VDD VSS VIP VIM CLKC OUTP OUTM TRIMP[4] TRIMP[3] TRIMP[2] TRIMP[1] TRIMP[0] TRIMN[4] TRIMN[3] TRIMN[2] TRIMN[1] TRIMN[0]
+
+* Tests rewrite this line: offset (V), clock-to-output delay of a high and of
+* a low decision, the charge left on the rails after each, and the charge
+* drawn from the supply in each evaluate phase
+.param standin_offset=0 standin_delay_pos=2n standin_delay_neg=2n standin_kick_high=0 standin_kick_low=0 standin_charge=0 standin_window=30n
 
 * delay the clock once for each decision
 eclock clock VSS CLKC VSS 1
@@ -11,8 +14,20 @@ rpos clockpos VSS 50
 tneg clock VSS clockneg VSS z0=50 td={standin_delay_neg}
 rneg clockneg VSS 50
 
-* decide on the input beyond the offset
+* decide on the input beyond the offset, held from the clock edge
 bdecide decide VSS v = u(v(VIP, VIM) - standin_offset)
-boutp OUTP VSS v = v(VDD, VSS) - (1 - v(decide, VSS)) * v(clockneg, VSS)
-boutm OUTM VSS v = v(VDD, VSS) - v(decide, VSS) * v(clockpos, VSS)
+bclockb clockb VSS v = v(VDD, VSS) - v(CLKC, VSS)
+shold decide held clockb VSS holdswitch
+chold held VSS 1p
+.model holdswitch sw vt={0.5 * 1.8} vh=0 ron=1 roff=1e15
+boutp OUTP VSS v = v(VDD, VSS) - (1 - v(held, VSS)) * v(clockneg, VSS)
+boutm OUTM VSS v = v(VDD, VSS) - v(held, VSS) * v(clockpos, VSS)
+
+* Spread the charge left on the rails over the evaluate phase, half into
+* each rail with opposite signs, so that it does not move the held decision
+bkickp VSS VIP i = v(CLKC, VSS) / v(VDD, VSS) * (v(held, VSS) * standin_kick_high + (1 - v(held, VSS)) * standin_kick_low) / (2 * standin_window)
+bkickm VIM VSS i = v(CLKC, VSS) / v(VDD, VSS) * (v(held, VSS) * standin_kick_high + (1 - v(held, VSS)) * standin_kick_low) / (2 * standin_window)
+
+* draw the supply charge over the evaluate phase
+bsupply VDD VSS i = v(CLKC, VSS) / v(VDD, VSS) * standin_charge / standin_window
 .ends comparator

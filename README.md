@@ -47,8 +47,8 @@ Generated files that are committed (the schematics) name their generator in the 
 
 ## Noise in transient benches
 
-ngspice has no device noise in `.tran`. In ngspice 45 `trnoise` sources do not repeat under a fixed `.option seed`, while Gaussian `trrandom` sources do. A figure that gates sign-off must repeat, so gating benches use `trrandom` in place of `trnoise`, and `trnoise` is kept for figures that are only reported. The offset and decision benches carry no noise sources at all.
+ngspice has no device noise in `.tran`. In ngspice 45 `trnoise` sources do not repeat under a fixed `.option seed`, while Gaussian `trrandom` sources do. A figure that gates sign-off must repeat, so gating benches use `trrandom` in place of `trnoise`, and `trnoise` is kept for figures that are only reported. The offset, decision, kickback and energy benches carry no noise sources at all.
 
 ## Status
 
-The comparator is drawn, extracted and signed off for DRC, LVS, extraction and its two rows, offset sigma and decision time, at the three locked corners. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The DAC unit, its switches, the whole core, the sizing commands and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
+The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma and decision time at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The DAC unit, its switches, the whole core, the sizing commands and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.

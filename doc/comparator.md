@@ -4,6 +4,8 @@ The comparator of the PRS core is the dynamic latch of the thesis's section 3.3,
 
 CLKC high evaluates. OUTP stays high when VIP is above VIM by more than the offset, and OUTM falls.
 
+Two MIM capacitors (CKP and CKM) join clkb to VIP and to VIM. They cancel most of the common-mode kickback of the input pair, which is described under Kickback cancellation below.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -32,29 +34,69 @@ The sizes are in `design/sizes.tcl`. The schematic (`design/xschem/comparator.sc
 | clock inverter, P and N | 4, 1 | 0.15 |
 | output inverters, P and N | 0.84, 0.42 | 0.15 |
 | trim unit | 0.42 | 0.15 |
+| kickback cancellation MIM, each side | 1.5 | 1.5 |
 
-The pair was widened from 32 um to 44 um on the offset bench of the extracted cell, and the tail from 4 um to 8 um for decision time at ff -40 C. L = 0.15 um is used because at L = 0.2 um the pfet is too slow at ff -40 C.
+The pair was widened from 32 um to 44 um on the offset bench of the extracted cell, and the tail from 4 um to 8 um for decision time at ff -40 C. L = 0.15 um is used because at L = 0.2 um the pfet is too slow at ff -40 C. The MIM's W and L are the sides of its capm, about 5.6 fF each with the kit's area and edge terms.
+
+## Kickback cancellation
+
+The rails VCP and VCM float while the comparator evaluates, with only tens of fF to ground beside the comparator's own input capacitance. When CLKC rises, the tail pulls the pair's sources from about 1.4 V to 1.78 V and the pair's channels form, and the gate charge that they take lifts both rails. As the integration nodes rise, the pair's gate-drain capacitance lifts them further. At -40 C the pfet threshold is higher, so a rail lifted by 0.12 to 0.15 V leaves the pair in weak inversion and the decision slows down by an order of magnitude. The lift is a common-mode step, so the input capacitors between the rails do not hold it.
+
+CKP and CKM inject the opposite charge. clkb falls from VDD to VSS as the tail turns on, so each capacitor pulls its rail down by about C x 1.8 V over the rail's total capacitance, at the same moment as the pair lifts it. Because the capacitors are linear, they remove the same charge at every corner, which is more than enough in the cold, where the lift is smallest and does most harm, and leaves part of the larger lift at hot corners, where the decision is fast anyway. clkb rises again at the reset, which returns the charge, so the rails keep no common-mode residue.
+
+Note that each capacitor is also part of its rail's capacitance while the DAC tracks, because clkb is then held at VDD. With 100 fF units this adds 0.028 to k = Cg/(2 Cunit) and shrinks the full scale by about 2.7 %. The capacitors were chosen over the alternatives below for that reason too, because none of them adds less rail capacitance for the same decision time. Extra capacitance from the rails to ground is not used, because it shrinks the full scale by far more and only makes the decision and kickback rows read easier.
+
+These fixes were compared with single transients outside CI, at 1 mV of input from zero, on the extracted cell of the previous layout with the added elements put into its netlist. The decision time is from CLKC at half supply to the first output at half supply, and the energy is the VDD energy of one evaluate and reset cycle.
+
+| Fix | tt -40 C | ss -40 C | Energy at tt 27 C |
+|---|---|---|---|
+| none | 16.3 ns | no decision in 30 ns | 0.495 pJ |
+| pfet on each rail, source and drain on clkb, 8/0.15 um | 8.5 ns | 20.6 ns | 0.537 pJ |
+| pfet on each rail, source and drain on clkb, 24/0.15 um | 3.5 ns | 7.7 ns | 0.617 pJ |
+| pfet on each rail, source and drain on clkb, 7.2/0.5 um | 8.6 ns | 20.7 ns | 0.536 pJ |
+| capacitor from clkb to each rail, 3 fF | 5.3 ns | 11.6 ns | 0.529 pJ |
+| capacitor from clkb to each rail, 4 fF | 3.9 ns | 8.1 ns | 0.539 pJ |
+| capacitor from clkb to each rail, 5 fF | 3.0 ns | 5.8 ns | 0.551 pJ |
+| capacitor from clkb to each rail, 7.5 fF | 1.9 ns | 3.0 ns | 0.580 pJ |
+
+A pfet on each rail with its source and drain on clkb releases a charge that tracks the pair's threshold, which seemed the better match at first. It cancels least in the cold, however, because its channel charge falls with the threshold, and its junctions on clkb cost energy without cancelling anything. The linear capacitor gives the same decision time for about half the added energy. A tail of 4 um in place of 8 um was also tried on the fixed cell, and saved about 0.025 pJ a decision for about 0.9 ns more at ss -40 C. It was not taken, because it does not close the energy budget either.
 
 ## Layout
 
 `layout/comparator.tcl` draws the cell with the procedures of `layout/devices.tcl`. The input pair is one row of ABBA segments, every device row ends in a dummy on each side, and the cell sits in a closed p+ guard ring on VSS with n+ taps on VDD along the n-well. The xp and xm tracks, and the lp and lm tracks, have equal length. The cell measures 787 um2.
 
+The two cancellation capacitors sit over the empty n-well on either side of the pair, mirrored about the axis. Their metal3 bottom plates reach the VIP and VIM gate tracks through via2 and metal2, and clkb reaches their top plates in metal4 from the clkb trunk on the axis. The two bottom-plate routes cannot be exact mirror images, because both gate tracks span the axis, so they meet their tracks 0.45 um apart in height. The extracted capacitance from clkb to each input is 6.02 fF (VIP) and 6.04 fF (VIM) with the wiring.
+
 ## Testbenches
 
-Both benches drive the comparator from floating rails, because in the core VCP and VCM carry only tens of fF to ground and the comparator's own kickback lifts their common mode during the evaluation. Each rail has 25 fF to ground, the rails are joined by 100 fF in the offset bench (the input capacitor alone) and 800 fF in the decision bench (the eighth step), and 0.5 fC of common-mode switch injection enters each rail when the sampling switches open. These are estimates until the whole core is extracted. Neither bench carries noise sources.
+Every bench drives the comparator from floating rails, because in the core VCP and VCM carry only tens of fF to ground and the comparator's own kickback moves them during the evaluation. Each rail has 25 fF to ground, which counts only what lies outside the comparator, because the comparator's input capacitance is in its extracted netlist. Each bench prints this value as `cgnd_ff`. It stays at 25 fF until the whole core is extracted, and then takes the rails' capacitance with the switches set as at the bench's step. The rails are joined by 100 fF in the offset and first kickback steps (the input capacitor alone, step 1) and 800 fF in the decision bench and the second kickback step (step 8), and 0.5 fC of common-mode switch injection enters each rail when the sampling switches open. No bench carries noise sources.
+
+Each transient may run for the converter's whole 30 ns evaluate phase, and ends as soon as an output has fallen below 0.36 V (ngspice's `stop when`). A slow decision near the trip point is therefore timed, while a fast one costs no more than before. A comparator that has not decided by the end of the phase fails the bench.
 
 | Bench | Method | Figure |
 |---|---|---|
 | `benches/offset.sp` | bisection of the differential input over +/-30 mV in 12 steps, one evaluation each | `vos_mv` |
 | `benches/decision.sp` | the trip point by the same bisection, then 0.8789 mV beyond it on each side | `tdec_ns`, the slower side |
+| `benches/kickback.sp` | the trip point to 0.25 mV, then inputs 1 mV and 10 mV beyond it on each side at steps 1 and 8. The rails' difference is taken at the clock edge and again at the end of the 30 ns reset phase that follows, and the change is multiplied by the step number | `residue_lsb`, the worst of the eight |
+| `benches/energy.sp` | two cycles of 30 ns evaluate and 30 ns reset at 1 mV of input, the second measured | `e_pj`, VDD times the supply charge |
 
 ## Results
 
-The figures below come from the sign-off run of `make` on the extracted cell (parasitics "c").
+The figures below come from `signoff run` of `make` on the extracted cell (parasitics "c"), except where a row says otherwise. The rows at -40 C are the project's own row `crossing_decision_cold` and the kickback and energy benches run at -40 C with `signoff sim --at temp=-40`, which keeps each corner's process, resistor and capacitor models. The ss -40 C column therefore has the MIM at its high corner. "Before" is the previous layout, without the cancellation capacitors, measured with the same benches.
 
-| Row | Limit | tt 27 C | ss 125 C | ff -40 C |
-|---|---|---|---|---|
-| Offset sigma, 40 samples | at most 4.0 mV | 3.40 mV | | |
-| Decision time at 0.8789 mV | at most 10 ns | 3.31 ns | 1.66 ns | 7.43 ns |
+| Row | Limit | Cell | tt 27 C | ss 125 C | ff -40 C | tt -40 C | ss -40 C |
+|---|---|---|---|---|---|---|---|
+| Decision time at 0.8789 mV | at most 10 ns | before | 3.31 ns | 1.66 ns | 7.43 ns | no decision near the trip point | no decision near the trip point |
+| | | after | 1.29 ns | 1.01 ns | 1.99 ns | 3.05 ns | 3.92 ns |
+| Kickback, input-referred | at most 0.1 LSB | before | 0.0068 LSB | 0.0048 LSB | 0.0104 LSB | no decision near the trip point | no decision near the trip point |
+| | | after | 0.0088 LSB | 0.0053 LSB | 0.0110 LSB | 0.0089 LSB | 0.0072 LSB |
+| Energy a decision | at most 0.48 pJ (budget) | before | 0.508 pJ | 0.557 pJ | 0.467 pJ | 0.396 pJ | no decision in each cycle |
+| | | after | 0.587 pJ | 0.655 pJ | 0.541 pJ | 0.545 pJ | 0.554 pJ |
 
-With the pair halved, the planted fault of the sign-off configuration, the offset sigma reads 4.68 mV and the row fails as it must. Note that the decision time is longest at ff -40 C, because the pfet threshold rises in the cold and the lifted rail common mode takes more of the pair's gate drive. At the crossing ss -40 C, which is not a locked corner, an exploratory run on the first-cut sizes took about 16.5 ns.
+"No decision near the trip point" means that the trip search met an input, 10 uV from the trip point, that the comparator had not decided by the end of the 30 ns evaluate phase. At 1 mV of input, a single transient of the previous cell at tt -40 C took 16.3 ns.
+
+The offset sigma over the 40 sign-off samples at tt 27 C is 3.28 mV (3.40 mV before), inside the 4.0 mV row. It lies 0.02 mV under the plan's aim of 3.3 to 3.5 mV, because the two new capacitors draw mismatch too and so reshuffle the samples. The pair was not narrowed to move it back, because the halved-pair fault still reads 4.66 mV and fails the row as it must. The input pair carries 89 % of the offset variance: the same 40 samples with the pair's threshold mismatch switched off (its devices given `mult=1e12`, which only scales the mismatch term of the kit's model) read 1.08 mV. This was run outside CI on the extracted netlist.
+
+The kickback left after the reset stays under 0.011 LSB at every corner, so the cold is not the worst case and has no row of its own. The bench measures at the end of the reset phase, when the next step begins. During the evaluation the rails' difference moves by more than a millivolt, but that step returns at the reset.
+
+The energy a decision misses the plan's budget of 0.48 pJ (8 uW at eight decisions a conversion) at every locked corner, by 36 % at ss 125 C, and the cancellation adds 0.075 to 0.10 pJ of it. About 0.04 pJ is the capacitors' own charge from clkb. Most of the rest is the pair's larger channel charge, because its gates now sit lower, and the metal4 that carries clkb to the capacitors. At 0.655 pJ the comparator takes 10.9 uW of the 15 uW power row, which leaves 4.1 uW for the switches, the references and the margin against the plan's 7 uW. The largest remaining load is the integration nodes, each with about 22 fF of wiring, mostly to the trim array. The budget row `budget_comparator_energy` stands in `signoff/pending` with its figure until the cell is redrawn.
