@@ -8,13 +8,29 @@ CONFIG := signoff/prs_core.toml
 
 CELLS := comparator
 
-.PHONY: all test unit views schematic netlist layout signoff update clean
+.PHONY: all test unit sizing views schematic netlist layout signoff update clean
 
-# Sign off the PRS core from freshly built views
-all: views signoff
+# Sign off the PRS core from freshly built sizing and views
+all: sizing views signoff
 
 # The unit tests simulate the fresh netlist, so it is built first
-test: netlist unit layout signoff
+test: sizing netlist unit layout signoff
+
+# Characterise the kit and size the core into build/sizing. The views are
+# drawn from the committed design/sizes.tcl, which sign-off holds to the
+# fresh one.
+sizing: build/sizing/sizes.tcl
+
+build/sizing/process.tcl: design/targets.tcl lib/valdra/characterise.tcl
+	@start=$$(date +%s); echo "== characterise"; mkdir -p build/sizing; \
+	$(TCLSH) bin/valdra characterise --out $@ || exit 1; \
+	echo "== characterise took $$(( $$(date +%s) - start )) s"
+
+build/sizing/sizes.tcl: build/sizing/process.tcl design/targets.tcl signoff/prs_core.limits.toml \
+		lib/valdra/size.tcl lib/valdra/prs.tcl lib/valdra/comparator.tcl
+	@start=$$(date +%s); echo "== size"; \
+	$(TCLSH) bin/valdra size --process build/sizing/process.tcl --sizes $@ --doc build/sizing/sizing.md || exit 1; \
+	echo "== size took $$(( $$(date +%s) - start )) s"
 
 unit: netlist
 	@start=$$(date +%s); echo "== unit tests"; \
@@ -52,8 +68,11 @@ signoff:
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "== signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Copy fresh schematics over the committed ones
-update: schematic
+# Copy the fresh sizing and schematics over the committed ones
+update: sizing
+	cp build/sizing/process.tcl build/sizing/sizes.tcl design/
+	cp build/sizing/sizing.md doc/
+	$(MAKE) schematic
 	cp build/xschem/*.sch build/xschem/*.sym design/xschem/
 
 clean:

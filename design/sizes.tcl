@@ -1,4 +1,4 @@
-# First-cut device sizes, not yet computed by valdra size: scaled from the thesis section 3.3 to sky130, then closed on the offset and decision benches
+# Written by tclsh bin/valdra size from the design targets, the characterised process and the specification's limits. Do not edit.
 
 # Widths and lengths are in um. A pair width is the total of one side.
 set sizes {
@@ -17,5 +17,10 @@ set sizes {
         trim_unit  {w 0.42 l 0.15}
         cancel_cap {w 1.5  l 1.5}
         trim_bits  5
+    }
+    dac {
+        unit_cap_ff 65
+        switches {
+        }
     }
 }

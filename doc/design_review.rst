@@ -37,17 +37,20 @@ Findings
        ss -40 C. At ff -40 C, tracking leaves 39 to 75 mV on C0.
      - high
      - On-resistance from 0 to 1.8 V at every corner and crossing.
-     - Not built yet. Step 2 sizes each switch role from its peak
-       on-resistance over the voltages it passes, at every corner and
-       crossing.
+     - ``valdra characterise`` sweeps every switch candidate at the three
+       locked corners and both crossings, and ``valdra size`` sizes each
+       role from its peak over its voltages. No transmission gate fits any
+       role within the leakage ceiling, so the switches stand in
+       ``signoff/pending`` until the DAC unit (step 2) brings a bootstrap.
    * - R3
      - DNL at codes 127 and 128 is 7 Vos/LSB, so a 2.01 mV residual gives a
        missing code. The plan allowed a 4 mV step.
      - high
      - Residual within 0.7 mV, step within 1.4 mV, range from the measured
        sigma (about 14 mV).
-     - Partly. The trim is drawn in step 1. The trimmed rows and the sizing
-       case with a 1.82 mV residual come in steps 3 and 6.
+     - Partly. The trim is drawn, and ``valdra size`` sizes it from the
+       measured offset (test ``prs-5.1``: a 1.82 mV residual gives 0.906
+       LSB and is refused). The trimmed rows come in step 6.
    * - R4
      - With CLKC low the pair's gm is zero, and with CLKC high the operating
        point is the latch's metastable point.
@@ -88,7 +91,8 @@ Findings
        below the 44 dB stretch row.
      - medium
      - ``valdra size`` budgets 0.6 mV rms at ss 125 C.
-     - Not built yet. Budget in step 3, spectrum bench in step 5.
+     - ``valdra size`` sizes the unit capacitor for the SNDR row with
+       0.6 mV of comparator noise. The spectrum bench comes in step 5.
    * - R10
      - With one unit at 70 fF, DNL is 0.00 LSB for C0 and +/-0.18 LSB for
        C8, so a fault on an end unit would not be caught.
@@ -180,7 +184,9 @@ measured comparator. These findings were fixed in the plan.
      - A leakage ceiling at ss 125 C and ff 125 C and a 4 uW share for the
        switches and their inverters bound every switch size. A crossing is
        closed inside them or listed.
-     - Not built yet. ``valdra size`` (step 3) and the DAC unit (step 2).
+     - ``valdra size`` refuses a role past either limit (tests
+       ``size-2.4`` to ``size-2.6``) and writes no size for it. The DAC
+       unit (step 2) must close the roles.
    * - R13
      - SAMPLE decoded from the state register rises during S7's
        evaluation, and the test pair 10110010 and 01001101 lets a

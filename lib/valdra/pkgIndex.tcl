@@ -1,3 +1,7 @@
 package ifneeded valdra::schematic 0.1 [list source [file join $dir schematic.tcl]]
 package ifneeded valdra::netlist 0.1 [list source [file join $dir netlist.tcl]]
 package ifneeded valdra::options 0.1 [list source [file join $dir options.tcl]]
+package ifneeded valdra::size 0.1 [list source [file join $dir size.tcl]]
+package ifneeded valdra::prs 0.1 [list source [file join $dir prs.tcl]]
+package ifneeded valdra::comparator 0.1 [list source [file join $dir comparator.tcl]]
+package ifneeded valdra::characterise 0.1 [list source [file join $dir characterise.tcl]]

@@ -1,0 +1,437 @@
+# Process characterisation tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {start pass error} {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root lib]
+package require valdra::characterise
+
+set cases tests/cases
+set work build/tests/characterise
+file delete -force $work
+file mkdir $work
+
+# Run bin/valdra with its progress on our stdout, and return its exit code and standard error
+proc valdra {args} {
+    global work
+    set errors [file join $work stderr.txt]
+    set code 0
+    if {[catch {exec [info nameofexecutable] bin/valdra {*}$args >@ stdout 2> $errors} output options]} {
+        set reason [dict get $options -errorcode]
+        set code [expr {[lindex $reason 0] eq "CHILDSTATUS" ? [lindex $reason 2] : -1}]
+    }
+    set channel [open $errors r]
+    set message [string trim [read $channel]]
+    close $channel
+    return [list $code $message]
+}
+
+# Evaluate a script with some environment variables changed, an empty value removing one
+proc with_environment {changes script} {
+    set saved [array get ::env]
+    try {
+        foreach {name value} $changes {
+            if {$value eq ""} {
+                unset -nocomplain ::env($name)
+            } else {
+                set ::env($name) $value
+            }
+        }
+        uplevel 1 $script
+    } finally {
+        foreach {name value} $changes {
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            } else {
+                unset -nocomplain ::env($name)
+            }
+        }
+    }
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc read_variable {path name} {
+    set interpreter [interp create -safe]
+    try {
+        $interpreter eval [slurp $path]
+        return [$interpreter eval [list set $name]]
+    } finally {
+        interp delete $interpreter
+    }
+}
+
+# Say how far a figure lies from its reference, and whether that is within the tolerance
+proc compare {what value reference tolerance} {
+    set offset [expr {($value - $reference) / $reference}]
+    puts [format "    %s: %.4g against %.4g, %+.1f %%" $what $value $reference [expr {100 * $offset}]]
+    expr {abs($offset) <= $tolerance ? "within" : "$what $value is [format %+.1f [expr {100 * $offset}]] % off $reference"}
+}
+
+set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
+set library [file join $kit sky130.lib.spice]
+
+# The lines of a kit subcircuit, from its .subckt card to its .ends
+proc subcircuit {path name} {
+    set text [slurp $path]
+    set first [string first ".subckt  $name " $text]
+    set last [string first ".ends $name\n" $text $first]
+    if {$first < 0 || $last < 0} {
+        error "$path: no subcircuit $name"
+    }
+    string range $text $first $last
+}
+
+proc kit_parameter {path name} {
+    set pattern {\m}
+    append pattern $name {\s*=\s*\{?(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)}
+    if {![regexp $pattern [slurp $path] -> value]} {
+        error "$path: no parameter $name"
+    }
+    return $value
+}
+
+# Characterise the real targets twice
+
+puts "characterise: running the command on design/targets.tcl"
+set start [clock milliseconds]
+set first [valdra characterise --targets design/targets.tcl --out $work/process.tcl --work $work/runs]
+puts "characterise: first run took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+puts "characterise: running it again for the comparison"
+set second [valdra characterise --targets design/targets.tcl --out $work/again.tcl --work $work/runs]
+
+set targets [read_variable design/targets.tcl targets]
+
+test characterise-1.1 {the command succeeds on the real targets and writes a file that parses} -body {
+    set process [read_variable $work/process.tcl process]
+    list [lindex $first 0] [dict get $process kit]
+} -result {0 sky130A}
+
+test characterise-1.2 {the file names its command, targets and kit in its first line} -body {
+    lindex [split [slurp $work/process.tcl] \n] 0
+} -result {# Written by tclsh bin/valdra characterise from design/targets.tcl and the sky130A models. Do not edit.}
+
+test characterise-1.3 {a second run writes a byte-identical file} -body {
+    list [lindex $second 0] [expr {[slurp $work/again.tcl] eq [slurp $work/process.tcl]}]
+} -result {0 1}
+
+test characterise-1.4 {the corners are those of the targets, in order} -body {
+    set process [read_variable $work/process.tcl process]
+    set wanted {}
+    dict for {name corner} [dict get $targets corners] {
+        lappend wanted $name [list {*}$corner]
+    }
+    expr {[dict get $process corners] eq $wanted ? "same" : [dict get $process corners]}
+} -result same
+
+test characterise-1.5 {every key is present and every figure is a finite number} -body {
+    set process [read_variable $work/process.tcl process]
+    set wanted {
+        {mismatch pfet} {w l samples seed avt_mv_um abeta_pct_um}
+        {mismatch nfet} {w l samples seed avt_mv_um abeta_pct_um}
+        {capacitance nfet} {l cox_ff_um2 gate_ff_um overlap_ff_um junction_ff_um}
+        {capacitance pfet} {l cox_ff_um2 gate_ff_um overlap_ff_um junction_ff_um}
+        mim {area_ff_um2 perimeter_ff_um}
+        {noise pfet} {w l vs vg vd temp frequency id_ua gm_us density_a2hz gamma}
+    }
+    set faults {}
+    foreach {path keys} $wanted {
+        foreach key $keys {
+            if {![dict exists $process {*}$path $key]} {
+                lappend faults "no $path $key"
+            } elseif {![string is double -strict [dict get $process {*}$path $key]]} {
+                lappend faults "$path $key is [dict get $process {*}$path $key]"
+            }
+        }
+    }
+    return $faults
+} -result {}
+
+test characterise-1.6 {every switch candidate has volts, kohm and leakage at every corner} -body {
+    set process [read_variable $work/process.tcl process]
+    set switches [dict get $targets switches]
+    set faults {}
+    set count 0
+    foreach width [dict get $switches nfet_widths] {
+        foreach length [dict get $switches lengths] {
+            set size [list wn $width wp [format %.4g [expr {[dict get $switches pfet_ratio] * $width}]] l $length]
+            if {![dict exists $process switches $size]} {
+                lappend faults "no candidate $size"
+                continue
+            }
+            incr count
+            dict for {name corner} [dict get $targets corners] {
+                if {![dict exists $process switches $size $name]} {
+                    lappend faults "no $name for $size"
+                    continue
+                }
+                set figures [dict get $process switches $size $name]
+                set volts [dict get $figures volts]
+                set kohm [dict get $figures kohm]
+                if {[lindex $volts 0] != 0 || [lindex $volts end] != [dict get $corner vdd]
+                        || [llength $kohm] != [llength $volts]} {
+                    lappend faults "$size $name sweeps [llength $volts] points to [lindex $volts end] V"
+                }
+                foreach value [list {*}$kohm [dict get $figures leakage_pa]] {
+                    if {![string is double -strict $value] || $value <= 0} {
+                        lappend faults "$size $name has $value"
+                    }
+                }
+            }
+        }
+    }
+    list $count [dict size [dict get $process switches]] $faults
+} -result {20 20 {}}
+
+# Hand checks
+
+test characterise-2.1 {Cox lies within 15 % of 3.9 eps0 / toxe of the model cards} -body {
+    set process [read_variable $work/process.tcl process]
+    set verdicts {}
+    foreach kind {nfet pfet} {
+        # toxe of the sky130_fd_pr__*_01v8 subcircuit in models_fet.spice, which must be one value over all bins
+        set block [subcircuit $kit/continuous/models_fet.spice sky130_fd_pr__${kind}_01v8]
+        set values [lsort -unique -real [lmap {- value} [regexp -all -inline {toxe = (\S+)} $block] {set value}]]
+        if {[llength $values] != 1} {
+            lappend verdicts "$kind toxe takes [llength $values] values"
+            continue
+        }
+        set cox [expr {3.9 * 8.8541878128e-12 / [lindex $values 0] * 1e3}]
+        lappend verdicts [compare "$kind cox_ff_um2" [dict get $process capacitance $kind cox_ff_um2] $cox 0.15]
+    }
+    return $verdicts
+} -result {within within}
+
+test characterise-2.2 {AVT lies within 20 % of the kit's mismatch parameter with its geometry factor} -body {
+    set process [read_variable $work/process.tcl process]
+    # mismatch_factor as the tt_mm section of the library sets it
+    set text [slurp $library]
+    if {![regexp {\n\.lib tt_mm\n(.*?)\n\.endl tt_mm} $text -> section]
+            || ![regexp -line {^\.param mismatch_factor\s*=\s*(\S+)$} $section -> mismatch_factor]} {
+        return "no mismatch_factor in the tt_mm section of $library"
+    }
+    set verdicts {}
+
+    # pfet: delvto adds sw_mm_vth0 / sqrt(l w mult) with no other geometry factor
+    set block [subcircuit $kit/continuous/models_fet.spice sky130_fd_pr__pfet_01v8]
+    set term {sw_mm_vth0_sky130_fd_pr__pfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+    if {![regexp -line {^\+ delvto = (.*)$} $block -> delvto] || [string first $term $delvto] < 0} {
+        lappend verdicts "pfet delvto does not hold $term"
+    } else {
+        set parameter [kit_parameter $kit/continuous/models_global.spice sw_mm_vth0_sky130_fd_pr__pfet_01v8]
+        lappend verdicts [compare "pfet avt_mv_um" [dict get $process mismatch pfet avt_mv_um] \
+            [expr {$parameter * $mismatch_factor * 1e3}] 0.20]
+    }
+
+    # nfet: the mismatch term sits in swx_vth, which delvto scales by a factor of W and L
+    set block [subcircuit $kit/continuous/models_fet.spice sky130_fd_pr__nfet_01v8]
+    set term {sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+    if {[string first $term $block] < 0 || ![regexp -line {^\+ delvto = \{swx_vth\*([()0-9.*/+wl]+)\}$} $block -> factor]} {
+        lappend verdicts "nfet swx_vth or delvto is not in the expected form"
+    } else {
+        set w [dict get $targets mismatch nfet w]
+        set l [dict get $targets mismatch nfet l]
+        set factor [expr [string map [list w $w l $l] $factor]]
+        set parameter [kit_parameter $kit/continuous/models_global.spice sw_mm_vth0_sky130_fd_pr__nfet_01v8]
+        lappend verdicts [compare "nfet avt_mv_um" [dict get $process mismatch nfet avt_mv_um] \
+            [expr {$parameter * $mismatch_factor * $factor * 1e3}] 0.20]
+    }
+    return $verdicts
+} -result {within within}
+
+test characterise-2.3 {the MIM area capacitance lies within 5 % of sw_cap_mim_ca} -body {
+    set process [read_variable $work/process.tcl process]
+    set area [kit_parameter $kit/continuous/parameters_cap_nom.spice sw_cap_mim_ca]
+    compare "area_ff_um2" [dict get $process mim area_ff_um2] [expr {$area * 1e15}] 0.05
+} -result within
+
+# Charge 1 pF through the switch by a 2 mV step about the sweep point, and take R from the 63 % time
+test characterise-2.4 {the on-resistance matches the RC time constant of a transient within 10 %} -body {
+    set process [read_variable $work/process.tcl process]
+    set corner [dict get $targets corners tt_27]
+    set vdd [dict get $corner vdd]
+    set size {wn 0.42 wp 0.84 l 0.15}
+    set figures [dict get $process switches $size tt_27]
+    set point 0.9
+    set index [lsearch -real [dict get $figures volts] $point]
+    set resistance [expr {[lindex [dict get $figures kohm] $index] * 1e3}]
+
+    set capacitance 1e-12
+    set low [expr {$point - 1e-3}]
+    set high [expr {$point + 1e-3}]
+    set level [expr {$low + ($high - $low) * (1 - exp(-1))}]
+    set folder $work/transient
+    file mkdir $folder
+    set channel [open $folder/.spiceinit w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
+    close $channel
+    set channel [open $folder/deck.sp w]
+    puts $channel [join [list \
+        "* Transmission gate charging a capacitor" \
+        ".lib \"$library\" [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        "vdd vdd 0 $vdd" \
+        "vgp gate_p 0 0" \
+        "vin a 0 pwl(0 $low 1n $low 1.001n $high)" \
+        "xn a vdd b 0 sky130_fd_pr__nfet_01v8 w=[dict get $size wn] l=[dict get $size l]" \
+        "xp a gate_p b vdd sky130_fd_pr__pfet_01v8 w=[dict get $size wp] l=[dict get $size l]" \
+        "cload b 0 $capacitance" \
+        ".control" \
+        "tran 0.01n [expr {1e-9 + 10 * $resistance * $capacitance}] 0 0.01n" \
+        "meas tran crossing when v(b)=$level rise=1" \
+        "print crossing" \
+        ".endc" \
+        ".end"] \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        set log [exec ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    if {![regexp -line {^crossing = (\S+)$} $log -> crossing]} {
+        return "the transient printed no crossing:\n$log"
+    }
+    set measured [expr {($crossing - 1.0005e-9) / $capacitance}]
+    compare "on-resistance at $point V from the transient" $measured $resistance 0.10
+} -result within
+
+# Bad inputs, which must fail with a message and write nothing
+
+proc leaves_nothing {out} {
+    expr {![file exists $out] && ![file exists $out.partial]}
+}
+
+set narrow [list --targets $cases/targets_narrow.tcl --work $work/narrow]
+
+test characterise-3.1 {a kit that is not under PDK_ROOT fails} -body {
+    lassign [valdra characterise {*}$narrow --kit nokit --out $work/nokit.tcl] code message
+    list $code [string match "*kit nokit: no folder*" $message] [leaves_nothing $work/nokit.tcl]
+} -result {1 1 1}
+
+test characterise-3.2 {an unknown option fails} -body {
+    lassign [valdra characterise {*}$narrow --colour red --out $work/option.tcl] code message
+    list $code [string match "*unknown option --colour*" $message] [leaves_nothing $work/option.tcl]
+} -result {1 1 1}
+
+test characterise-3.3 {a missing targets file fails} -body {
+    lassign [valdra characterise --targets $cases/targets_absent.tcl --out $work/absent.tcl] code message
+    list $code [string match "*targets_absent.tcl: no such targets file*" $message] \
+        [leaves_nothing $work/absent.tcl]
+} -result {1 1 1}
+
+test characterise-3.4 {a targets file that does not parse fails} -body {
+    lassign [valdra characterise --targets $cases/targets_garbled.tcl --out $work/garbled.tcl] code message
+    list $code [string match "*targets_garbled.tcl: does not parse as Tcl*" $message] \
+        [leaves_nothing $work/garbled.tcl]
+} -result {1 1 1}
+
+test characterise-3.5 {a targets file without the switches key fails} -body {
+    lassign [valdra characterise --targets $cases/targets_no_switches.tcl --out $work/keys.tcl] code message
+    list $code [string match "*targets has no key switches*" $message] [leaves_nothing $work/keys.tcl]
+} -result {1 1 1}
+
+test characterise-3.6 {an ngspice that exits non-zero fails the command} -body {
+    with_environment [list PATH [file normalize $cases/ngspice_fails]:$env(PATH)] {
+        lassign [valdra characterise {*}$narrow --out $work/fails.tcl] code message
+    }
+    list $code [string match "*ngspice run mismatch exited with status 1*failing as the test asks*" $message] \
+        [leaves_nothing $work/fails.tcl]
+} -result {1 1 1}
+
+test characterise-3.7 {an ngspice that prints nothing fails the command} -body {
+    with_environment [list PATH [file normalize $cases/ngspice_silent]:$env(PATH)] {
+        lassign [valdra characterise {*}$narrow --out $work/silent.tcl] code message
+    }
+    list $code [string match "*ngspice run mismatch printed no figure*" $message] \
+        [leaves_nothing $work/silent.tcl]
+} -result {1 1 1}
+
+test characterise-3.8 {an ngspice that reports a singular matrix but exits 0 fails the command} -body {
+    with_environment [list PATH [file normalize $cases/ngspice_singular]:$env(PATH)] {
+        lassign [valdra characterise {*}$narrow --out $work/singular.tcl] code message
+    }
+    list $code [string match "*ngspice run mismatch did not converge: Warning: singular matrix*" $message] \
+        [leaves_nothing $work/singular.tcl]
+} -result {1 1 1}
+
+test characterise-3.9 {a PATH without ngspice fails} -body {
+    file mkdir $work/empty
+    with_environment [list PATH [file normalize $work/empty]] {
+        lassign [valdra characterise {*}$narrow --out $work/path.tcl] code message
+    }
+    list $code [string match "*ngspice is not on PATH*" $message] [leaves_nothing $work/path.tcl]
+} -result {1 1 1}
+
+test characterise-3.10 {an unset PDK_ROOT fails} -body {
+    with_environment {PDK_ROOT {}} {
+        lassign [valdra characterise {*}$narrow --out $work/root.tcl] code message
+    }
+    list $code [string match "*PDK_ROOT is not set*" $message] [leaves_nothing $work/root.tcl]
+} -result {1 1 1}
+
+# Reading of ngspice's printed figures
+
+proc figure_error {text name} {
+    set run [dict create name probe log probe.log figures [valdra::characterise::parse $text]]
+    if {[catch {valdra::characterise::series $run $name} message options]} {
+        return [list [dict get $options -errorcode] $message]
+    }
+    return [list ok $message]
+}
+
+test characterise-4.1 {a scalar and a vector over several lines are read} -body {
+    list [figure_error "x = 1.5e-03\n" x] \
+        [figure_error "v = (  1.0e+00\t2.0e+00\n\t3.0e+00\t)\n" v]
+} -result {{ok 1.5e-03} {ok {1.0e+00 2.0e+00 3.0e+00}}}
+
+test characterise-4.2 {a figure that is not a finite number fails} -body {
+    lindex [figure_error "x = nan\n" x] 0
+} -result VALDRA
+
+test characterise-4.3 {a vector without its closing parenthesis fails} -body {
+    lindex [figure_error "v = (  1.0e+00\t2.0e+00\n" v] 0
+} -result VALDRA
+
+test characterise-4.4 {a missing figure fails} -body {
+    figure_error "x = 1.0\n" y
+} -result {VALDRA {ngspice run probe printed no figure y (log in probe.log)}}
+
+# Leakage is the larger of the two directions, whichever is printed first
+proc leakage {first second} {
+    set targets {
+        corners {hot {name hot process tt temp 27 vdd 0.1}}
+        switches {step 0.05 candidates {{w 0.42 l 0.15 wp 0.84}}}
+    }
+    set figures [dict create volts {0 0.05 0.1} ron_0 {1e3 2e3 3e3} leak_a_0 $first leak_b_0 $second]
+    set printed [dict create hot [dict create name hot log probe.log figures $figures]]
+    set switches [valdra::characterise::switch_figures $printed $targets]
+    dict get $switches {wn 0.42 wp 0.84 l 0.15} hot
+}
+
+test characterise-4.5 {the leakage is the larger direction in either order, and R is read in kOhm} -body {
+    list [format %.4g [dict get [leakage 2e-12 5e-12] leakage_pa]] \
+        [format %.4g [dict get [leakage 5e-12 2e-12] leakage_pa]] [dict get [leakage 5e-12 2e-12] kohm]
+} -result {5 5 {1.0 2.0 3.0}}
+
+test characterise-4.6 {a sweep with a point missing fails} -body {
+    set targets {
+        corners {hot {name hot process tt temp 27 vdd 0.1}}
+        switches {step 0.05 candidates {{w 0.42 l 0.15 wp 0.84}}}
+    }
+    set figures [dict create volts {0 0.05} ron_0 {1e3 2e3} leak_a_0 1e-12 leak_b_0 1e-12]
+    set printed [dict create hot [dict create name hot log probe.log figures $figures]]
+    list [catch {valdra::characterise::switch_figures $printed $targets} message] $message
+} -result {1 {ngspice run hot swept 2 points, not 3}}
+
+cleanupTests

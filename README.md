@@ -31,19 +31,43 @@ The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signe
 
 While you work on one bench, `signoff sim signoff/prs_core.toml offset --samples 40` runs it alone and prints its figures. Add `--schematic` to run it on the schematic netlist instead of the extracted one.
 
+## Sizing
+
+`make` first characterises the kit and sizes the core into `build/sizing/`:
+
+    tclsh bin/valdra characterise    # ngspice on the kit's models, writes design/process.tcl
+    tclsh bin/valdra size            # the thesis's equations, writes design/sizes.tcl and doc/sizing.md
+
+`valdra characterise` runs one deck for the mismatch and one for each corner, at most `--jobs` ngspice processes at once with one thread each, and keeps every deck and log in its own folder under `--work` (default `build/characterise`). A full run takes about 30 s. The same targets and kit give a byte-identical file, and a run that fails writes nothing. It reads the corners, the mismatch geometries, the noise bias and the switch candidates from `design/targets.tcl`.
+
+| Figure | Testbench |
+|---|---|
+| `avt_mv_um` | 200 diode-connected pairs at 0.1 uA a square on the `tt_mm` models with a fixed seed, spread of the gate voltage difference |
+| `abeta_pct_um` | 200 pairs with the gate 0.5 V beyond the diodes' mean gate voltage, spread of the current difference less its threshold part |
+| `cox_ff_um2` | gate capacitance of a 10 x 10 um device in inversion, from .ac |
+| `gate_ff_um`, `overlap_ff_um` | gate capacitance of a 1 x 0.15 um device at Vgs = VDD and at Vgs = 0, from .ac |
+| `junction_ff_um` | capbd of a 1 x 0.15 um device with 0.29 um of diffusion at 0.9 V reverse bias, from .op |
+| `area_ff_um2`, `perimeter_ff_um` | MIM capacitors of 20 x 20 um and 5 x 80 um, from .ac |
+| `gamma` | drain current noise density of the comparator's input pfet at 100 MHz over 4kT gm |
+| `kohm`, `leakage_pa` | each switch candidate at each corner with 1 mV across the closed gate, and with VDD across the open gate in both directions |
+
+AVT and Abeta are quoted for one device, so they are the pair's spread over the square root of two. The kit models mismatch in threshold only, so Abeta comes out near zero. The capacitance and noise figures are taken at the tt 27 C corner. Because the diodes' drains follow their gates, DIBL takes about 8 % of each threshold shift, and with seed 1 the pfet's AVT reads 12 % below the kit's `sw_mm_vth0` parameter, the rest being the sampling error of 200 pairs. The tests hold AVT within 20 % of that parameter.
+
+`valdra size` reads those constants, the converter targets and design choices in `design/targets.tcl` and the specification's limits, and writes the sizes that the schematics and layouts are drawn from, with the comparison of the thesis's case and the sky130 core in `doc/sizing.md`. A switch role that no candidate fits between its settling and its leakage ceiling is named there and gets no size. After a change of targets run `make update`, which copies the fresh sizing and schematics over the committed ones.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `bin/`, `lib/valdra/` | the Valdra command and its package |
-| `design/` | device sizes (`sizes.tcl`) and the committed xschem schematics and symbols |
+| `design/` | targets and design choices (`targets.tcl`), process constants (`process.tcl`), device sizes (`sizes.tcl`) and the committed xschem schematics and symbols |
 | `layout/` | Magic Tcl scripts that draw each cell from `design/sizes.tcl` |
 | `benches/` | ngspice testbenches run by sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the tcltest suite, with inputs written by the project in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
 | `doc/` | design notes, including the table of the plan's design review |
 
-Generated files that are committed (the schematics) name their generator in the first line. Run `make update` after a change of sizes to refresh them, because sign-off compares the committed copies with a fresh build.
+Generated files that are committed (the process constants, the sizes, the sizing note and the schematics) name their generator in the first line. Run `make update` after a change of targets to refresh them, because sign-off compares the committed copies with a fresh build.
 
 ## Noise in transient benches
 
