@@ -8,13 +8,13 @@ CONFIG := signoff/prs_core.toml
 
 CELLS := comparator
 
-.PHONY: all test unit sizing views schematic netlist layout signoff update clean
+.PHONY: all test unit sizing views schematic netlist benches layout signoff update clean
 
 # Sign off the PRS core from freshly built sizing and views
 all: sizing views signoff
 
 # The unit tests simulate the fresh netlist, so it is built first
-test: sizing netlist unit layout signoff
+test: sizing netlist benches unit layout signoff
 
 # Characterise the kit and size the core into build/sizing. The views are
 # drawn from the committed design/sizes.tcl, which sign-off holds to the
@@ -37,7 +37,7 @@ unit: netlist
 	$(TCLSH) tests/all.tcl; status=$$?; \
 	echo "== unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
-views: schematic netlist layout
+views: schematic netlist benches layout
 
 schematic:
 	@start=$$(date +%s); echo "== schematics"; \
@@ -48,6 +48,13 @@ netlist: schematic
 	@start=$$(date +%s); echo "== netlists"; \
 	for cell in $(CELLS); do $(TCLSH) bin/valdra netlist --cell $$cell || exit 1; done; \
 	echo "== netlists took $$(( $$(date +%s) - start )) s"
+
+# Write the testbenches and netlist each into its deck
+benches: schematic
+	@start=$$(date +%s); echo "== testbenches"; \
+	$(TCLSH) bin/valdra bench --out build/xschem || exit 1; \
+	for bench in build/xschem/tb_*.sch; do $(TCLSH) bin/valdra netlist --schematic $$bench --out build/benches || exit 1; done; \
+	echo "== testbenches took $$(( $$(date +%s) - start )) s"
 
 # Magic exits 0 even when its script fails, so the old GDS is removed first
 # and the log is searched for the error
@@ -72,8 +79,9 @@ signoff:
 update: sizing
 	cp build/sizing/process.tcl build/sizing/sizes.tcl design/
 	cp build/sizing/sizing.md doc/
-	$(MAKE) schematic
+	$(MAKE) benches
 	cp build/xschem/*.sch build/xschem/*.sym design/xschem/
+	cp build/benches/*.sp benches/
 
 clean:
 	rm -rf build spec

@@ -92,9 +92,9 @@ set targets {
     }
 
     measured {
-        offset_sigma_mv 3.28
+        offset_sigma_mv 3.30
         pair_share 0.89
-        energy_pj {tt_27 0.587 ss_125 0.655 ff_m40 0.541}
+        energy_pj {tt_27 0.585 ss_125 0.654 ff_m40 0.540}
         trim_step_mv {-40 0.46 27 0.57 125 0.77}
     }
 }

@@ -280,7 +280,8 @@ The cold decision was mended at the pair, as R11 asks. Two MIM capacitors of
 1.5 x 1.5 um (about 6 fF with their wiring) join the inverted clock to each
 input, so the falling clkb removes the charge that the pair's forming
 channels lift the rails with. On the extracted cell the decision at
-0.8789 mV now takes 3.05 ns at tt -40 C and 3.92 ns at ss -40 C, where the
+0.8789 mV took 3.05 ns at tt -40 C and 3.92 ns at ss -40 C with 100 fF
+units between the rails, where the
 previous cell did not decide near its trip point within the 30 ns evaluate
 phase. The capacitors add about 0.028 to k, and 0.075 to 0.10 pJ to the
 energy a decision. The figures and the fixes that were rejected are in the

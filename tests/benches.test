@@ -91,10 +91,18 @@ set resolution_mv 0.0075
 set delay_tolerance_ns 0.02
 
 # Charge q left half on each rail with opposite signs gives q / (cgnd + 2 cdiff)
-# between them, which counts eight times at step 8 (cdiff 800 fF).
+# between them, which counts eight times at step 8 (cdiff eight units).
+set channel [open design/sizes.tcl]
+eval [read $channel]
+close $channel
+set unit [expr {1e-15 * [dict get $sizes dac unit_cap_ff]}]
 proc referred_lsb {charge} {
-    expr {8.0 * abs($charge) / (25e-15 + 2 * 800e-15) / 14.0625e-3}
+    global unit
+    expr {8.0 * abs($charge) / (25e-15 + 2 * 8 * $unit) / 14.0625e-3}
 }
+
+# Charge that leaves 1 % more than the 0.1 LSB limit
+set limit_charge [expr {1.01 * 0.1 * 14.0625e-3 * (25e-15 + 2 * 8 * $unit) / 8.0}]
 
 test benches-1.1 {offset and decision of a stand-in, high decision slower} -body {
     set result [simulate slow_high [standin slow_high standin_offset 2.5m standin_delay_pos 3n \
@@ -166,9 +174,10 @@ test benches-4.2 {kickback of a low decision larger} -body {
 } -result 1
 
 test benches-4.3 {kickback just past the limit} -body {
-    set result [simulate kick_limit [standin kick_limit standin_kick_high 0.29f standin_kick_low 0.29f] \
-        kickback]
-    expr {[figure $result residue] > 0.1}
+    set result [simulate kick_limit [standin kick_limit standin_kick_high $limit_charge \
+        standin_kick_low $limit_charge] kickback]
+    set residue [figure $result residue]
+    expr {$residue > 0.1 && $residue < 0.102}
 } -result 1
 
 # Energy a decision, the supply times the charge of one evaluate and reset

@@ -22,12 +22,16 @@ proc valdra::netlist::main {arguments} {
         set cell [file rootname [file tail $schematic]]
     }
 
+    # A testbench tb_NAME is netlisted whole into the deck NAME.sp, a cell
+    # into a subcircuit for LVS
+    set testbench [string match tb_* $cell]
+
     # Check the inputs and tools before anything is written
     if {![file isfile $schematic]} {
         fail "$schematic: no such schematic"
     }
     set symbol [file rootname $schematic].sym
-    if {![file isfile $symbol]} {
+    if {!$testbench && ![file isfile $symbol]} {
         fail "$symbol: no such symbol, and without it xschem orders the ports as drawn"
     }
     set xschem [auto_execok xschem]
@@ -43,7 +47,8 @@ proc valdra::netlist::main {arguments} {
     }
 
     file mkdir $out
-    set target [file join $out $cell.spice]
+    set name [expr {$testbench ? "[string range $cell 3 end].sp" : "$cell.spice"}]
+    set target [file join $out $name]
     file delete $target
 
     # Run xschem under its own empty HOME, so that no user setup leaks in and CI works
@@ -53,9 +58,16 @@ proc valdra::netlist::main {arguments} {
 
     # Keep undo data in memory and close the kit's TCP port 2022, because runs started
     # in the same second otherwise share undo files on disk and the port.
-    set settings {set undo_type memory; set bespice_listen_port {}; set lvs_netlist 1; set top_is_subckt 1}
+    # A testbench finds the cells' symbols beside it.
+    set settings {set undo_type memory; set bespice_listen_port {}}
+    if {$testbench} {
+        append settings "; set lvs_netlist 0; set top_is_subckt 0"
+        append settings "; append XSCHEM_LIBRARY_PATH :[file normalize [file dirname $schematic]]"
+    } else {
+        append settings "; set lvs_netlist 1; set top_is_subckt 1"
+    }
     set command [list {*}$xschem -n -s -q -x -r --rcfile $rcfile --tcl $settings \
-        -o [file normalize $out] -N $cell.spice [file normalize $schematic]]
+        -o [file normalize $out] -N $name [file normalize $schematic]]
     set saved [array get ::env HOME]
     set ::env(HOME) $home
     try {
@@ -69,7 +81,7 @@ proc valdra::netlist::main {arguments} {
         file delete -force $home
     }
     try {
-        set text [check $status $log $schematic $target $cell]
+        set text [check $status $log $schematic $target [expr {$testbench ? "" : $cell}]]
     } on error {message options} {
         file delete $target
         return -options $options $message
@@ -80,6 +92,9 @@ proc valdra::netlist::main {arguments} {
     if {[string match {[*][*] sch_path: *} [lindex $lines 0]]} {
         set lines [lreplace $lines 0 0]
     }
+
+    # Drop the paths of the cells below, which differ from one checkout to another
+    set lines [lsearch -all -inline -not -regexp $lines {^\*\* (sym|sch)_path: }]
     set title "* Written by xschem through tclsh bin/valdra netlist from $schematic. Do not edit."
     set channel [open $target w]
     fconfigure $channel -translation lf
@@ -107,7 +122,11 @@ proc valdra::netlist::check {status log schematic target cell} {
     if {[string first "IS MISSING" $text] >= 0} {
         fail "$target: xschem left out a device whose symbol is missing"
     }
-    if {![regexp -line [format {^\.subckt %s( |$)} $cell] $text] || ![regexp -line {^\.ends} $text]} {
+    if {$cell eq ""} {
+        if {![regexp -line {^\.end$} $text]} {
+            fail "$target: no .end"
+        }
+    } elseif {![regexp -line [format {^\.subckt %s( |$)} $cell] $text] || ![regexp -line {^\.ends} $text]} {
         fail "$target: no .subckt $cell ... .ends"
     }
     return $text

@@ -1,0 +1,186 @@
+# Testbench writer
+
+package require Tcl 8.6
+package require valdra::options
+package require valdra::schematic
+
+namespace eval valdra::bench {
+    variable here [file dirname [file normalize [info script]]]
+    variable xschem_version 3.4.7
+
+    # Pin offsets of the symbols that the testbenches place
+    variable pins {
+        devices/vsource.sym {p {0 -30} m {0 30}}
+        devices/isource.sym {p {0 -30} m {0 30}}
+        devices/capa.sym {p {0 -30} m {0 30}}
+        devices/vcvs.sym {p {0 -30} m {0 30} cp {-40 -20} cm {-40 20}}
+        devices/switch_ngspice.sym {P {0 -30} M {0 30} CP {-40 0} CM {-40 20}}
+        comparator.sym {VDD {0 -80} VSS {0 80} VIP {-100 -40} VIM {-100 -20} CLKC {-100 0}
+            OUTP {100 -20} OUTM {100 20} TRIMP {-100 20} TRIMN {-100 40}}
+    }
+
+    # Testbenches of the comparator
+    variable benches {offset decision kickback energy}
+
+    variable records {}
+    variable labels 0
+}
+
+proc valdra::bench::fail {message} {
+    valdra::fail $message
+}
+
+proc valdra::bench::main {arguments} {
+    variable benches
+    set options [valdra::options [dict create --sizes design/sizes.tcl --out build/xschem] $arguments]
+    set source [dict get $options --sizes]
+    set out [dict get $options --out]
+
+    # Build every file before anything is written
+    set comparator [valdra::schematic::read_sizes $source]
+    set unit [unit_ff $source]
+    set files {}
+    foreach bench $benches {
+        dict set files tb_$bench.sch [testbench_text $bench $comparator $unit $source]
+    }
+
+    file mkdir $out
+    dict for {name text} $files {
+        set path [file join $out $name]
+        set channel [open $path w]
+        fconfigure $channel -translation lf -encoding utf-8
+        puts -nonewline $channel $text
+        close $channel
+        puts "wrote $path"
+    }
+}
+
+# Read the DAC's unit capacitor, which sets the rails' capacitance between them
+proc valdra::bench::unit_ff {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set interpreter [interp create -safe]
+    try {
+        $interpreter eval $text
+        set sizes [$interpreter eval {set sizes}]
+    } finally {
+        interp delete $interpreter
+    }
+    if {![dict exists $sizes dac unit_cap_ff]} {
+        fail "$path: dac has no unit_cap_ff"
+    }
+    set unit [dict get $sizes dac unit_cap_ff]
+    if {![string is double -strict $unit] || $unit <= 0} {
+        fail "$path: dac unit_cap_ff is $unit, not a positive number"
+    }
+    return $unit
+}
+
+# Escape a property value for a .sch file
+proc valdra::bench::escape {text} {
+    string map [list \\ \\\\ \{ \\\{ \} \\\} \" \\\\\"] $text
+}
+
+proc valdra::bench::emit {line} {
+    variable records
+    append records $line \n
+}
+
+# Place a symbol and a label on each of its pins
+proc valdra::bench::place {symbol x y properties connections} {
+    variable pins
+    variable labels
+    emit "C {$symbol} $x $y 0 0 {$properties}"
+    dict for {pin net} $connections {
+        if {![dict exists $pins $symbol $pin]} {
+            fail "symbol $symbol has no pin $pin"
+        }
+        lassign [dict get $pins $symbol $pin] dx dy
+        incr labels
+        set flip [expr {$dx > 0 ? 1 : 0}]
+        emit "C {devices/lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l$labels lab=$net}"
+    }
+}
+
+proc valdra::bench::voltage {name value x y plus minus} {
+    place devices/vsource.sym $x $y "name=$name value=\"[escape $value]\"" [list p $plus m $minus]
+}
+
+proc valdra::bench::current {name value x y plus minus} {
+    place devices/isource.sym $x $y "name=$name value=\"[escape $value]\"" [list p $plus m $minus]
+}
+
+proc valdra::bench::capacitor {name value x y plus minus} {
+    place devices/capa.sym $x $y "name=$name value=[escape $value] m=1" [list p $plus m $minus]
+}
+
+# Elements of the floating-rail testbenches, one row each group
+proc valdra::bench::rails {bench bits} {
+    set grid 200
+
+    # Supply and differential input
+    voltage vsupply {{vdd}} 0 0 vdd 0
+    voltage vmid {{vdd/2}} $grid 0 mid 0
+    set input [expr {$bench eq "energy" ? "{input}" : "0"}]
+    voltage vdiff $input [expr {2 * $grid}] 0 diff 0
+    place devices/vcvs.sym [expr {3 * $grid}] 0 "name=esourcep value=0.5" {p sourcep m mid cp diff cm 0}
+    place devices/vcvs.sym [expr {4 * $grid}] 0 "name=esourcem value=-0.5" {p sourcem m mid cp diff cm 0}
+
+    # Sampling switches, opened 1 ns before the first clock edge
+    set y $grid
+    voltage vsample {pulse(1 0 {tclock-1n-5p} 10p 10p 1 2)} 0 $y sample 0
+    place devices/switch_ngspice.sym $grid $y "name=ssamplep model=sampler" {P sourcep M vcp CP sample CM 0}
+    place devices/switch_ngspice.sym [expr {2 * $grid}] $y "name=ssamplem model=sampler" {P sourcem M vcm CP sample CM 0}
+
+    # Rails, their capacitance and the switches' charge injection
+    set y [expr {2 * $grid}]
+    capacitor cgndp {{cgnd}} 0 $y vcp 0
+    capacitor cgndm {{cgnd}} $grid $y vcm 0
+    capacitor crails {{cdiff}} [expr {2 * $grid}] $y vcp vcm
+    current iinjectp {pulse(0 {qinj/tinject} {tclock-1n} 10p 10p {tinject-10p} 1)} [expr {3 * $grid}] $y 0 vcp
+    current iinjectm {pulse(0 {qinj/tinject} {tclock-1n} 10p 10p {tinject-10p} 1)} [expr {4 * $grid}] $y 0 vcm
+
+    # Clock, comparator with both trim codes at zero, and output loads
+    set y [expr {3 * $grid + 100}]
+    switch $bench {
+        kickback {set clock {pulse(0 {vdd} {tclock} {tedge} {tedge} {thigh-tedge} 1)}}
+        energy {set clock {pulse(0 {vdd} {tclock} {tedge} {tedge} {thigh-tedge} {tperiod})}}
+        default {set clock {pulse(0 {vdd} {tclock} {tedge} {tedge} 1 2)}}
+    }
+    voltage vclock $clock 0 $y clkc 0
+    set zeros [join [lrepeat $bits 0] ,]
+    place comparator.sym [expr {2 * $grid}] $y "name=xdut" \
+        [list VDD vdd VSS 0 VIP vcp VIM vcm CLKC clkc OUTP outp OUTM outm TRIMP $zeros TRIMN $zeros]
+    capacitor cloadp {{cload}} [expr {4 * $grid}] $y outp 0
+    capacitor cloadm {{cload}} [expr {5 * $grid}] $y outm 0
+}
+
+proc valdra::bench::testbench_text {bench comparator unit source} {
+    variable here
+    variable records {}
+    variable labels 0
+    variable xschem_version
+
+    # Read the bench's parameters and control part
+    set path [file join $here controls $bench.spice]
+    if {![file isfile $path]} {
+        fail "$path: no control part for bench $bench"
+    }
+    set channel [open $path r]
+    set control [read $channel]
+    close $channel
+    set title [lindex [split $control \n] 0]
+    set control [join [lrange [split $control \n] 1 end] \n]
+    set control [string map [list @unit_ff@ [format %g $unit] @unit8_ff@ [format %g [expr {8 * $unit}]]] $control]
+
+    rails $bench [dict get $comparator trim_bits]
+    emit "C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value=\"[escape [string trimright $control]]\"}"
+    emit "T {[escape $title], written by tclsh bin/valdra bench from $source} 0 -200 0 0 0.6 0.6 {}"
+
+    set header "v {xschem version=$xschem_version file_version=1.2\
+        * Written by tclsh bin/valdra bench from $source. Do not edit.\n}\n"
+    return "${header}G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+}
+
+package provide valdra::bench 0.1

@@ -1,0 +1,105 @@
+# Testbench writer tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {start pass error} {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set cases tests/cases
+set work build/tests/bench
+file delete -force $work
+file mkdir $work
+
+proc valdra {args} {
+    global work
+    set errors [file join $work stderr.txt]
+    set code 0
+    if {[catch {exec [info nameofexecutable] bin/valdra {*}$args 2> $errors} output options]} {
+        set reason [dict get $options -errorcode]
+        set code [expr {[lindex $reason 0] eq "CHILDSTATUS" ? [lindex $reason 2] : -1}]
+    }
+    set channel [open $errors r]
+    set message [string trim [read $channel]]
+    close $channel
+    return [list $code $output $message]
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set benches {offset decision kickback energy}
+
+# Write the testbenches of the committed sizes twice and netlist them
+puts "  writing the testbenches of design/sizes.tcl"
+valdra schematic --out $work/first
+valdra bench --out $work/first
+valdra bench --out $work/second
+foreach bench $benches {
+    valdra netlist --schematic $work/first/tb_$bench.sch --out $work/decks
+}
+
+test bench-1.1 {the writer is deterministic and names itself} -body {
+    lmap bench $benches {
+        set text [slurp $work/first/tb_$bench.sch]
+        expr {$text eq [slurp $work/second/tb_$bench.sch] &&
+            [string match "v \{xschem version=* Written by tclsh bin/valdra bench from design/sizes.tcl. Do not edit.*" $text]}
+    }
+} -result {1 1 1 1}
+
+proc body {path} {
+    join [lrange [split [slurp $path] \n] 1 end] \n
+}
+
+test bench-1.2 {each deck equals the committed one below its title} -body {
+    lmap bench $benches {
+        expr {[body $work/decks/$bench.sp] eq [body benches/$bench.sp]}
+    }
+} -result {1 1 1 1}
+
+test bench-1.3 {each deck names its generator and ends} -body {
+    lmap bench $benches {
+        set text [slurp $work/decks/$bench.sp]
+        expr {[string match "* Written by xschem through tclsh bin/valdra netlist from *" $text] &&
+            [regexp -line {^\.end$} $text] && [regexp -line {^xdut vdd 0 vcp vcm clkc outp outm } $text]}
+    }
+} -result {1 1 1 1}
+
+test bench-2.1 {a changed size reaches the decks} -body {
+    valdra schematic --sizes $cases/sizes_distinct.tcl --out $work/distinct
+    valdra bench --sizes $cases/sizes_distinct.tcl --out $work/distinct
+    valdra netlist --schematic $work/distinct/tb_decision.sch --out $work/distinct_decks
+    set text [slurp $work/distinct_decks/decision.sp]
+    list [regexp -line {^xdut vdd 0 vcp vcm clkc outp outm 0 0 0 0 0 0 comparator$} $text] \
+        [regexp -line {^\.param cgnd=25f cdiff=800f } $text]
+} -result {1 1}
+
+# Bad inputs, which must fail with a message and write nothing
+
+test bench-3.1 {a sizes file without a role fails} -body {
+    lassign [valdra bench --sizes $cases/sizes_missing_role.tcl --out $work/role] code output message
+    list $code [string match "*role latch_n is missing*" $message] [file exists $work/role]
+} -result {1 1 0}
+
+test bench-3.2 {a sizes file without the unit capacitor fails} -body {
+    lassign [valdra bench --sizes $cases/sizes_reference.tcl --out $work/unit] code output message
+    list $code [string match "*dac has no unit_cap_ff*" $message] [file exists $work/unit]
+} -result {1 1 0}
+
+test bench-3.3 {an unknown option fails} -body {
+    lassign [valdra bench --colour red --out $work/option] code output message
+    list $code [string match "*unknown option --colour*" $message] [file exists $work/option]
+} -result {1 1 0}
+
+test bench-3.4 {netlisting a testbench whose cell symbol is missing fails} -body {
+    file mkdir $work/lonely
+    file copy -force $work/first/tb_offset.sch $work/lonely/tb_offset.sch
+    lassign [valdra netlist --schematic $work/lonely/tb_offset.sch --out $work/lonely_decks] code output message
+    list $code [file exists $work/lonely_decks/offset.sp]
+} -result {1 0}
+
+cleanupTests

@@ -29,6 +29,8 @@ Two commands cover normal work:
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build. Reports are in `build/signoff/prs_core/`, and the figures of the last run in `spec/table.md`.
 
+The testbenches are xschem schematics written by `tclsh bin/valdra bench` from `design/sizes.tcl` into `design/xschem/tb_BENCH.sch`, and xschem netlists each into the deck `benches/BENCH.sp` that sign-off runs. The parameters and the `.control` part of each bench are kept in `lib/valdra/controls/`, and a changed size reaches the decks through `make update`.
+
 While you work on one bench, `signoff sim signoff/prs_core.toml offset --samples 40` runs it alone and prints its figures. Add `--schematic` to run it on the schematic netlist instead of the extracted one.
 
 ## Sizing
@@ -62,7 +64,7 @@ AVT and Abeta are quoted for one device, so they are the pair's spread over the 
 | `bin/`, `lib/valdra/` | the Valdra command and its package |
 | `design/` | targets and design choices (`targets.tcl`), process constants (`process.tcl`), device sizes (`sizes.tcl`) and the committed xschem schematics and symbols |
 | `layout/` | Magic Tcl scripts that draw each cell from `design/sizes.tcl` |
-| `benches/` | ngspice testbenches run by sign-off |
+| `benches/` | ngspice decks of the testbenches, run by sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the tcltest suite, with inputs written by the project in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
 | `doc/` | design notes, including the table of the plan's design review |

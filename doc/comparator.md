@@ -69,9 +69,11 @@ The two cancellation capacitors sit over the empty n-well on either side of the 
 
 ## Testbenches
 
-Every bench drives the comparator from floating rails, because in the core VCP and VCM carry only tens of fF to ground and the comparator's own kickback moves them during the evaluation. Each rail has 25 fF to ground, which counts only what lies outside the comparator, because the comparator's input capacitance is in its extracted netlist. Each bench prints this value as `cgnd_ff`. It stays at 25 fF until the whole core is extracted, and then takes the rails' capacitance with the switches set as at the bench's step. The rails are joined by 100 fF in the offset and first kickback steps (the input capacitor alone, step 1) and 800 fF in the decision bench and the second kickback step (step 8), and 0.5 fC of common-mode switch injection enters each rail when the sampling switches open. No bench carries noise sources.
+Every bench drives the comparator from floating rails, because in the core VCP and VCM carry only tens of fF to ground and the comparator's own kickback moves them during the evaluation. Each rail has 25 fF to ground, which counts only what lies outside the comparator, because the comparator's input capacitance is in its extracted netlist. Each bench prints this value as `cgnd_ff`. It stays at 25 fF until the whole core is extracted, and then takes the rails' capacitance with the switches set as at the bench's step. The rails are joined by one unit capacitor in the offset bench and the first kickback step (the input capacitor alone, step 1) and by eight in the decision and energy benches and the second kickback step (step 8), and 0.5 fC of common-mode switch injection enters each rail when the sampling switches open. No bench carries noise sources.
 
 Each transient may run for the converter's whole 30 ns evaluate phase, and ends as soon as an output has fallen below 0.36 V (ngspice's `stop when`). A slow decision near the trip point is therefore timed, while a fast one costs no more than before. A comparator that has not decided by the end of the phase fails the bench.
+
+Each bench is an xschem testbench written by `valdra bench` (`design/xschem/tb_BENCH.sch`) and netlisted into `benches/BENCH.sp`. The capacitance between the rails is one or eight of the DAC's unit capacitors from `design/sizes.tcl`.
 
 | Bench | Method | Figure |
 |---|---|---|
@@ -82,7 +84,19 @@ Each transient may run for the converter's whole 30 ns evaluate phase, and ends 
 
 ## Results
 
-The figures below come from `signoff run` of `make` on the extracted cell (parasitics "c"), except where a row says otherwise. The rows at -40 C are the project's own row `crossing_decision_cold` and the kickback and energy benches run at -40 C with `signoff sim --at temp=-40`, which keeps each corner's process, resistor and capacitor models. The ss -40 C column therefore has the MIM at its high corner. "Before" is the previous layout, without the cancellation capacitors, measured with the same benches.
+The figures below come from `signoff run` of `make` on the extracted cell (parasitics "c"), with the DAC's unit capacitor of 65 fF from the sizing between the rails. The rows at -40 C are the project's own row `crossing_decision_cold`.
+
+| Row | Limit | tt 27 C | ss 125 C | ff -40 C | tt -40 C | ss -40 C |
+|---|---|---|---|---|---|---|
+| Decision time at 0.8789 mV | at most 10 ns | 1.29 ns | 1.01 ns | 1.99 ns | 3.06 ns | 3.92 ns |
+| Kickback, input-referred | at most 0.1 LSB | 0.0135 LSB | 0.0079 LSB | 0.0168 LSB | | |
+| Energy a decision | at most 0.48 pJ (budget) | 0.585 pJ | 0.654 pJ | 0.540 pJ | | |
+
+The offset sigma over the 40 sign-off samples at tt 27 C is 3.30 mV, inside the 4.0 mV row and at the lower end of the plan's aim of 3.3 to 3.5 mV. With the pair halved, the planted fault of the sign-off configuration, it reads 4.67 mV and the row fails as it must.
+
+## The cold repair
+
+The cancellation was measured before the sizing existed, with 100 fF units between the rails (100 fF at step 1 and 800 fF at step 8). The rows at -40 C below were run with `signoff sim --at temp=-40`, which keeps each corner's process, resistor and capacitor models, so the ss -40 C column has the MIM at its high corner. "Before" is the previous layout, without the cancellation capacitors, measured with the same benches.
 
 | Row | Limit | Cell | tt 27 C | ss 125 C | ff -40 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|---|---|---|
@@ -95,8 +109,8 @@ The figures below come from `signoff run` of `make` on the extracted cell (paras
 
 "No decision near the trip point" means that the trip search met an input, 10 uV from the trip point, that the comparator had not decided by the end of the 30 ns evaluate phase. At 1 mV of input, a single transient of the previous cell at tt -40 C took 16.3 ns.
 
-The offset sigma over the 40 sign-off samples at tt 27 C is 3.28 mV (3.40 mV before), inside the 4.0 mV row. It lies 0.02 mV under the plan's aim of 3.3 to 3.5 mV, because the two new capacitors draw mismatch too and so reshuffle the samples. The pair was not narrowed to move it back, because the halved-pair fault still reads 4.66 mV and fails the row as it must. The input pair carries 89 % of the offset variance: the same 40 samples with the pair's threshold mismatch switched off (its devices given `mult=1e12`, which only scales the mismatch term of the kit's model) read 1.08 mV. This was run outside CI on the extracted netlist.
+With 100 fF units the offset sigma read 3.28 mV (3.40 mV before the capacitors, which draw mismatch too and so reshuffle the samples), and the halved-pair fault 4.66 mV. The input pair carries 89 % of the offset variance: the same 40 samples with the pair's threshold mismatch switched off (its devices given `mult=1e12`, which only scales the mismatch term of the kit's model) read 1.08 mV. This was run outside CI on the extracted netlist.
 
-The kickback left after the reset stays under 0.011 LSB at every corner, so the cold is not the worst case and has no row of its own. The bench measures at the end of the reset phase, when the next step begins. During the evaluation the rails' difference moves by more than a millivolt, but that step returns at the reset.
+With 100 fF units the kickback left after the reset stayed under 0.011 LSB at every corner, so the cold is not the worst case and has no row of its own. The bench measures at the end of the reset phase, when the next step begins. During the evaluation the rails' difference moves by more than a millivolt, but that step returns at the reset.
 
-The energy a decision misses the plan's budget of 0.48 pJ (8 uW at eight decisions a conversion) at every locked corner, by 36 % at ss 125 C, and the cancellation adds 0.075 to 0.10 pJ of it. About 0.04 pJ is the capacitors' own charge from clkb. Most of the rest is the pair's larger channel charge, because its gates now sit lower, and the metal4 that carries clkb to the capacitors. At 0.655 pJ the comparator takes 10.9 uW of the 15 uW power row, which leaves 4.1 uW for the switches, the references and the margin against the plan's 7 uW. The largest remaining load is the integration nodes, each with about 22 fF of wiring, mostly to the trim array. The budget row `budget_comparator_energy` stands in `signoff/pending` with its figure until the cell is redrawn.
+The energy a decision misses the plan's budget of 0.48 pJ (8 uW at eight decisions a conversion) at every locked corner, by 36 % at ss 125 C, and the cancellation added 0.075 to 0.10 pJ of it. About 0.04 pJ is the capacitors' own charge from clkb. Most of the rest is the pair's larger channel charge, because its gates now sit lower, and the metal4 that carries clkb to the capacitors. At 0.654 pJ the comparator takes 10.9 uW of the 15 uW power row, which leaves 4.1 uW for the switches, the references and the margin against the plan's 7 uW. The largest remaining load is the integration nodes, each with about 22 fF of wiring, mostly to the trim array. The budget row `budget_comparator_energy` stands in `signoff/pending` with its figure until the cell is redrawn.
