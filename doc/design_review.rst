@@ -196,8 +196,10 @@ measured comparator. These findings were fixed in the plan.
        1 ns before the same unit's rail switch closes, rail switches change
        only while CLKC is low, and the test codes are 11010000 and
        01100111.
-     - Not built yet. The FSM and its bench come with the bench writer
-       (step 4).
+     - The XSPICE FSM ``prs_fsm`` and its ``fsm`` bench, whose tests
+       (``fsm-``) read back 11010000 and 01100111, measure both gaps
+       (2.1 ns and 34.4 ns at tt 27 C) and fail on copies with a gap of
+       0.9 ns or a rail control that changes while CLKC is high.
    * - R14
      - A 30 ns window on every offset transient makes about 1,700
        transients four times longer, and a noise bench that runs until its

@@ -32,13 +32,14 @@ proc slurp {path} {
     return $text
 }
 
-set benches {offset decision kickback energy}
+set benches {offset decision kickback energy fsm}
+set comparator_benches {offset decision kickback energy}
 
 # Write the testbenches of the committed sizes twice and netlist them
 puts "  writing the testbenches of design/sizes.tcl"
 valdra schematic --out $work/first
-valdra bench --out $work/first
-valdra bench --out $work/second
+valdra bench --out $work/first --decks $work/first_decks
+valdra bench --out $work/second --decks $work/second_decks
 foreach bench $benches {
     valdra netlist --schematic $work/first/tb_$bench.sch --out $work/decks
 }
@@ -49,7 +50,7 @@ test bench-1.1 {the writer is deterministic and names itself} -body {
         expr {$text eq [slurp $work/second/tb_$bench.sch] &&
             [string match "v \{xschem version=* Written by tclsh bin/valdra bench from design/sizes.tcl. Do not edit.*" $text]}
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 proc body {path} {
     join [lrange [split [slurp $path] \n] 1 end] \n
@@ -59,10 +60,15 @@ test bench-1.2 {each deck equals the committed one below its title} -body {
     lmap bench $benches {
         expr {[body $work/decks/$bench.sp] eq [body benches/$bench.sp]}
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
-test bench-1.3 {each deck names its generator and ends} -body {
-    lmap bench $benches {
+test bench-1.4 {the FSM cell is written by the bench writer and equals the committed one} -body {
+    list [string match "* Written by tclsh bin/valdra bench. Do not edit.*" [slurp $work/first_decks/prs_fsm.sp]] \
+        [expr {[slurp $work/first_decks/prs_fsm.sp] eq [slurp benches/prs_fsm.sp]}]
+} -result {1 1}
+
+test bench-1.3 {each comparator deck names its generator and ends} -body {
+    lmap bench $comparator_benches {
         set text [slurp $work/decks/$bench.sp]
         expr {[string match "* Written by xschem through tclsh bin/valdra netlist from *" $text] &&
             [regexp -line {^\.end$} $text] && [regexp -line {^xdut vdd 0 vcp vcm clkc outp outm } $text]}
@@ -71,7 +77,7 @@ test bench-1.3 {each deck names its generator and ends} -body {
 
 test bench-2.1 {a changed size reaches the decks} -body {
     valdra schematic --sizes $cases/sizes_distinct.tcl --out $work/distinct
-    valdra bench --sizes $cases/sizes_distinct.tcl --out $work/distinct
+    valdra bench --sizes $cases/sizes_distinct.tcl --out $work/distinct --decks $work/distinct_decks
     valdra netlist --schematic $work/distinct/tb_decision.sch --out $work/distinct_decks
     set text [slurp $work/distinct_decks/decision.sp]
     list [regexp -line {^xdut vdd 0 vcp vcm clkc outp outm 0 0 0 0 0 0 comparator$} $text] \
@@ -81,17 +87,17 @@ test bench-2.1 {a changed size reaches the decks} -body {
 # Bad inputs, which must fail with a message and write nothing
 
 test bench-3.1 {a sizes file without a role fails} -body {
-    lassign [valdra bench --sizes $cases/sizes_missing_role.tcl --out $work/role] code output message
+    lassign [valdra bench --sizes $cases/sizes_missing_role.tcl --out $work/role --decks $work/role] code output message
     list $code [string match "*role latch_n is missing*" $message] [file exists $work/role]
 } -result {1 1 0}
 
 test bench-3.2 {a sizes file without the unit capacitor fails} -body {
-    lassign [valdra bench --sizes $cases/sizes_reference.tcl --out $work/unit] code output message
+    lassign [valdra bench --sizes $cases/sizes_reference.tcl --out $work/unit --decks $work/unit] code output message
     list $code [string match "*dac has no unit_cap_ff*" $message] [file exists $work/unit]
 } -result {1 1 0}
 
 test bench-3.3 {an unknown option fails} -body {
-    lassign [valdra bench --colour red --out $work/option] code output message
+    lassign [valdra bench --colour red --out $work/option --decks $work/option] code output message
     list $code [string match "*unknown option --colour*" $message] [file exists $work/option]
 } -result {1 1 0}
 

@@ -3,6 +3,7 @@
 package require Tcl 8.6
 package require valdra::options
 package require valdra::schematic
+package require valdra::fsm
 
 namespace eval valdra::bench {
     variable here [file dirname [file normalize [info script]]]
@@ -17,7 +18,13 @@ namespace eval valdra::bench {
         devices/switch_ngspice.sym {P {0 -30} M {0 30} CP {-40 0} CM {-40 20}}
         comparator.sym {VDD {0 -80} VSS {0 80} VIP {-100 -40} VIM {-100 -20} CLKC {-100 0}
             OUTP {100 -20} OUTM {100 20} TRIMP {-100 20} TRIMN {-100 40}}
+        prs_fsm.sym {CLK {-100 -80} OUTP {-100 -60} OUTM {-100 -40}
+            SAMPLE {100 -80} SCMP {100 -60} SAD {100 -40} SAC {100 -20} RS {100 0} CLKC {100 20} B {100 40}}
     }
+
+    # Pins of the FSM's symbol, in the order of its subcircuit
+    variable fsm_pins {CLK in OUTP in OUTM in SAMPLE out SCMP out SAD[6:0] out SAC[6:0] out
+        RS[5:0] out CLKC out B[7:0] out}
 
     # Testbenches of the comparator
     variable benches {offset decision kickback energy}
@@ -32,21 +39,25 @@ proc valdra::bench::fail {message} {
 
 proc valdra::bench::main {arguments} {
     variable benches
-    set options [valdra::options [dict create --sizes design/sizes.tcl --out build/xschem] $arguments]
+    set options [valdra::options [dict create --sizes design/sizes.tcl --out build/xschem \
+        --decks build/benches] $arguments]
     set source [dict get $options --sizes]
     set out [dict get $options --out]
+    set decks [dict get $options --decks]
 
     # Build every file before anything is written
     set comparator [valdra::schematic::read_sizes $source]
     set unit [unit_ff $source]
     set files {}
     foreach bench $benches {
-        dict set files tb_$bench.sch [testbench_text $bench $comparator $unit $source]
+        dict set files [file join $out tb_$bench.sch] [testbench_text $bench $comparator $unit $source]
     }
+    dict set files [file join $out tb_fsm.sch] [fsm_testbench_text $comparator $source]
+    dict set files [file join $out prs_fsm.sym] [fsm_symbol_text]
+    dict set files [file join $decks prs_fsm.sp] [valdra::fsm::subcircuit]
 
-    file mkdir $out
-    dict for {name text} $files {
-        set path [file join $out $name]
+    dict for {path text} $files {
+        file mkdir [file dirname $path]
         set channel [open $path w]
         fconfigure $channel -translation lf -encoding utf-8
         puts -nonewline $channel $text
@@ -156,31 +167,92 @@ proc valdra::bench::rails {bench bits} {
     capacitor cloadm {{cload}} [expr {5 * $grid}] $y outm 0
 }
 
+# Read a bench's title, parameters and control part
+proc valdra::bench::read_control {bench} {
+    variable here
+    set path [file join $here controls $bench.spice]
+    if {![file isfile $path]} {
+        fail "$path: no control part for bench $bench"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [lindex $lines 0] [join [lrange $lines 1 end] \n]
+}
+
+proc valdra::bench::header {source} {
+    variable xschem_version
+    return "v {xschem version=$xschem_version file_version=1.2\
+        * Written by tclsh bin/valdra bench from $source. Do not edit.\n}\n"
+}
+
+# Symbol of the FSM, netlisted as one instance of its subcircuit
+proc valdra::bench::fsm_symbol_text {} {
+    variable fsm_pins
+    variable pins
+    variable xschem_version
+    set text "v {xschem version=$xschem_version file_version=1.2\
+        * Written by tclsh bin/valdra bench. Do not edit.\n}\n"
+    append text "G {}\nK {type=primitive\nformat=\"@name @pinlist prs_fsm\"\ntemplate=\"name=xfsm\"}\nV {}\nS {}\nE {}\n"
+    append text "P 4 5 -80 -100 80 -100 80 60 -80 60 -80 -100 {}\n"
+    append text "T {@name} 0 -125 0 0 0.25 0.25 {hcenter=true}\n"
+    foreach {name direction} $fsm_pins {
+        set base [lindex [split $name \[] 0]
+        lassign [dict get $pins prs_fsm.sym $base] x y
+        set edge [expr {$x < 0 ? -80 : 80}]
+        append text "L 4 $x $y $edge $y {}\n"
+        append text "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$name dir=$direction}\n"
+        set anchor [expr {$x < 0 ? 1 : 0}]
+        append text "T {$name} [expr {$edge + ($x < 0 ? 5 : -5)}] [expr {$y - 6}] 0 [expr {1 - $anchor}] 0.2 0.2 {}\n"
+    }
+    return $text
+}
+
+# Bus labels of one net name per bit, high bit first
+proc valdra::bench::bus {name high} {
+    set nets {}
+    for {set bit $high} {$bit >= 0} {incr bit -1} {
+        lappend nets $name$bit
+    }
+    join $nets ,
+}
+
+proc valdra::bench::fsm_testbench_text {comparator source} {
+    variable records {}
+    variable labels 0
+    lassign [read_control fsm] title control
+
+    # Supplies and the master clock, low for the first half period
+    voltage vsupply {{vdd}} 0 0 vdd 0
+    voltage vmid {{vdd/2}} 200 0 mid 0
+    voltage vclock {pulse(0 {vdd} {tclock/2 - tedge/2} {tedge} {tedge} {tclock/2 - tedge} {tclock})} 400 0 clk 0
+
+    # The FSM and the comparator with its inputs at mid supply and trims at zero
+    place prs_fsm.sym 800 0 "name=xfsm" [list CLK clk OUTP outp OUTM outm SAMPLE sample SCMP scmp \
+        SAD [bus sad 6] SAC [bus sac 6] RS [bus rs 5] CLKC clkc B [bus b 7]]
+    set zeros [join [lrepeat [dict get $comparator trim_bits] 0] ,]
+    place comparator.sym 400 300 "name=xcomparator" \
+        [list VDD vdd VSS 0 VIP mid VIM mid CLKC clkc OUTP outp OUTM outm TRIMP $zeros TRIMN $zeros]
+
+    emit "C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value=\"[escape [string trimright $control]]\"}"
+    emit "T {[escape $title], written by tclsh bin/valdra bench from $source} 0 -200 0 0 0.6 0.6 {}"
+    return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+}
+
 proc valdra::bench::testbench_text {bench comparator unit source} {
     variable here
     variable records {}
     variable labels 0
     variable xschem_version
 
-    # Read the bench's parameters and control part
-    set path [file join $here controls $bench.spice]
-    if {![file isfile $path]} {
-        fail "$path: no control part for bench $bench"
-    }
-    set channel [open $path r]
-    set control [read $channel]
-    close $channel
-    set title [lindex [split $control \n] 0]
-    set control [join [lrange [split $control \n] 1 end] \n]
+    lassign [read_control $bench] title control
     set control [string map [list @unit_ff@ [format %g $unit] @unit8_ff@ [format %g [expr {8 * $unit}]]] $control]
 
     rails $bench [dict get $comparator trim_bits]
     emit "C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value=\"[escape [string trimright $control]]\"}"
     emit "T {[escape $title], written by tclsh bin/valdra bench from $source} 0 -200 0 0 0.6 0.6 {}"
 
-    set header "v {xschem version=$xschem_version file_version=1.2\
-        * Written by tclsh bin/valdra bench from $source. Do not edit.\n}\n"
-    return "${header}G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+    return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
 }
 
 package provide valdra::bench 0.1

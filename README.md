@@ -31,6 +31,8 @@ The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signe
 
 The testbenches are xschem schematics written by `tclsh bin/valdra bench` from `design/sizes.tcl` into `design/xschem/tb_BENCH.sch`, and xschem netlists each into the deck `benches/BENCH.sp` that sign-off runs. The parameters and the `.control` part of each bench are kept in `lib/valdra/controls/`, and a changed size reaches the decks through `make update`.
 
+The PRS SAR sequencing is the thesis's eight-state FSM, written by `valdra bench` as the XSPICE digital subcircuit `prs_fsm` into `benches/prs_fsm.sp`. Its states, controls and timing are in `doc/fsm.md`, and the `fsm` bench runs one conversion from a stand-in comparator with a fixed sequence of decisions.
+
 While you work on one bench, `signoff sim signoff/prs_core.toml offset --samples 40` runs it alone and prints its figures. Add `--schematic` to run it on the schematic netlist instead of the extracted one.
 
 ## Sizing
@@ -77,4 +79,4 @@ ngspice has no device noise in `.tran`. In ngspice 45 `trnoise` sources do not r
 
 ## Status
 
-The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma and decision time at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The DAC unit, its switches, the whole core, the sizing commands and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
+The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma and decision time at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The sizing commands, the testbench writer and the FSM are built. No transmission gate fits the switch roles between their settling and their leakage, so the DAC unit waits for a bootstrapped switch. The DAC unit, the whole core and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
