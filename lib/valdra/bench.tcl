@@ -68,16 +68,7 @@ proc valdra::bench::main {arguments} {
 
 # Read the DAC's unit capacitor, which sets the rails' capacitance between them
 proc valdra::bench::unit_ff {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set interpreter [interp create -safe]
-    try {
-        $interpreter eval $text
-        set sizes [$interpreter eval {set sizes}]
-    } finally {
-        interp delete $interpreter
-    }
+    set sizes [valdra::read_variable $path sizes "sizes file"]
     if {![dict exists $sizes dac unit_cap_ff]} {
         fail "$path: dac has no unit_cap_ff"
     }

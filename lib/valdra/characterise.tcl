@@ -108,26 +108,7 @@ proc valdra::characterise::main {arguments} {
 
 proc valdra::characterise::read_targets {path} {
     variable sections
-    if {![file isfile $path]} {
-        fail "$path: no such targets file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # Evaluate the file in a safe interpreter so that it can only set variables
-    set interpreter [interp create -safe]
-    try {
-        if {[catch {$interpreter eval $text} message]} {
-            fail "$path: does not parse as Tcl ($message)"
-        }
-        if {![$interpreter eval {info exists targets}]} {
-            fail "$path: sets no variable targets"
-        }
-        set targets [$interpreter eval {set targets}]
-    } finally {
-        interp delete $interpreter
-    }
+    set targets [valdra::read_variable $path targets "targets file"]
     if {![is_dict $targets]} {
         fail "$path: targets is not a dict"
     }

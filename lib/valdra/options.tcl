@@ -22,4 +22,27 @@ proc valdra::options {defaults arguments} {
     return $defaults
 }
 
+# Read one variable from a Tcl file, evaluated in a safe interpreter so that
+# the file can only set variables
+proc valdra::read_variable {path name what} {
+    if {![file isfile $path]} {
+        fail "$path: no such $what"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set interpreter [interp create -safe]
+    try {
+        if {[catch {$interpreter eval $text} message]} {
+            fail "$path: does not parse as Tcl ($message)"
+        }
+        if {![$interpreter eval [list info exists $name]]} {
+            fail "$path: sets no variable $name"
+        }
+        return [$interpreter eval [list set $name]]
+    } finally {
+        interp delete $interpreter
+    }
+}
+
 package provide valdra::options 0.1

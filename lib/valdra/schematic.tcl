@@ -51,26 +51,7 @@ proc valdra::schematic::main {arguments} {
 proc valdra::schematic::read_sizes {path} {
     variable roles
     variable minimums
-    if {![file isfile $path]} {
-        fail "$path: no such sizes file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # Evaluate the file in a safe interpreter so that it can only set variables
-    set interpreter [interp create -safe]
-    try {
-        if {[catch {$interpreter eval $text} message]} {
-            fail "$path: does not parse as Tcl ($message)"
-        }
-        if {![$interpreter eval {info exists sizes}]} {
-            fail "$path: sets no variable sizes"
-        }
-        set sizes [$interpreter eval {set sizes}]
-    } finally {
-        interp delete $interpreter
-    }
+    set sizes [valdra::read_variable $path sizes "sizes file"]
 
     if {![is_dict $sizes] || ![dict exists $sizes comparator]} {
         fail "$path: sizes has no key comparator"

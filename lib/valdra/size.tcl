@@ -56,26 +56,7 @@ proc valdra::size::main {arguments} {
 # Input files
 
 proc valdra::size::read_dict {path name} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # Evaluate the file in a safe interpreter so that it can only set variables
-    set interpreter [interp create -safe]
-    try {
-        if {[catch {$interpreter eval $text} message]} {
-            fail "$path: does not parse as Tcl ($message)"
-        }
-        if {![$interpreter eval [list info exists $name]]} {
-            fail "$path: sets no variable $name"
-        }
-        set value [$interpreter eval [list set $name]]
-    } finally {
-        interp delete $interpreter
-    }
+    set value [valdra::read_variable $path $name file]
     if {![string is list $value] || [llength $value] % 2} {
         fail "$path: $name is not a dict"
     }
