@@ -114,13 +114,16 @@ test size-2.6 {every candidate over the leakage ceiling is refused} -body {
     list [dict get $role fits] [string match {*every candidate leaks more than the ceiling of 9 pA, the least 10 pA at ss_125*} [dict get $role message]]
 } -result {0 1}
 
-test size-2.8 {a refused role is left out of the sizes and named in the note} -body {
-    set result [dict create comparator_roles {pair {w 44.0 l 0.15}} comparator {trim {bits 5}} unit {ff 100} \
+test size-2.8 {a refused role keeps its nearest candidate with fits 0, and the MIM halves are written} -body {
+    set result [dict create comparator_roles {pair {w 44.0 l 0.15}} comparator {trim {bits 5}} \
+        unit {ff 100 half {w 4.9 l 4.9 ff 50.96}} \
         switches [dict create sampling [dict get [size_sampling 9.5 39] sampling] \
             rail [dict get [size_sampling 10.5 50] sampling]]]
     set text [valdra::size::sizes_text $result {}]
-    list [regexp {sampling} $text] [regexp {rail +\{wn 0.42 wp 0.84 l 0.3\}} $text]
-} -result {0 1}
+    list [regexp {sampling +\{wn [0-9.]+ wp [0-9.]+ l [0-9.]+ fits 0\}} $text] \
+        [regexp {rail +\{wn 0.42 wp 0.84 l 0.3 fits 1\}} $text] \
+        [regexp {unit_half +\{w 4.9 l 4.9\}} $text] [regexp {inverter +\{wn 0.42 wp 0.84 l 0.15\}} $text]
+} -result {1 1 1 1}
 
 test size-2.7 {a crossing that misses is reported and bounds nothing} -body {
     set role [dict get [size_sampling 10.5 50] sampling]

@@ -16,6 +16,9 @@ namespace eval valdra::size {
 
     # Switches that hang on one plate of a unit
     variable plate_switches 4
+
+    # Inverter of every switch, the smallest gate
+    variable inverter {wn 0.42 wp 0.84 l 0.15}
 }
 
 proc valdra::size::fail {message} {
@@ -221,7 +224,15 @@ proc valdra::size::compute {targets process limits} {
     if {[dict get $rail fits] && $beta_unit > $unit} {
         fail "the unit capacitor and the rail switch did not settle in 10 rounds (unit $unit fF, beta needs $beta_unit fF)"
     }
-    dict set result unit [dict create ff $unit beta $beta beta_max $beta_max gamma_max $gamma_max \
+    # Two equal square MIM halves make the unit, with the area and perimeter terms
+    set mim [need $process mim process]
+    set area [number $mim area_ff_um2 process]
+    set perimeter [number $mim perimeter_ff_um process]
+    set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter ** 2 + 2.0 * $area * $unit)) / (2.0 * $area)}]
+    set side [expr {0.01 * round(100.0 * $side)}]
+    set half [dict create w $side l $side ff [expr {$area * $side ** 2 + 4.0 * $perimeter * $side}]]
+
+    dict set result unit [dict create ff $unit half $half beta $beta beta_max $beta_max gamma_max $gamma_max \
         noise_unit_ff $noise_unit floor_unit_ff $floor_unit smallest_gate_ff $smallest \
         rail_fits [dict get $rail fits] h8 [valdra::prs::h 0 $beta 0 $bits]]
     dict set result switches $switches
@@ -334,8 +345,7 @@ proc valdra::size::role_settling {role targets unit lsb} {
 
 # Size every switch role. A role that no candidate fits is kept with
 # fits 0, its message and the nearest candidate within the leakage ceiling,
-# so that the estimates that need a switch can go on, and its size is never
-# written.
+# so that the estimates and the cells that need a switch can go on.
 proc valdra::size::size_switches {targets process corners locked crossings unit lsb period low_phase} {
     variable plate_switches
     set roles [need $targets {switches roles} targets]
@@ -447,21 +457,23 @@ proc valdra::size::switch_energy {process switches supply period} {
     variable toggles
     set capacitance [need $process capacitance process]
 
-    # Each switch's inverter is the smallest, 0.42/0.84 um at 0.15 um
-    set inverter [expr {[gate_ff $capacitance nfet 0.42 0.15] + [gate_ff $capacitance pfet 0.84 0.15] + \
-        [number $capacitance {nfet junction_ff_um} process] * 0.42 + \
-        [number $capacitance {pfet junction_ff_um} process] * 0.84}]
+    # Load of each switch's inverter
+    variable inverter
+    lassign [list [dict get $inverter wn] [dict get $inverter wp] [dict get $inverter l]] wn wp length
+    set inverter_ff [expr {[gate_ff $capacitance nfet $wn $length] + [gate_ff $capacitance pfet $wp $length] + \
+        [number $capacitance {nfet junction_ff_um} process] * $wn + \
+        [number $capacitance {pfet junction_ff_um} process] * $wp}]
     set roles {}
     set total 0
     dict for {role count} $toggles {
         set switch [dict get $switches $role]
-        set load [expr {[dict get $switch cgg_n_ff] + [dict get $switch cgg_p_ff] + $inverter}]
+        set load [expr {[dict get $switch cgg_n_ff] + [dict get $switch cgg_p_ff] + $inverter_ff}]
         set energy [expr {$count * $load * 1e-15 * $supply * $supply}]
         set power [expr {1e6 * $energy / $period}]
         dict set roles $role [dict create toggles $count load_ff $load energy_pj [expr {1e12 * $energy}] power_uw $power]
         set total [expr {$total + $power}]
     }
-    dict create roles $roles total_uw $total inverter_ff $inverter corner "every corner"
+    dict create roles $roles total_uw $total inverter_ff $inverter_ff corner "every corner"
 }
 
 # Charge that the references deliver to C1 and C2 each conversion
@@ -569,12 +581,14 @@ proc valdra::size::sizes_text {result sources} {
     append text [format "        %-10s %d\n" trim_bits [dict get $result comparator trim bits]]
     append text "    }\n    dac {\n"
     append text [format "        unit_cap_ff %g\n" [dict get $result unit ff]]
+    set half [dict get $result unit half]
+    append text [format "        unit_half   {w %g l %g}\n" [dict get $half w] [dict get $half l]]
+    variable inverter
+    append text "        inverter    {$inverter}\n"
     append text "        switches {\n"
     dict for {role switch} [dict get $result switches] {
-        if {[dict get $switch fits]} {
-            append text [format "            %-9s {wn %g wp %g l %g}\n" $role \
-                [dict get $switch wn] [dict get $switch wp] [dict get $switch l]]
-        }
+        append text [format "            %-9s {wn %g wp %g l %g fits %d}\n" $role \
+            [dict get $switch wn] [dict get $switch wp] [dict get $switch l] [dict get $switch fits]]
     }
     append text "        }\n    }\n}\n"
     return $text
@@ -673,7 +687,7 @@ proc valdra::size::doc_text {result sources} {
     }
     set misfits [dict get $result misfits]
     if {[llength $misfits]} {
-        append text "\nThese bounds are not met, so no size is written for the roles named:\n\n"
+        append text "\nThese bounds are not met. The sizes file carries the nearest candidate of each role named below with fits 0, so that the cells can be drawn and measured, and the role stays open:\n\n"
         foreach misfit $misfits {
             append text "- [string toupper [string index $misfit 0]][string range $misfit 1 end].\n"
         }

@@ -45,7 +45,7 @@ Each switch is a transmission gate of nfet_01v8 and pfet_01v8 with its bodies at
 | sharing | 0.675 to 1.125 V | none fits, nearest 0.84/1.68 | 0.25 | 71.4 kOhm | 57.1 kOhm at 1 V | 21.5 kOhm at 1 V | 174.4 kOhm at 1 V, too slow | 615.7 kOhm at 1 V, too slow | 23.7 kOhm at 0.9 V | 40.4 pA |
 | rail | 0.45 to 1.35 V | none fits, nearest 0.84/1.68 | 0.25 | 30.5 kOhm | 57.1 kOhm at 1 V, too slow | 21.5 kOhm at 1 V | 174.4 kOhm at 1 V, too slow | 615.7 kOhm at 1 V, too slow | 23.7 kOhm at 0.9 V | 40.4 pA |
 
-These bounds are not met, so no size is written for the roles named:
+These bounds are not met. The sizes file carries the nearest candidate of each role named below with fits 0, so that the cells can be drawn and measured, and the role stays open:
 
 - No switch size fits role sampling: settling needs at most 21.2 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 48 pA is 174.4 kOhm at ff_m40 (0.84/1.68 um, L 0.25 um).
 - No switch size fits role reference: settling needs at most 35.7 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 48 pA is 174.4 kOhm at ff_m40 (0.84/1.68 um, L 0.25 um).
