@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/prs_core.toml
 
-CELLS := comparator
+CELLS := comparator tgate dac_unit
 
 .PHONY: all test unit sizing views schematic netlist benches layout signoff update clean
 

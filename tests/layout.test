@@ -28,10 +28,12 @@ proc make_layout {tree} {
     return $code
 }
 
-test layout-1.1 {the layout step writes the comparator GDS} -body {
+test layout-1.1 {the layout step writes the comparator, tgate and DAC unit GDS} -body {
     set tree [scratch clean]
-    list [make_layout $tree] [file size [file join $tree build layout comparator.gds]]
-} -match regexp -result {^0 [1-9][0-9]*$}
+    list [make_layout $tree] {*}[lmap cell {comparator tgate dac_unit} {
+        file size [file join $tree build layout $cell.gds]
+    }]
+} -match regexp -result {^0 [1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
 
 test layout-1.2 {a failing layout script fails the step and leaves no old GDS} -body {
     set tree [scratch broken]
@@ -45,5 +47,52 @@ test layout-1.3 {a missing sizes file fails the step} -body {
     file delete [file join $tree design sizes.tcl]
     list [make_layout $tree] [file exists [file join $tree build layout comparator.gds]]
 } -result {1 0}
+
+# Run the layout step on a copy of a sizes case, and return its exit code,
+# whether the tgate and DAC unit GDS exist, and the step's output
+proc layout_with {name sizes} {
+    set tree [scratch $name]
+    file copy -force $sizes [file join $tree design sizes.tcl]
+    set code [make_layout $tree]
+    set gds [lmap cell {tgate dac_unit} {file exists [file join $tree build layout $cell.gds]}]
+    set channel [open [file join $tree make.txt] r]
+    set output [read $channel]
+    close $channel
+    return [list $code $gds $output]
+}
+
+test layout-2.1 {a missing switch role fails the step and writes no tgate} -body {
+    lassign [layout_with missing tests/cases/sizes_switch_missing.tcl] code gds output
+    list $code $gds [string match "*tgate: design/sizes.tcl has no dac switches sharing*" $output]
+} -result {1 {0 0} 1}
+
+test layout-2.2 {a garbled switch size fails the step} -body {
+    lassign [layout_with garbled tests/cases/sizes_switch_garbled.tcl] code gds output
+    list $code $gds [string match "*tgate: dac switches rail is not a dict*" $output]
+} -result {1 {0 0} 1}
+
+test layout-2.3 {roles of unequal size fail the step, since the unit has one tgate cell} -body {
+    lassign [layout_with unequal tests/cases/sizes_switch_unequal.tcl] code gds output
+    list $code $gds [string match "*tgate: switch role sharing is*same size*" $output]
+} -result {1 {0 0} 1}
+
+# Read a saved Magic cell without its timestamp
+proc drawing {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    join [lsearch -all -inline -not -glob $lines timestamp*] \n
+}
+
+test layout-2.4 {a wider switch in a copy of the sizes is drawn} -body {
+    lassign [layout_with width tests/cases/sizes_switch_width.tcl] code gds output
+    set channel [open [file join $work width build layout tgate.log] r]
+    set log [read $channel]
+    close $channel
+    set wide [drawing [file join $work width build layout tgate.mag]]
+    set clean [drawing [file join $work clean build layout tgate.mag]]
+    list $code $gds [regexp {drawing the switch, 1\.00/2\.00 um at L 0\.25 um} $log] \
+        [expr {$wide ne "" && $clean ne "" && $wide ne $clean}]
+} -result {0 {1 1} 1 1}
 
 cleanupTests

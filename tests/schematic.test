@@ -1,4 +1,4 @@
-# Comparator schematic and netlist tests
+# Cell schematic and netlist tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -274,6 +274,188 @@ test schematic-3.8 {netlisting a schematic with a missing symbol fails} -body {
         code output message
     list $code [string match "*Symbol not found*" $message] \
         [file exists $work/broken_netlist/comparator.spice]
+} -result {1 1 0}
+
+# Read a hierarchical netlist into its subcircuits, each with its ports,
+# devices and instances of other subcircuits
+proc read_cells {path} {
+    set cells {}
+    set cell ""
+    set cards {}
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} $card]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {
+                set cell [lindex $words 1]
+                dict set cells $cell [dict create ports [lrange $words 2 end] devices {} instances {}]
+            }
+            .ends {
+                set cell ""
+            }
+            x* {
+                if {$cell eq ""} {
+                    error "$path: card outside a subcircuit: $card"
+                }
+                set parameters {}
+                set nets {}
+                foreach word [lrange $words 1 end] {
+                    if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                        dict set parameters [string tolower $key] $value
+                    } elseif {[dict size $parameters]} {
+                        error "$path: unparsed word $word in $card"
+                    } else {
+                        lappend nets $word
+                    }
+                }
+                set model [lindex $nets end]
+                set nets [lrange $nets 0 end-1]
+                if {[string match sky130_fd_pr__* $model]} {
+                    set kind devices
+                    foreach key {w l} {
+                        if {![dict exists $parameters $key]} {
+                            error "$path: [lindex $words 0] has no $key"
+                        }
+                    }
+                    set entry [list [lindex $words 0] $model $nets [dict get $parameters w] [dict get $parameters l]]
+                } elseif {[dict size $parameters] == 0} {
+                    set kind instances
+                    set entry [list [lindex $words 0] $model $nets]
+                } else {
+                    error "$path: unparsed card: $card"
+                }
+                set list [dict get $cells $cell $kind]
+                lappend list $entry
+                dict set cells $cell $kind $list
+            }
+            default {
+                error "$path: unparsed card: $card"
+            }
+        }
+    }
+    return $cells
+}
+
+# Netlist a cell of a schematic folder into a folder of its own
+proc netlist_cell {folder cell out} {
+    lassign [valdra netlist --schematic $folder/$cell.sch --out $out] code output message
+    if {$code} {
+        error "netlisting $folder/$cell.sch failed: $message"
+    }
+    read_cells $out/$cell.spice
+}
+
+test schematic-4.1 {the DAC cells are written deterministically and name their generator} -body {
+    lmap name {tgate.sch tgate.sym dac_unit.sch dac_unit.sym} {
+        set first [slurp $work/first/$name]
+        expr {$first eq [slurp $work/second/$name] && [string match "v \{xschem version=* Written by\
+            tclsh bin/valdra schematic from tests/cases/sizes_reference.tcl. Do not edit." [first_line \
+            $work/first/$name]]}
+    }
+} -result {1 1 1 1}
+
+test schematic-4.2 {each symbol has its pins in the order of the ports} -body {
+    lmap cell {tgate dac_unit} {
+        lmap {match pin} [regexp -all -inline {name=(\w+) dir=\w+\}} [slurp $work/first/$cell.sym]] {set pin}
+    }
+} -result {{VDD VSS A B EN} {VDD VSS VCP VCM INA INB NA NB PA PB LD SAD SAC RS}}
+
+test schematic-4.3 {the tgate holds the switch pair and its own inverter at the reference sizes} -body {
+    set tgate [dict get [netlist_cell $work/first tgate $work/tgate] tgate]
+    list [dict get $tgate ports] [lsort [dict get $tgate devices]] [dict get $tgate instances]
+} -result [list {VDD VSS A B EN} [lsort {
+    {XMSWP sky130_fd_pr__pfet_01v8 {A enb B VDD} 1.68 0.25}
+    {XMSWN sky130_fd_pr__nfet_01v8 {A EN B VSS} 0.84 0.25}
+    {XMINVP sky130_fd_pr__pfet_01v8 {enb EN VDD VDD} 0.84 0.15}
+    {XMINVN sky130_fd_pr__nfet_01v8 {enb EN VSS VSS} 0.42 0.15}
+}] {}]
+
+test schematic-4.4 {the DAC unit holds two MIM halves in anti-parallel and eight tgate instances} -body {
+    set cells [netlist_cell $work/first dac_unit $work/dac_unit]
+    set unit [dict get $cells dac_unit]
+    list [lsort [dict keys $cells]] [dict get $unit ports] [lsort [dict get $unit devices]] \
+        [lsort [dict get $unit instances]]
+} -result [list {dac_unit tgate} {VDD VSS VCP VCM INA INB NA NB PA PB LD SAD SAC RS} [lsort {
+    {XCPA sky130_fd_pr__cap_mim_m3_1 {PA PB} 3.88 3.88}
+    {XCPB sky130_fd_pr__cap_mim_m3_1 {PB PA} 3.88 3.88}
+}] [lsort {
+    {XLDA tgate {VDD VSS INA PA LD}}
+    {XSADA tgate {VDD VSS PA VCP SAD}}
+    {XSACA tgate {VDD VSS PA VCM SAC}}
+    {XRSA tgate {VDD VSS PA NA RS}}
+    {XLDB tgate {VDD VSS INB PB LD}}
+    {XSADB tgate {VDD VSS PB VCM SAD}}
+    {XSACB tgate {VDD VSS PB VCP SAC}}
+    {XRSB tgate {VDD VSS PB NB RS}}
+}]]
+
+test schematic-4.5 {the tgate inside the DAC unit's netlist is the tgate cell's own} -body {
+    set inside [dict get [read_cells $work/dac_unit/dac_unit.spice] tgate]
+    set alone [dict get [read_cells $work/tgate/tgate.spice] tgate]
+    expr {$inside eq $alone}
+} -result 1
+
+test schematic-4.6 {a wider switch in a copy of the sizes reaches the tgate netlist, and only its switch pair} -body {
+    valdra schematic --sizes $cases/sizes_switch_width.tcl --out $work/width
+    set tgate [dict get [netlist_cell $work/width tgate $work/width_netlist] tgate]
+    lsort [dict get $tgate devices]
+} -result [lsort {
+    {XMSWP sky130_fd_pr__pfet_01v8 {A enb B VDD} 2.0 0.25}
+    {XMSWN sky130_fd_pr__nfet_01v8 {A EN B VSS} 1.0 0.25}
+    {XMINVP sky130_fd_pr__pfet_01v8 {enb EN VDD VDD} 0.84 0.15}
+    {XMINVN sky130_fd_pr__nfet_01v8 {enb EN VSS VSS} 0.42 0.15}
+}]
+
+test schematic-4.7 {the inverter and MIM halves follow their own sizes} -body {
+    set cells [netlist_cell $work/distinct dac_unit $work/distinct_unit]
+    list [lsort [dict get $cells tgate devices]] [lsort [dict get $cells dac_unit devices]]
+} -result [list [lsort {
+    {XMSWP sky130_fd_pr__pfet_01v8 {A enb B VDD} 2.6 0.3}
+    {XMSWN sky130_fd_pr__nfet_01v8 {A EN B VSS} 1.3 0.3}
+    {XMINVP sky130_fd_pr__pfet_01v8 {enb EN VDD VDD} 1.1 0.18}
+    {XMINVN sky130_fd_pr__nfet_01v8 {enb EN VSS VSS} 0.5 0.18}
+}] [lsort {
+    {XCPA sky130_fd_pr__cap_mim_m3_1 {PA PB} 5.1 4.7}
+    {XCPB sky130_fd_pr__cap_mim_m3_1 {PB PA} 5.1 4.7}
+}]]
+
+# Bad switch sizes, which must fail with a message and write nothing
+
+test schematic-5.1 {a missing switch role fails} -body {
+    lassign [valdra schematic --sizes $cases/sizes_switch_missing.tcl --out $work/missing] code output message
+    list $code [string match "*dac switch role sharing is missing*" $message] [file exists $work/missing]
+} -result {1 1 0}
+
+test schematic-5.2 {a garbled switch size fails} -body {
+    lassign [valdra schematic --sizes $cases/sizes_switch_garbled.tcl --out $work/switch_garbled] code output message
+    list $code [string match "*dac switch role rail is not a dict*" $message] [file exists $work/switch_garbled]
+} -result {1 1 0}
+
+test schematic-5.3 {roles of unequal size fail, since the unit has one tgate cell} -body {
+    lassign [valdra schematic --sizes $cases/sizes_switch_unequal.tcl --out $work/unequal] code output message
+    list $code [string match "*role sharing is {wn 1.26 wp 2.52 l 0.25} but sampling is*same size*" $message] \
+        [file exists $work/unequal]
+} -result {1 1 0}
+
+test schematic-5.4 {sizes without a DAC fail} -body {
+    lassign [valdra schematic --sizes $cases/sizes_no_dac.tcl --out $work/no_dac] code output message
+    list $code [string match "*sizes has no key dac*" $message] [file exists $work/no_dac]
+} -result {1 1 0}
+
+test schematic-5.5 {a switch width given in metres fails} -body {
+    lassign [valdra schematic --sizes $cases/sizes_switch_metres.tcl --out $work/metres] code output message
+    list $code [string match "*role sampling has wn 8.4e-7, below the kit's 0.42 um*" $message] \
+        [file exists $work/metres]
 } -result {1 1 0}
 
 cleanupTests

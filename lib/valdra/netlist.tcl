@@ -58,14 +58,14 @@ proc valdra::netlist::main {arguments} {
 
     # Keep undo data in memory and close the kit's TCP port 2022, because runs started
     # in the same second otherwise share undo files on disk and the port.
-    # A testbench finds the cells' symbols beside it.
+    # A schematic finds the cells' symbols beside it.
     set settings {set undo_type memory; set bespice_listen_port {}}
     if {$testbench} {
         append settings "; set lvs_netlist 0; set top_is_subckt 0"
-        append settings "; append XSCHEM_LIBRARY_PATH :[file normalize [file dirname $schematic]]"
     } else {
         append settings "; set lvs_netlist 1; set top_is_subckt 1"
     }
+    append settings "; append XSCHEM_LIBRARY_PATH :[file normalize [file dirname $schematic]]"
     set command [list {*}$xschem -n -s -q -x -r --rcfile $rcfile --tcl $settings \
         -o [file normalize $out] -N $name [file normalize $schematic]]
     set saved [array get ::env HOME]

@@ -1,4 +1,4 @@
-# Comparator schematic writer
+# Cell schematic writer
 
 package require Tcl 8.6
 package require valdra::options
@@ -13,6 +13,10 @@ namespace eval valdra::schematic {
 
     # Smallest drawn W and L of each device kind, in um (the MIM's from capm.1)
     variable minimums {nfet {0.42 0.15} pfet {0.42 0.15} mim {1.0 1.0}}
+
+    # Switch roles of the DAC unit, and the role of each of its switches
+    variable switch_roles {sampling reference sharing rail}
+    variable switch_of_control {LD sampling SAD rail SAC rail RS sharing}
     variable xschem_version 3.4.7
 
     # Records of the drawing being typed out, and its label count
@@ -29,11 +33,16 @@ proc valdra::schematic::main {arguments} {
     set source [dict get $options --sizes]
     set out [dict get $options --out]
 
-    # Build both files before anything is written
+    # Build every file before anything is written
     set comparator [read_sizes $source]
+    set dac [read_dac $source]
     set files [dict create \
         comparator.sch [schematic_text $comparator $source] \
-        comparator.sym [symbol_text $comparator $source]]
+        comparator.sym [symbol_text $comparator $source] \
+        tgate.sch [tgate_text $dac $source] \
+        tgate.sym [cell_symbol_text tgate $source] \
+        dac_unit.sch [dac_unit_text $dac $source] \
+        dac_unit.sym [cell_symbol_text dac_unit $source]]
 
     file mkdir $out
     dict for {name text} $files {
@@ -91,6 +100,75 @@ proc valdra::schematic::read_sizes {path} {
         fail "$path: comparator trim_bits is $bits, not an integer from 1 to 8"
     }
     return $comparator
+}
+
+# Read the DAC unit's MIM halves, switch inverter and switch roles
+proc valdra::schematic::read_dac {path} {
+    variable minimums
+    variable switch_roles
+    set sizes [valdra::read_variable $path sizes "sizes file"]
+    if {![dict exists $sizes dac]} {
+        fail "$path: sizes has no key dac"
+    }
+    set dac [dict get $sizes dac]
+    if {![is_dict $dac]} {
+        fail "$path: dac is not a dict"
+    }
+    set fet [dict get $minimums nfet]
+    set checked [dict create]
+    dict set checked unit_half [read_device $path "dac unit_half" $dac unit_half {w l} [dict get $minimums mim]]
+    dict set checked inverter [read_device $path "dac inverter" $dac inverter {wn wp l} [list {*}$fet 0.15]]
+    if {![dict exists $dac switches]} {
+        fail "$path: dac has no switches"
+    }
+    set switches [dict get $dac switches]
+    if {![is_dict $switches]} {
+        fail "$path: dac switches is not a dict"
+    }
+    foreach role $switch_roles {
+        dict set checked switches $role \
+            [read_device $path "dac switch role $role" $switches $role {wn wp l} [list {*}$fet 0.15]]
+    }
+
+    # Every switch of the unit is one tgate cell, so the roles must agree
+    set first [lindex $switch_roles 0]
+    set size [dict get $checked switches $first]
+    foreach role [lrange $switch_roles 1 end] {
+        set other [dict get $checked switches $role]
+        dict for {key value} $size {
+            if {[dict get $other $key] != $value} {
+                fail "$path: dac switch role $role is {$other} but $first is {$size}, and the DAC unit\
+                    has one tgate cell for every switch, so every role needs the same size"
+            }
+        }
+    }
+    return $checked
+}
+
+# Check one device's keys are numbers of at least the kit's minimum
+proc valdra::schematic::read_device {path what parent key keys minimums} {
+    if {![dict exists $parent $key]} {
+        fail "$path: $what is missing"
+    }
+    set device [dict get $parent $key]
+    if {![is_dict $device]} {
+        fail "$path: $what is not a dict: $device"
+    }
+    set checked [dict create]
+    foreach name $keys minimum $minimums {
+        if {![dict exists $device $name]} {
+            fail "$path: $what has no $name"
+        }
+        set value [dict get $device $name]
+        if {![string is double -strict $value]} {
+            fail "$path: $what has $name $value, not a number"
+        }
+        if {$value < $minimum} {
+            fail "$path: $what has $name $value, below the kit's $minimum um"
+        }
+        dict set checked $name $value
+    }
+    return $checked
 }
 
 proc valdra::schematic::is_dict {value} {
@@ -312,6 +390,167 @@ proc valdra::schematic::symbol_text {comparator source} {
                 emit "T {$name} 75 [expr {$y - 6}] 0 1 0.2 0.2 {}"
             }
         }
+    }
+
+    set properties "type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\""
+    return "[header $source]G {}\nK {$properties}\nV {}\nS {}\nE {}\n$records"
+}
+
+# Ports of the DAC cells in the order of the subcircuit, with their side on the symbol
+
+proc valdra::schematic::cell_ports {cell} {
+    dict get {
+        tgate {
+            VDD {inout top} VSS {inout bottom} A {inout left} B {inout right} EN {in left}
+        }
+        dac_unit {
+            VDD {inout top} VSS {inout bottom} VCP {inout right} VCM {inout right}
+            INA {inout left} INB {inout left} NA {inout right} NB {inout right}
+            PA {inout right} PB {inout right} LD {in left} SAD {in left} SAC {in left} RS {in left}
+        }
+    } $cell
+}
+
+# Find each pin's end on a cell's symbol, and the body's half height
+proc valdra::schematic::pin_places {cell} {
+    set counts {left 0 right 0}
+    dict for {name port} [cell_ports $cell] {
+        dict incr counts [lindex $port 1]
+    }
+    set half [expr {(max([dict get $counts left], [dict get $counts right]) + 1) * 10}]
+    set places [dict create]
+    set index {left 0 right 0}
+    dict for {name port} [cell_ports $cell] {
+        set side [lindex $port 1]
+        switch $side {
+            top {dict set places $name [list 0 [expr {-$half - 20}]]}
+            bottom {dict set places $name [list 0 [expr {$half + 20}]]}
+            default {
+                set y [expr {20 * [dict get $index $side] - $half + 20}]
+                dict incr index $side
+                dict set places $name [list [expr {$side eq "left" ? -100 : 100}] $y]
+            }
+        }
+    }
+    return [list $half $places]
+}
+
+# Place the port pins of a cell
+proc valdra::schematic::cell_port_pins {cell} {
+    text -640 -180 Ports
+    set number 0
+    dict for {name port} [cell_ports $cell] {
+        set direction [lindex $port 0]
+        set symbol [dict get {in ipin out opin inout iopin} $direction]
+        set x [expr {$direction eq "in" ? -400 : -640}]
+        set y [expr {40 * $number - 40}]
+        incr number
+        emit "C {devices/$symbol.sym} $x $y 0 0 {name=p$number lab=$name}"
+    }
+}
+
+# Place an instance of a cell and label each of its pins
+proc valdra::schematic::instance {cell name x y nets} {
+    lassign [pin_places $cell] half places
+    emit "C {$cell.sym} $x $y 0 0 {name=$name}"
+    dict for {pin place} $places {
+        if {![dict exists $nets $pin]} {
+            fail "instance $name of $cell has no net on pin $pin"
+        }
+        lassign $place dx dy
+        set side [lindex [dict get [cell_ports $cell] $pin] 1]
+        lassign [dict get {top {0 -30} bottom {0 30} left {-40 0} right {40 0}} $side] step_x step_y
+        stub [expr {$x + $dx}] [expr {$y + $dy}] $step_x $step_y [dict get $nets $pin]
+    }
+}
+
+proc valdra::schematic::tgate_text {dac source} {
+    variable records {}
+    variable labels 0
+    set switch [dict get $dac switches sampling]
+    set inverter [dict get $dac inverter]
+
+    text -640 -360 "Transmission gate, written by tclsh bin/valdra schematic from $source" 0.6
+    cell_port_pins tgate
+
+    # Switch pair, closed while EN is high
+    text -80 -180 "Switch, bodies on the rails"
+    device MSWP pfet [dict get $switch wp] [dict get $switch l] 0 0 A enb B VDD
+    device MSWN nfet [dict get $switch wn] [dict get $switch l] 0 200 A EN B VSS
+
+    # Own inverter for the pfet's gate
+    text 240 -180 Inverter
+    device MINVP pfet [dict get $inverter wp] [dict get $inverter l] 320 0 enb EN VDD VDD
+    device MINVN nfet [dict get $inverter wn] [dict get $inverter l] 320 200 enb EN VSS VSS
+
+    return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+}
+
+proc valdra::schematic::dac_unit_text {dac source} {
+    variable records {}
+    variable labels 0
+    variable switch_of_control
+    set half [dict get $dac unit_half]
+
+    text -640 -360 "DAC unit, written by tclsh bin/valdra schematic from $source" 0.6
+    cell_port_pins dac_unit
+
+    # Unit capacitor as two MIM halves in anti-parallel
+    text -80 -180 "Unit capacitor halves"
+    capacitor CPA [dict get $half w] [dict get $half l] 0 0 PA PB
+    capacitor CPB [dict get $half w] [dict get $half l] 160 0 PB PA
+
+    # Four switches on each plate
+    set switches {
+        A {LD INA PA SAD PA VCP SAC PA VCM RS PA NA}
+        B {LD INB PB SAD PB VCM SAC PB VCP RS PB NB}
+    }
+    set y 0
+    dict for {plate list} $switches {
+        text 400 [expr {$y - 180}] "Switches on plate P$plate"
+        set x 480
+        foreach {control a b} $list {
+            text [expr {$x - 80}] [expr {$y - 110}] "$control, [dict get $switch_of_control $control] size" 0.3
+            instance tgate X$control$plate $x $y [dict create VDD VDD VSS VSS A $a B $b EN $control]
+            incr x 360
+        }
+        incr y 360
+    }
+
+    return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+}
+
+# Symbol of a DAC cell, pins in the order of the subcircuit
+proc valdra::schematic::cell_symbol_text {cell source} {
+    variable records {}
+    lassign [pin_places $cell] half places
+
+    # Body
+    emit "P 4 5 -80 -$half 80 -$half 80 $half -80 $half -80 -$half {}"
+    emit "T {@symname} 0 [expr {$half + 25}] 0 0 0.25 0.25 {hcenter=true}"
+    emit "T {@name} 0 [expr {-$half - 45}] 0 0 0.25 0.25 {hcenter=true}"
+
+    # Pins
+    dict for {name port} [cell_ports $cell] {
+        lassign $port direction side
+        lassign [dict get $places $name] x y
+        switch $side {
+            top - bottom {
+                set edge [expr {$side eq "top" ? -$half : $half}]
+                set offset [expr {$side eq "top" ? 5 : -20}]
+                emit "L 4 0 $y 0 $edge {}"
+                emit "T {$name} 0 [expr {$edge + $offset}] 0 0 0.2 0.2 {hcenter=true}"
+            }
+            left {
+                emit "L 4 -100 $y -80 $y {}"
+                emit "T {$name} -75 [expr {$y - 6}] 0 0 0.2 0.2 {}"
+            }
+            right {
+                emit "L 4 80 $y 100 $y {}"
+                emit "T {$name} 75 [expr {$y - 6}] 0 1 0.2 0.2 {}"
+            }
+        }
+        emit "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$name dir=$direction}"
     }
 
     set properties "type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\""

@@ -1,4 +1,5 @@
-# Comparator sizes with a width or length of its own for every role, and three trim bits
+# Sizes with a width or length of its own for every comparator role, three trim bits, and DAC
+# switches, inverter and MIM halves unlike the reference's
 
 set sizes {
     comparator {
@@ -19,5 +20,13 @@ set sizes {
     }
     dac {
         unit_cap_ff 100
+        unit_half   {w 5.1 l 4.7}
+        inverter    {wn 0.5 wp 1.1 l 0.18}
+        switches {
+            sampling  {wn 1.3 wp 2.6 l 0.3 fits 1}
+            reference {wn 1.3 wp 2.6 l 0.3 fits 1}
+            sharing   {wn 1.3 wp 2.6 l 0.3 fits 1}
+            rail      {wn 1.3 wp 2.6 l 0.3 fits 1}
+        }
     }
 }

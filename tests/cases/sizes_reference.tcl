@@ -1,4 +1,5 @@
-# Comparator sizes of the first cut, held fixed here so that the schematic tests do not follow design/sizes.tcl
+# Sizes of the first cut, held fixed here so that the schematic tests do not follow design/sizes.tcl.
+# The DAC has no unit_cap_ff, which the bench writer's tests rely on.
 
 set sizes {
     comparator {
@@ -16,5 +17,15 @@ set sizes {
         trim_unit  {w 0.42 l 0.15}
         cancel_cap {w 1.5  l 1.5}
         trim_bits  5
+    }
+    dac {
+        unit_half {w 3.88 l 3.88}
+        inverter  {wn 0.42 wp 0.84 l 0.15}
+        switches {
+            sampling  {wn 0.84 wp 1.68 l 0.25 fits 0}
+            reference {wn 0.84 wp 1.68 l 0.25 fits 0}
+            sharing   {wn 0.84 wp 1.68 l 0.25 fits 0}
+            rail      {wn 0.84 wp 1.68 l 0.25 fits 0}
+        }
     }
 }

@@ -1,0 +1,31 @@
+# Sizes of the design with the rail switch role's length left without a value
+
+set sizes {
+    comparator {
+        clock_n    {w 1.0  l 0.15}
+        clock_p    {w 4.0  l 0.15}
+        tail       {w 8.0  l 0.15}
+        pair       {w 44.0 l 0.15 segments 4 fingers 2}
+        latch_p    {w 8.0  l 0.15}
+        latch_n    {w 2.0  l 0.15}
+        reset      {w 0.42 l 0.15}
+        out_p      {w 0.84 l 0.15}
+        out_n      {w 0.42 l 0.15}
+        trim_inv_p {w 0.42 l 0.15}
+        trim_inv_n {w 0.42 l 0.15}
+        trim_unit  {w 0.42 l 0.15}
+        cancel_cap {w 1.5  l 1.5}
+        trim_bits  5
+    }
+    dac {
+        unit_cap_ff 65
+        unit_half   {w 3.88 l 3.88}
+        inverter    {wn 0.42 wp 0.84 l 0.15}
+        switches {
+            sampling  {wn 0.84 wp 1.68 l 0.25 fits 0}
+            reference {wn 0.84 wp 1.68 l 0.25 fits 0}
+            sharing   {wn 0.84 wp 1.68 l 0.25 fits 0}
+            rail      {wn 0.84 wp 1.68 l fits 0}
+        }
+    }
+}

@@ -57,7 +57,7 @@ While you work on one bench, `signoff sim signoff/prs_core.toml offset --samples
 
 AVT and Abeta are quoted for one device, so they are the pair's spread over the square root of two. The kit models mismatch in threshold only, so Abeta comes out near zero. The capacitance and noise figures are taken at the tt 27 C corner. Because the diodes' drains follow their gates, DIBL takes about 8 % of each threshold shift, and with seed 1 the pfet's AVT reads 12 % below the kit's `sw_mm_vth0` parameter, the rest being the sampling error of 200 pairs. The tests hold AVT within 20 % of that parameter.
 
-`valdra size` reads those constants, the converter targets and design choices in `design/targets.tcl` and the specification's limits, and writes the sizes that the schematics and layouts are drawn from, with the comparison of the thesis's case and the sky130 core in `doc/sizing.md`. A switch role that no candidate fits between its settling and its leakage ceiling is named there and gets no size. After a change of targets run `make update`, which copies the fresh sizing and schematics over the committed ones.
+`valdra size` reads those constants, the converter targets and design choices in `design/targets.tcl` and the specification's limits, and writes the sizes that the schematics and layouts are drawn from, with the comparison of the thesis's case and the sky130 core in `doc/sizing.md`. A switch role that no candidate fits between its settling and its leakage ceiling is named there, and the sizes file carries its nearest candidate with `fits 0`, so that the cells can be drawn and measured while the role stays open in `signoff/pending`. After a change of targets run `make update`, which copies the fresh sizing and schematics over the committed ones.
 
 ## Layout of the project
 
@@ -79,4 +79,4 @@ ngspice has no device noise in `.tran`. In ngspice 45 `trnoise` sources do not r
 
 ## Status
 
-The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma and decision time at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The sizing commands, the testbench writer and the FSM are built. No transmission gate fits the switch roles between their settling and their leakage, so the DAC unit waits for a bootstrapped switch. The DAC unit, the whole core and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
+The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma and decision time at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The sizing commands, the testbench writer and the FSM are built. The transmission gate `tgate` (the switch pair with its own inverter) and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn and signed off for DRC, LVS and extraction. Their switches take the nearest candidate size, because no transmission gate fits the switch roles between their settling and their leakage, and a bootstrapped switch may still replace them. Every switch role must have the same size, since the unit places one tgate cell for all of them. The whole core and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
