@@ -32,13 +32,15 @@ proc slurp {path} {
     return $text
 }
 
-set benches {offset decision kickback energy fsm}
+set benches {offset decision kickback energy fsm switch railcap track sharing step leakage}
 set comparator_benches {offset decision kickback energy}
+set unit_benches {switch railcap track sharing step leakage}
 
 # Write the testbenches of the committed sizes twice and netlist them
 puts "  writing the testbenches of design/sizes.tcl"
 valdra schematic --out $work/first
 valdra bench --out $work/first --decks $work/first_decks
+valdra schematic --out $work/second
 valdra bench --out $work/second --decks $work/second_decks
 foreach bench $benches {
     valdra netlist --schematic $work/first/tb_$bench.sch --out $work/decks
@@ -50,7 +52,7 @@ test bench-1.1 {the writer is deterministic and names itself} -body {
         expr {$text eq [slurp $work/second/tb_$bench.sch] &&
             [string match "v \{xschem version=* Written by tclsh bin/valdra bench from design/sizes.tcl. Do not edit.*" $text]}
     }
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 proc body {path} {
     join [lrange [split [slurp $path] \n] 1 end] \n
@@ -60,7 +62,7 @@ test bench-1.2 {each deck equals the committed one below its title} -body {
     lmap bench $benches {
         expr {[body $work/decks/$bench.sp] eq [body benches/$bench.sp]}
     }
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 test bench-1.4 {the FSM cell is written by the bench writer and equals the committed one} -body {
     list [string match "* Written by tclsh bin/valdra bench. Do not edit.*" [slurp $work/first_decks/prs_fsm.sp]] \
@@ -107,5 +109,60 @@ test bench-3.4 {netlisting a testbench whose cell symbol is missing fails} -body
     lassign [valdra netlist --schematic $work/lonely/tb_offset.sch --out $work/lonely_decks] code output message
     list $code [file exists $work/lonely_decks/offset.sp]
 } -result {1 0}
+
+# The DAC unit's symbol, whose pins the writer reads
+
+# Copy the written symbol with one line changed
+proc symbol_variant {name pattern replacement} {
+    global work
+    file mkdir $work/$name
+    set text [slurp $work/first/dac_unit.sym]
+    if {$pattern ne "" && ![regsub -line $pattern $text $replacement text]} {
+        error "the symbol has no line $pattern"
+    }
+    set channel [open $work/$name/dac_unit.sym w]
+    puts -nonewline $channel $text
+    close $channel
+    foreach file {comparator.sym dac_unit.sch tgate.sch tgate.sym} {
+        file copy -force $work/first/$file $work/$name/$file
+    }
+}
+
+test bench-4.1 {each DAC deck connects every pin of the unit} -body {
+    list [regexp -line {^xdut vdd 0 vcp vcm ina inb na nb pa pb ld sad sac rs dac_unit$} [slurp $work/decks/switch.sp]] \
+        [regexp -line {^xc0 vdd 0 vcp vcm inp inm mid mid c0a c0b ld sad 0 0 dac_unit$} [slurp $work/decks/track.sp]] \
+        [regexp -line {^xa vdd 0 mid mid mid mid ba bb aa ab 0 0 0 rs dac_unit$} [slurp $work/decks/sharing.sp]] \
+        [regexp -line {^xc1 vdd 0 vcp vcm refn refp mid mid c1a c1b 0 0 sac 0 dac_unit$} [slurp $work/decks/step.sp]]
+} -result {1 1 1 1}
+
+test bench-4.2 {a pin moved on the symbol moves its label and keeps the deck} -body {
+    symbol_variant moved {^B 5 -102.5 -12.5 -97.5 -7.5 \{name=LD dir=in\}$} {B 5 -142.5 107.5 -137.5 112.5 {name=LD dir=in}}
+    valdra bench --out $work/moved --decks $work/moved_decks
+    valdra netlist --schematic $work/moved/tb_track.sch --out $work/moved_decks
+    set schematic [slurp $work/moved/tb_track.sch]
+    list [regexp {C \{dac_unit.sym\} (\S+) (\S+) 0 0 \{name=xc0\}} $schematic -> x y] \
+        [string match "*C {devices/lab_pin.sym} [expr {$x - 140}] [expr {$y + 110}] 0 0 {name=* lab=ld}*" $schematic] \
+        [expr {[body $work/moved_decks/track.sp] eq [body benches/track.sp]}]
+} -result {1 1 1}
+
+test bench-4.3 {a missing DAC unit symbol fails and writes nothing} -body {
+    file mkdir $work/nosymbol
+    file copy -force $work/first/comparator.sym $work/nosymbol/comparator.sym
+    lassign [valdra bench --out $work/nosymbol --decks $work/nosymbol_decks] code output message
+    list $code [string match "*dac_unit.sym: no such symbol*" $message] \
+        [llength [glob -nocomplain $work/nosymbol/tb_*.sch]] [file exists $work/nosymbol_decks]
+} -result {1 1 0 0}
+
+test bench-4.4 {a garbled pin line fails} -body {
+    symbol_variant garbled {^B 5 -102.5 -12.5 -97.5 -7.5 \{name=LD dir=in\}$} {B 5 -102.5 -12.5 {name=LD dir=in}}
+    lassign [valdra bench --out $work/garbled --decks $work/garbled_decks] code output message
+    list $code [string match "*pin line not understood*" $message] [llength [glob -nocomplain $work/garbled/tb_*.sch]]
+} -result {1 1 0}
+
+test bench-4.5 {a symbol with a pin that no testbench connects fails} -body {
+    symbol_variant extra {^(B 5 -102.5 -12.5 -97.5 -7.5 \{name=LD dir=in\})$} "\\1\nB 5 -102.5 67.5 -97.5 72.5 {name=TRIM dir=in}"
+    lassign [valdra bench --out $work/extra --decks $work/extra_decks] code output message
+    list $code [string match "*dac_unit.sym has pins*TRIM*" $message]
+} -result {1 1}
 
 cleanupTests

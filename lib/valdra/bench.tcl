@@ -29,6 +29,9 @@ namespace eval valdra::bench {
     # Testbenches of the comparator
     variable benches {offset decision kickback energy}
 
+    # Testbenches of the DAC unit, whose pins are read from its symbol
+    variable unit_benches {switch railcap track sharing step leakage}
+
     variable records {}
     variable labels 0
 }
@@ -39,6 +42,8 @@ proc valdra::bench::fail {message} {
 
 proc valdra::bench::main {arguments} {
     variable benches
+    variable unit_benches
+    variable pins
     set options [valdra::options [dict create --sizes design/sizes.tcl --out build/xschem \
         --decks build/benches] $arguments]
     set source [dict get $options --sizes]
@@ -51,6 +56,10 @@ proc valdra::bench::main {arguments} {
     set files {}
     foreach bench $benches {
         dict set files [file join $out tb_$bench.sch] [testbench_text $bench $comparator $unit $source]
+    }
+    dict set pins dac_unit.sym [symbol_pins [file join $out dac_unit.sym]]
+    foreach bench $unit_benches {
+        dict set files [file join $out tb_$bench.sch] [unit_testbench_text $bench $source]
     }
     dict set files [file join $out tb_fsm.sch] [fsm_testbench_text $comparator $source]
     dict set files [file join $out prs_fsm.sym] [fsm_symbol_text]
@@ -77,6 +86,40 @@ proc valdra::bench::unit_ff {path} {
         fail "$path: dac unit_cap_ff is $unit, not a positive number"
     }
     return $unit
+}
+
+# Read the pin positions of a cell's symbol, written by valdra schematic
+proc valdra::bench::symbol_pins {path} {
+    if {![file isfile $path]} {
+        fail "$path: no such symbol, which valdra schematic writes"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    foreach line $lines {
+        if {![string match {B 5 *} $line]} {
+            continue
+        }
+        if {![regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}$} $line -> left top right bottom attributes] ||
+                ![regexp {(?:^|\s)name=([^\s\[]+)} $attributes -> name] ||
+                ![string is double -strict $left] || ![string is double -strict $top] ||
+                ![string is double -strict $right] || ![string is double -strict $bottom]} {
+            fail "$path: pin line not understood: $line"
+        }
+        if {[dict exists $found $name]} {
+            fail "$path: pin $name is drawn twice"
+        }
+        set x [expr {($left + $right) / 2.0}]
+        set y [expr {($top + $bottom) / 2.0}]
+        if {$x == round($x)} {set x [expr {int(round($x))}]}
+        if {$y == round($y)} {set y [expr {int(round($y))}]}
+        dict set found $name [list $x $y]
+    }
+    if {![dict size $found]} {
+        fail "$path: no pins"
+    }
+    return $found
 }
 
 # Escape a property value for a .sch file
@@ -243,6 +286,125 @@ proc valdra::bench::testbench_text {bench comparator unit source} {
     emit "C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value=\"[escape [string trimright $control]]\"}"
     emit "T {[escape $title], written by tclsh bin/valdra bench from $source} 0 -200 0 0 0.6 0.6 {}"
 
+    return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+}
+
+# Place a DAC unit with every pin of its symbol connected
+proc valdra::bench::dac_unit {name x y connections} {
+    variable pins
+    set drawn [lsort [dict keys [dict get $pins dac_unit.sym]]]
+    set wanted [lsort [dict keys $connections]]
+    if {$drawn ne $wanted} {
+        fail "dac_unit.sym has pins $drawn, but the testbench connects $wanted"
+    }
+    place dac_unit.sym $x $y "name=$name" $connections
+}
+
+# Elements of the DAC unit testbenches
+proc valdra::bench::unit_elements {bench} {
+    set grid 200
+    voltage vsupply {{vdd}} 0 0 vdd 0
+    switch $bench {
+        switch {
+            # Bias, the plates just above it, and a current meter on every other pin
+            voltage vbias {{vbias}} $grid 0 bias 0
+            voltage vplatea {{vdelta}} [expr {2 * $grid}] 0 pa bias
+            voltage vplateb {{vdelta}} [expr {3 * $grid}] 0 pb bias
+            set x 0
+            foreach net {ina inb vcp vcm na nb} {
+                voltage v$net 0 $x $grid bias $net
+                incr x $grid
+            }
+
+            # Controls, each closed for tpulse in turn for the energy run
+            set x 0
+            foreach control {ld sad sac rs} start {tpulse 3*tpulse 5*tpulse 7*tpulse} {
+                voltage v$control "dc 0 pulse(0 {vdd} {$start} {tedge} {tedge} {tpulse-tedge} 1)" \
+                    $x [expr {2 * $grid}] $control 0
+                incr x $grid
+            }
+            dac_unit xdut [expr {2 * $grid}] [expr {4 * $grid}] {VDD vdd VSS 0 VCP vcp VCM vcm
+                INA ina INB inb NA na NB nb PA pa PB pb LD ld SAD sad SAC sac RS rs}
+        }
+        railcap {
+            # One small signal on both rails through current meters
+            voltage vrail "dc {vmid} ac 1" $grid 0 rail 0
+            voltage vvcp 0 [expr {2 * $grid}] 0 rail vcp
+            voltage vvcm 0 [expr {3 * $grid}] 0 rail vcm
+            voltage vother {{vmid}} [expr {4 * $grid}] 0 other 0
+            set x 0
+            foreach control {ld sad sac rs} {
+                voltage v$control 0 $x $grid $control 0
+                incr x $grid
+            }
+            dac_unit xdut [expr {2 * $grid}] [expr {3 * $grid}] {VDD vdd VSS 0 VCP vcp VCM vcm
+                INA other INB other NA other NB other PA pa PB pb LD ld SAD sad SAC sac RS rs}
+        }
+        track {
+            # Input, controls and the rails' load
+            voltage vmid {{vmid}} $grid 0 mid 0
+            voltage vinp {{vmid+vin/2}} [expr {2 * $grid}] 0 inp 0
+            voltage vinm {{vmid-vin/2}} [expr {3 * $grid}] 0 inm 0
+            voltage vld {pulse(0 {vdd} {tstart} {tedge} {tedge} 1 2)} 0 $grid ld 0
+            voltage vsad {{vdd}} $grid $grid sad 0
+            rail_load [expr {2 * $grid}]
+            dac_unit xc0 [expr {2 * $grid}] [expr {4 * $grid}] {VDD vdd VSS 0 VCP vcp VCM vcm
+                INA inp INB inm NA mid NB mid PA c0a PB c0b LD ld SAD sad SAC 0 RS 0}
+        }
+        sharing {
+            # Unit A shares with unit B through its RS, both off the rails
+            voltage vmid {{vmid}} $grid 0 mid 0
+            voltage vrs {pulse(0 {vdd} {tstart} {tedge} {tedge} 1 2)} [expr {2 * $grid}] 0 rs 0
+            dac_unit xa 0 [expr {2 * $grid}] {VDD vdd VSS 0 VCP mid VCM mid
+                INA mid INB mid NA ba NB bb PA aa PB ab LD 0 SAD 0 SAC 0 RS rs}
+            dac_unit xb [expr {2 * $grid}] [expr {2 * $grid}] {VDD vdd VSS 0 VCP mid VCM mid
+                INA mid INB mid NA mid NB mid PA ba PB bb LD 0 SAD 0 SAC 0 RS 0}
+        }
+        step {
+            # References, input, controls and the rails' load
+            voltage vmid {{vmid}} $grid 0 mid 0
+            voltage vrefp {{vrefp}} [expr {2 * $grid}] 0 refp 0
+            voltage vrefn {{vrefn}} [expr {3 * $grid}] 0 refn 0
+            voltage vinp {{vmid+vin/2}} [expr {4 * $grid}] 0 inp 0
+            voltage vinm {{vmid-vin/2}} [expr {5 * $grid}] 0 inm 0
+            voltage vsad {{vdd}} 0 $grid sad 0
+            voltage vsac {pulse(0 {vdd} {tstart} {tedge} {tedge} 1 2)} $grid $grid sac 0
+            rail_load [expr {2 * $grid}]
+
+            # C0 on the rails with its input, C1 crossed onto them
+            dac_unit xc0 0 [expr {4 * $grid}] {VDD vdd VSS 0 VCP vcp VCM vcm
+                INA inp INB inm NA mid NB mid PA c0a PB c0b LD 0 SAD sad SAC 0 RS 0}
+            dac_unit xc1 [expr {2 * $grid}] [expr {4 * $grid}] {VDD vdd VSS 0 VCP vcp VCM vcm
+                INA refn INB refp NA mid NB mid PA c1a PB c1b LD 0 SAD 0 SAC sac RS 0}
+        }
+        leakage {
+            # Each plate's neighbours at the other plate's level, every switch open
+            voltage vsidea {{vdd*(1-platea)}} $grid 0 sidea 0
+            voltage vsideb {{vdd*platea}} [expr {2 * $grid}] 0 sideb 0
+            dac_unit xu [expr {2 * $grid}] [expr {2 * $grid}] {VDD vdd VSS 0 VCP sidea VCM sideb
+                INA sidea INB sideb NA sidea NB sideb PA ua PB ub LD 0 SAD 0 SAC 0 RS 0}
+        }
+        default {
+            fail "no testbench $bench"
+        }
+    }
+}
+
+# Capacitance of each rail outside the cells and of the comparator's inputs
+proc valdra::bench::rail_load {y} {
+    capacitor cgndp {{cgnd}} 0 $y vcp 0
+    capacitor cgndm {{cgnd}} 200 $y vcm 0
+    capacitor cinputp {{cinput}} 400 $y vcp 0
+    capacitor cinputm {{cinput}} 600 $y vcm 0
+}
+
+proc valdra::bench::unit_testbench_text {bench source} {
+    variable records {}
+    variable labels 0
+    lassign [read_control $bench] title control
+    unit_elements $bench
+    emit "C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value=\"[escape [string trimright $control]]\"}"
+    emit "T {[escape $title], written by tclsh bin/valdra bench from $source} 0 -200 0 0 0.6 0.6 {}"
     return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
 }
 
