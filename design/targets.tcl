@@ -72,7 +72,7 @@ set targets {
         nfet_widths {0.42 0.84 1.68 3.36}
         pfet_ratio 2
         lengths {0.15 0.18 0.2 0.25 0.3}
-        step 0.05
+        step 0.025
     }
 
     comparator {

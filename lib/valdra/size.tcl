@@ -10,9 +10,10 @@ namespace eval valdra::size {
 
     # Switch toggles a conversion, each an on and an off, by role: C0 samples
     # on two plates, C1 to C8 take a reference or VMID on two plates, RS[5:0]
-    # joins six pairs on two plates, and SCMP with one of SAD or SAC of C1 to
-    # C7 connects eight units on two plates
-    variable toggles {sampling 2 reference 16 sharing 12 rail 16}
+    # joins six pairs on two plates, and one of SAD or SAC of C1 to C7
+    # connects seven units on two plates. SCMP stays high through the
+    # conversion, so C0's rail switches do not toggle.
+    variable toggles {sampling 2 reference 16 sharing 12 rail 14}
 
     # Switches that hang on one plate of a unit
     variable plate_switches 4
@@ -680,7 +681,7 @@ proc valdra::size::doc_text {result sources} {
         foreach corner {tt_27 ss_125 ff_m40 ss_m40 ff_125} {
             set peak [dict get $switch peaks $corner]
             set mark [expr {[dict get $peak met] ? "" : ", too slow"}]
-            append row " [format %.1f [dict get $peak kohm]] kOhm at [fmt [dict get $peak volts]] V$mark |"
+            append row " [format %.1f [dict get $peak kohm]] kOhm at [fmt [dict get $peak volts] 4] V$mark |"
         }
         append row " [format %.1f [dict get $switch leakage_pa]] pA |"
         append text $row\n

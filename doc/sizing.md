@@ -40,17 +40,17 @@ Each switch is a transmission gate of nfet_01v8 and pfet_01v8 with its bodies at
 
 | Role | Voltages | nfet/pfet W (um) | L (um) | Largest R allowed | tt 27 C | ss 125 C | ff -40 C | ss -40 C | ff 125 C, 1.62 V | Leakage |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sampling | 0.0 to 1.8 V | none fits, nearest 0.84/1.68 | 0.25 | 21.2 kOhm | 57.1 kOhm at 1 V, too slow | 21.5 kOhm at 1 V, too slow | 174.4 kOhm at 1 V, too slow | 615.7 kOhm at 1 V, too slow | 23.7 kOhm at 0.9 V, too slow | 40.4 pA |
-| reference | 0.45 to 1.35 V | none fits, nearest 0.84/1.68 | 0.25 | 35.7 kOhm | 57.1 kOhm at 1 V, too slow | 21.5 kOhm at 1 V | 174.4 kOhm at 1 V, too slow | 615.7 kOhm at 1 V, too slow | 23.7 kOhm at 0.9 V | 40.4 pA |
-| sharing | 0.675 to 1.125 V | none fits, nearest 0.84/1.68 | 0.25 | 71.4 kOhm | 57.1 kOhm at 1 V | 21.5 kOhm at 1 V | 174.4 kOhm at 1 V, too slow | 615.7 kOhm at 1 V, too slow | 23.7 kOhm at 0.9 V | 40.4 pA |
-| rail | 0.45 to 1.35 V | none fits, nearest 0.84/1.68 | 0.25 | 30.5 kOhm | 57.1 kOhm at 1 V, too slow | 21.5 kOhm at 1 V | 174.4 kOhm at 1 V, too slow | 615.7 kOhm at 1 V, too slow | 23.7 kOhm at 0.9 V | 40.4 pA |
+| sampling | 0.0 to 1.8 V | none fits, nearest 0.84/1.68 | 0.25 | 21.2 kOhm | 57.1 kOhm at 1 V, too slow | 21.9 kOhm at 0.975 V, too slow | 190.3 kOhm at 1.025 V, too slow | 705.2 kOhm at 1.025 V, too slow | 24.4 kOhm at 0.875 V, too slow | 40.4 pA |
+| reference | 0.45 to 1.35 V | none fits, nearest 0.84/1.68 | 0.25 | 35.7 kOhm | 57.1 kOhm at 1 V, too slow | 21.9 kOhm at 0.975 V | 190.3 kOhm at 1.025 V, too slow | 705.2 kOhm at 1.025 V, too slow | 24.4 kOhm at 0.875 V | 40.4 pA |
+| sharing | 0.675 to 1.125 V | none fits, nearest 0.84/1.68 | 0.25 | 71.4 kOhm | 57.1 kOhm at 1 V | 21.9 kOhm at 0.975 V | 190.3 kOhm at 1.025 V, too slow | 705.2 kOhm at 1.025 V, too slow | 24.4 kOhm at 0.875 V | 40.4 pA |
+| rail | 0.45 to 1.35 V | none fits, nearest 0.84/1.68 | 0.25 | 30.5 kOhm | 57.1 kOhm at 1 V, too slow | 21.9 kOhm at 0.975 V | 190.3 kOhm at 1.025 V, too slow | 705.2 kOhm at 1.025 V, too slow | 24.4 kOhm at 0.875 V | 40.4 pA |
 
 These bounds are not met. The sizes file carries the nearest candidate of each role named below with fits 0, so that the cells can be drawn and measured, and the role stays open:
 
-- No switch size fits role sampling: settling needs at most 21.2 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 48 pA is 174.4 kOhm at ff_m40 (0.84/1.68 um, L 0.25 um).
-- No switch size fits role reference: settling needs at most 35.7 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 48 pA is 174.4 kOhm at ff_m40 (0.84/1.68 um, L 0.25 um).
-- No switch size fits role sharing: settling needs at most 71.4 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 48 pA is 174.4 kOhm at ff_m40 (0.84/1.68 um, L 0.25 um).
-- No switch size fits role rail: settling needs at most 30.5 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 48 pA is 174.4 kOhm at ff_m40 (0.84/1.68 um, L 0.25 um).
+- No switch size fits role sampling: settling needs at most 21.2 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 48 pA is 190.3 kOhm at ff_m40 (0.84/1.68 um, L 0.25 um).
+- No switch size fits role reference: settling needs at most 35.7 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 48 pA is 190.3 kOhm at ff_m40 (0.84/1.68 um, L 0.25 um).
+- No switch size fits role sharing: settling needs at most 71.4 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 48 pA is 190.3 kOhm at ff_m40 (0.84/1.68 um, L 0.25 um).
+- No switch size fits role rail: settling needs at most 30.5 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 48 pA is 190.3 kOhm at ff_m40 (0.84/1.68 um, L 0.25 um).
 
 Width alone does not close a role, because the kit's models are binned and a wider gate at the same length does not lower the peak in proportion, while the leakage grows with the width. The next step is a bootstrapped nfet sampling switch, and a bootstrap costed for every role that passes the weak band near 1 V.
 
@@ -61,7 +61,7 @@ The switch power counts each switch's gate and its inverter (2.96 fF) charged on
 | sampling | 2 | 9.67 | 0.063 | 0.131 |
 | reference | 16 | 9.67 | 0.501 | 1.045 |
 | sharing | 12 | 9.67 | 0.376 | 0.783 |
-| rail | 16 | 9.67 | 0.501 | 1.045 |
+| rail | 14 | 9.67 | 0.439 | 0.914 |
 
 ## Comparator
 
@@ -76,7 +76,7 @@ An offset of 1.81 mV costs the 0.9 LSB of the DNL row at codes 127 and 128, and 
 | Part | Budget | Figure |
 |---|---|---|
 | comparator | 8 uW | 10.90 uW |
-| switches | 4 uW | 3.00 uW |
+| switches | 4 uW | 2.87 uW |
 | references | 1 uW | 0.33 uW |
 | margin | 2 uW |  |
 
