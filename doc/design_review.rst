@@ -9,8 +9,8 @@ no limit was eased. A second review worked further cases through the fixed
 plan.
 
 Coverage is given as the project stands after build step 1 (the comparator)
-and its repair for the cold, with steps numbered as in the plan's build
-order. A row that is not built yet stands in ``signoff/pending`` under
+and its repair for the cold, and after the DAC unit of step 2 with its switch
+benches, with steps numbered as in the plan's build order. A row that is not built yet stands in ``signoff/pending`` under
 ``valdra:`` until its step lands, so you can read there what is still open.
 
 Findings
@@ -40,8 +40,13 @@ Findings
      - ``valdra characterise`` sweeps every switch candidate at the three
        locked corners and both crossings, and ``valdra size`` sizes each
        role from its peak over its voltages. No transmission gate fits any
-       role within the leakage ceiling, so the switches stand in
-       ``signoff/pending`` until the DAC unit (step 2) brings a bootstrap.
+       role within the leakage ceiling, so the nearest candidate is drawn
+       and the rows ``budget_track``, ``budget_sharing`` and ``budget_step``
+       measure the three probe cases on the extracted DAC unit at the
+       locked corners, with ``signoff/crossings.toml`` at ss -40 C and
+       ff 125 C. They miss at ff -40 C and stand in ``signoff/pending``
+       with their figures. The bootstrapped switch is costed as a study.
+       The reworked ``settling`` row comes with the whole core (step 6).
    * - R3
      - DNL at codes 127 and 128 is 7 Vos/LSB, so a 2.01 mV residual gives a
        missing code. The plan allowed a 4 mV step.
@@ -118,7 +123,10 @@ Second review
        1.35 V.
      - Bodies stay at VSS and VDD. The chosen switch is proved off with
        1.8 V across it.
-     - Not built yet (step 2).
+     - The ``switch`` bench on the extracted DAC unit, with the supply
+       across a plate's four open switches: 117.6 pA at ss 125 C and
+       244.6 pA at ff 125 C and 1.8 V, picoamperes where a forward-biased
+       junction would draw microamperes.
    * - C2
      - A capacitive trim scales with the pair's I/gm, roughly with absolute
        temperature. A part trimmed from 8 mV at 27 C keeps 2.6 mV at 125 C
@@ -185,8 +193,10 @@ measured comparator. These findings were fixed in the plan.
        switches and their inverters bound every switch size. A crossing is
        closed inside them or listed.
      - ``valdra size`` refuses a role past either limit (tests
-       ``size-2.4`` to ``size-2.6``) and writes no size for it. The DAC
-       unit (step 2) must close the roles.
+       ``size-2.4`` to ``size-2.6``) and marks the nearest candidate with
+       ``fits 0``. The ``switch`` bench measures the drawn switches' gate
+       energy (1.35 pJ a conversion at worst, 2.81 uW) and their leakage.
+       The crossings stand in ``signoff/pending`` with their figures.
    * - R13
      - SAMPLE decoded from the state register rises during S7's
        evaluation, and the test pair 10110010 and 01001101 lets a
