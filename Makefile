@@ -8,7 +8,7 @@ CONFIG := signoff/prs_core.toml
 
 CELLS := comparator tgate dac_unit
 
-.PHONY: all test unit sizing views schematic netlist benches layout signoff update clean
+.PHONY: all test unit sizing views schematic netlist benches decks layout signoff update clean
 
 # Sign off the PRS core from freshly built sizing and views
 all: sizing views signoff
@@ -56,6 +56,10 @@ benches: schematic
 	for bench in build/xschem/tb_*.sch; do $(TCLSH) bin/valdra netlist --schematic $$bench --out build/benches || exit 1; done; \
 	echo "== testbenches took $$(( $$(date +%s) - start )) s"
 
+# Copy the fresh decks over the committed ones
+decks: benches
+	cp build/benches/*.sp benches/
+
 # Magic exits 0 even when its script fails, so the old GDS is removed first
 # and the log is searched for the error
 layout:
@@ -79,9 +83,8 @@ signoff:
 update: sizing
 	cp build/sizing/process.tcl build/sizing/sizes.tcl design/
 	cp build/sizing/sizing.md doc/
-	$(MAKE) benches
+	$(MAKE) decks
 	cp build/xschem/*.sch build/xschem/*.sym design/xschem/
-	cp build/benches/*.sp benches/
 
 clean:
 	rm -rf build spec

@@ -5,8 +5,9 @@
 # limits file, not from here. No comment may stand inside the braces, because
 # the file is one Tcl dict.
 #
-# noise_bias is the input pair at mid-integration, from the decision
-# transient at tt 27 C. comparator holds the roles closed on the offset and
+# noise_bias is one side of the input pair at mid-integration (tail 1.70 V,
+# integration nets 0.79 V), from the noise_model bench's transient on the
+# extracted comparator at tt 27 C. comparator holds the roles closed on the offset and
 # decision benches of the extracted cell (a pair width is the total of one
 # side, and the cancellation capacitor's W and L are the sides of its capm).
 # measured holds figures of the drawn comparator from the sign-off run of
@@ -60,7 +61,7 @@ set targets {
         seed 1
     }
 
-    noise_bias {w 44.0 l 0.15 vs 1.78 vg 0.9 vd 0.9 frequency 1e8}
+    noise_bias {w 44.0 l 0.15 vs 1.70 vg 0.9 vd 0.79 frequency 1e8}
 
     switches {
         roles {

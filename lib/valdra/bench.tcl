@@ -4,6 +4,7 @@ package require Tcl 8.6
 package require valdra::options
 package require valdra::schematic
 package require valdra::fsm
+package require valdra::comparator
 
 namespace eval valdra::bench {
     variable here [file dirname [file normalize [info script]]]
@@ -44,9 +45,10 @@ proc valdra::bench::main {arguments} {
     variable benches
     variable unit_benches
     variable pins
-    set options [valdra::options [dict create --sizes design/sizes.tcl --out build/xschem \
-        --decks build/benches] $arguments]
+    set options [valdra::options [dict create --sizes design/sizes.tcl --process design/process.tcl \
+        --out build/xschem --decks build/benches] $arguments]
     set source [dict get $options --sizes]
+    set process [dict get $options --process]
     set out [dict get $options --out]
     set decks [dict get $options --decks]
 
@@ -64,6 +66,7 @@ proc valdra::bench::main {arguments} {
     dict set files [file join $out tb_fsm.sch] [fsm_testbench_text $comparator $source]
     dict set files [file join $out prs_fsm.sym] [fsm_symbol_text]
     dict set files [file join $decks prs_fsm.sp] [valdra::fsm::subcircuit]
+    dict set files [file join $decks noise_model.sp] [noise_model_text $comparator $source $process]
 
     dict for {path text} $files {
         file mkdir [file dirname $path]
@@ -406,6 +409,27 @@ proc valdra::bench::unit_testbench_text {bench source} {
     emit "C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value=\"[escape [string trimright $control]]\"}"
     emit "T {[escape $title], written by tclsh bin/valdra bench from $source} 0 -200 0 0 0.6 0.6 {}"
     return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+}
+
+# Deck of the static noise bench, written directly because it probes the
+# integration nets, which the comparator's symbol has no pins for
+proc valdra::bench::noise_model_text {comparator sizes process} {
+    set constants [valdra::read_variable $process process "process file"]
+    if {![dict exists $constants noise pfet gamma]} {
+        fail "$process: noise pfet has no gamma"
+    }
+    set gamma [dict get $constants noise pfet gamma]
+    if {![string is double -strict $gamma] || $gamma <= 0} {
+        fail "$process: noise pfet gamma is $gamma, not a positive number"
+    }
+
+    # Evaluate the model at 1 S and 1 K, so that the run scales it by T / gm
+    set coefficient [valdra::comparator::noise_density 1.0 $gamma 1.0]
+
+    lassign [read_control noise_model] title body
+    set trims [join [lrepeat [expr {2 * [dict get $comparator trim_bits]}] 0]]
+    set body [string map [list @noise_coefficient@ [format %.6e $coefficient] @trims@ $trims] $body]
+    return "* $title, written by tclsh bin/valdra bench from $process and $sizes. Do not edit.\n[string trimright $body]\n"
 }
 
 package provide valdra::bench 0.1

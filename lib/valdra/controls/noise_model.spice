@@ -1,0 +1,37 @@
+Comparator noise at the mid-integration bias
+* The clock is held in evaluate and both integration nets at xbias, their
+* mean voltage at mid-integration in the decision transient, which
+* valdra noise-model sets. The differential current into the held nets is
+* i(vholdp) - i(vholdm), so .noise refers it to the input through the
+* pair's transconductance. noise_coefficient is the input pair's model
+* 2 x 4 k gamma (V^2 S / Hz K), to be multiplied by T / gm.
+.param noise_coefficient=@noise_coefficient@
+.param input_common=0.9 frequency=1e8
+.csparam noise_coefficient={noise_coefficient}
+.csparam frequency={frequency}
+
+vsupply vdd 0 {vdd}
+vclock clkc 0 {vdd}
+vcommon common 0 {input_common}
+vdiff diff 0 dc 0 ac 1
+eip vip common diff 0 0.5
+eim vim common diff 0 -0.5
+vholdp xp 0 {xbias}
+vholdm xm 0 {xbias}
+hholdp out held vholdp 1
+hholdm held 0 vholdm -1
+xdut vdd 0 vip vim clkc outp outm @trims@ xp xm comparator_probed
+
+.control
+op
+let pair_current = i(v.xdut.vtail_sense)
+print pair_current
+ac lin 1 $&frequency $&frequency
+let transfer = mag(v(out))
+print transfer
+noise v(out) vdiff lin 1 $&frequency $&frequency
+let density = inoise_spectrum * inoise_spectrum
+print density
+let coefficient = noise_coefficient
+print coefficient
+.endc

@@ -33,6 +33,8 @@ The testbenches are xschem schematics written by `tclsh bin/valdra bench` from `
 
 The PRS SAR sequencing is the thesis's eight-state FSM, written by `valdra bench` as the XSPICE digital subcircuit `prs_fsm` into `benches/prs_fsm.sp`. Its states, controls and timing are in `doc/fsm.md`, and the `fsm` bench runs one conversion from a stand-in comparator with a fixed sequence of decisions.
 
+The `noise_model` bench is a command, `tclsh bin/valdra noise-model`, because it must hold the comparator's integration nets, which no deck can reach inside the subcircuit. It runs a decision transient and then the static deck `benches/noise_model.sp`, also written by `valdra bench`, which carries the noise model's coefficient. `make decks` copies the fresh decks over the committed ones, as the planted fault `noise_kt` needs. The method and figures are in `doc/comparator.md`.
+
 While you work on one bench, `signoff sim signoff/prs_core.toml offset --samples 40` runs it alone and prints its figures. Add `--schematic` to run it on the schematic netlist instead of the extracted one.
 
 ## Sizing
@@ -79,4 +81,4 @@ ngspice has no device noise in `.tran`. In ngspice 45 `trnoise` sources do not r
 
 ## Status
 
-The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma and decision time at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The sizing commands, the testbench writer and the FSM are built. The transmission gate `tgate` (the switch pair with its own inverter) and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn and signed off for DRC, LVS and extraction. Their switches take the nearest candidate size, because no transmission gate fits the switch roles between their settling and their leakage, and a bootstrapped switch may still replace them. Every switch role must have the same size, since the unit places one tgate cell for all of them. The whole core and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
+The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma, decision time and the noise model's distance from .noise at a static bias at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The sizing commands, the testbench writer and the FSM are built. The transmission gate `tgate` (the switch pair with its own inverter) and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn and signed off for DRC, LVS and extraction. Their switches take the nearest candidate size, because no transmission gate fits the switch roles between their settling and their leakage, and a bootstrapped switch may still replace them. Every switch role must have the same size, since the unit places one tgate cell for all of them. The whole core and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.

@@ -81,6 +81,27 @@ Each bench is an xschem testbench written by `valdra bench` (`design/xschem/tb_B
 | `benches/decision.sp` | the trip point by the same bisection, then 0.8789 mV beyond it on each side | `tdec_ns`, the slower side |
 | `benches/kickback.sp` | the trip point to 0.25 mV, then inputs 1 mV and 10 mV beyond it on each side at steps 1 and 8. The rails' difference is taken at the clock edge and again at the end of the 30 ns reset phase that follows, and the change is multiplied by the step number | `residue_lsb`, the worst of the eight |
 | `benches/energy.sp` | two cycles of 30 ns evaluate and 30 ns reset at 1 mV of input, the second measured | `e_pj`, VDD times the supply charge |
+| `benches/noise_model.sp` | static bias at mid-integration, run by `valdra noise-model` (see below) | `error_pct`, the model's distance from .noise |
+
+## Static noise bench
+
+The comparator has no DC operating point in either clock state, so `.noise` cannot be run on it as it stands. `valdra noise-model` therefore runs two decks at each corner. It first copies the comparator subcircuit with xp and xm as extra ports and a zero-volt source in series with the tail device, and runs a decision transient from reset with ideal rails and 0.9 V +/- 0.5 mV at the inputs. The integration ends when the first output falls through half supply, and mid-integration is the time at which the mean of xp and xm reaches half its rise from the clock edge to that decision. The second deck is `benches/noise_model.sp`, written by `valdra bench`. It holds CLKC at VDD and both integration nets at that mean voltage with DC sources, and an H source gives the difference of their currents. `.noise` at 100 MHz refers that difference to the differential input through the pair's transconductance. The deck carries the model's coefficient 2 x 4 k gamma from `valdra::comparator::noise_density` at 1 S and 1 K, so the bench scales it by T / gm at its own corner, and a change in the model reaches the deck through `make update`. The bench fails when the static pair current lies more than 10 % from the transient's at mid-integration.
+
+The density at 100 MHz is on the thermal plateau. At tt 27 C on the extracted cell it reads 41.3, 27.4, 26.06 and 25.98 nV^2/Hz at 1, 10, 100 and 1000 MHz. At the static bias the latch settles in a decided state with no current, so its devices add almost nothing, and .noise is the pair's own.
+
+The figures come from `signoff sim signoff/prs_core.toml noise_model --samples 0` on the extracted cell, with the channel noise factor of 1.107 that `valdra characterise` measures on one side of the pair at this bias (tail 1.70 V, integration nets 0.79 V).
+
+| Figure | tt 27 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| xp and xm at mid-integration | 0.794 V | 0.821 V | 0.752 V |
+| Pair current, transient | 215.7 uA | 300.7 uA | 189.0 uA |
+| Pair current, static | 228.8 uA | 317.3 uA | 201.2 uA |
+| Transconductance (one side) | 1.416 mS | 1.491 mS | 1.507 mS |
+| .noise density | 26.06 nV^2/Hz | 32.11 nV^2/Hz | 21.23 nV^2/Hz |
+| Model density | 25.92 nV^2/Hz | 32.66 nV^2/Hz | 18.92 nV^2/Hz |
+| Model against .noise | -0.5 % | +1.7 % | -10.9 % |
+
+The static current reads 5.5 % to 6.4 % above the transient's. In the transient the tail node sits about 5 mV closer to VDD at mid-integration, so the tail device, which works in triode, delivers less. With the kT term of the model doubled, the planted fault `noise_kt`, the model density doubles, so it reads 78 % (ff -40 C) to 103 % (ss 125 C) above .noise and the row fails at every corner.
 
 ## Results
 

@@ -67,7 +67,7 @@ The switch power counts each switch's gate and its inverter (2.96 fF) charged on
 
 The offset model is Pelgrom's, with the pfet's AVT of 5.17 mV um from the device pairs of the characterisation and the pair's share of the variance measured on the extracted cell (0.89). It predicts 3.02 mV for the drawn pair, against 3.3 mV on the 40 sign-off samples (-9 %). For the aim of 3.4 mV the model asks for a pair of 34.6 um a side. The pair stays as closed on the offset bench, because the plan closes it on the measured figure.
 
-The pair's input-referred thermal noise density is 1.44e-17 V^2/Hz at mid-integration (gm 2.79e+03 uS, channel noise factor 1.21 from the .noise run).
+The pair's input-referred thermal noise density is 2.49e-17 V^2/Hz at mid-integration (gm 1.47e+03 uS, channel noise factor 1.11 from the .noise run).
 
 An offset of 1.81 mV costs the 0.9 LSB of the DNL row at codes 127 and 128, and 2.01 mV loses a code (equation 2.33). The trim residual may cost 0.35 LSB, so it must stay within 0.70 mV and the step within 1.41 mV. The step of one trim unit is 0.77 mV at its hottest, which is inside that bound. The range of 11.5 mV is 3.5 times the measured offset, and takes 26 units at the coldest step of 0.46 mV, so 5 bits on each side.
 
