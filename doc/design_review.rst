@@ -82,7 +82,9 @@ Findings
      - medium
      - Noise sources only in the ``noise`` and ``spectrum`` benches.
      - Fixed for step 1. A unit test runs the noiseless offset bench twice
-       with one seed and requires identical figures.
+       with one seed and requires identical figures. The noise bench uses
+       held Gaussian ``trrandom`` sources, and test ``noise-2.2`` runs it
+       twice with one seed on a stand-in and requires identical figures.
    * - R8
      - A pair sized to 3.33 mV predicted fails the clean row if the bench
        reads 30 % high, and passes the halved-pair fault if it reads 30 %
@@ -97,7 +99,9 @@ Findings
      - medium
      - ``valdra size`` budgets 0.6 mV rms at ss 125 C.
      - ``valdra size`` sizes the unit capacitor for the SNDR row with
-       0.6 mV of comparator noise. The spectrum bench comes in step 5.
+       0.6 mV of comparator noise, and the stretch row
+       ``budget_comparator_noise`` holds the noise bench to it at ss 125 C.
+       The spectrum bench comes in step 5.
    * - R10
      - With one unit at 70 fF, DNL is 0.00 LSB for C0 and +/-0.18 LSB for
        C8, so a fault on an end unit would not be caught.
@@ -220,8 +224,9 @@ measured comparator. These findings were fixed in the plan.
        converter's whole 30 ns evaluate phase as the window. The noise
        bench's decision count is fixed in advance.
      - Tests ``benches-2.1`` (a 29 ns decision is timed) and
-       ``benches-2.2`` (a 31 ns one gives no figure). The noise bench
-       comes in step 5.
+       ``benches-2.2`` (a 31 ns one gives no figure). The noise bench's 203
+       decisions a corner are set from the 0.87 s that a decision takes and
+       6 minutes of CI for its three corners, and it prints the scatter.
    * - R15
      - The comparator's input capacitance is already in its extracted
        netlist, and no step has all nine units on the rails, so adding

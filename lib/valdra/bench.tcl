@@ -28,7 +28,7 @@ namespace eval valdra::bench {
         RS[5:0] out CLKC out B[7:0] out}
 
     # Testbenches of the comparator
-    variable benches {offset decision kickback energy}
+    variable benches {offset decision kickback energy noise}
 
     # Testbenches of the DAC unit, whose pins are read from its symbol
     variable unit_benches {switch railcap track sharing step leakage}
@@ -171,13 +171,24 @@ proc valdra::bench::rails {bench bits} {
     voltage vsupply {{vdd}} 0 0 vdd 0
     voltage vmid {{vdd/2}} $grid 0 mid 0
     set input [expr {$bench eq "energy" ? "{input}" : "0"}]
-    voltage vdiff $input [expr {2 * $grid}] 0 diff 0
+
+    # The noise bench adds the level of each decision below the input
+    if {$bench eq "noise"} {
+        voltage vdiff $input [expr {2 * $grid}] 0 diff level
+    } else {
+        voltage vdiff $input [expr {2 * $grid}] 0 diff 0
+    }
     place devices/vcvs.sym [expr {3 * $grid}] 0 "name=esourcep value=0.5" {p sourcep m mid cp diff cm 0}
     place devices/vcvs.sym [expr {4 * $grid}] 0 "name=esourcem value=-0.5" {p sourcem m mid cp diff cm 0}
 
-    # Sampling switches, opened 1 ns before the first clock edge
+    # Sampling switches, opened 1 ns before the first clock edge, and in the
+    # noise bench before every edge
     set y $grid
-    voltage vsample {pulse(1 0 {tclock-1n-5p} 10p 10p 1 2)} 0 $y sample 0
+    if {$bench eq "noise"} {
+        voltage vsample {pulse(1 0 {tclock-1n-5p} 10p 10p {topen} {tperiod})} 0 $y sample 0
+    } else {
+        voltage vsample {pulse(1 0 {tclock-1n-5p} 10p 10p 1 2)} 0 $y sample 0
+    }
     place devices/switch_ngspice.sym $grid $y "name=ssamplep model=sampler" {P sourcep M vcp CP sample CM 0}
     place devices/switch_ngspice.sym [expr {2 * $grid}] $y "name=ssamplem model=sampler" {P sourcem M vcm CP sample CM 0}
 
@@ -186,14 +197,16 @@ proc valdra::bench::rails {bench bits} {
     capacitor cgndp {{cgnd}} 0 $y vcp 0
     capacitor cgndm {{cgnd}} $grid $y vcm 0
     capacitor crails {{cdiff}} [expr {2 * $grid}] $y vcp vcm
-    current iinjectp {pulse(0 {qinj/tinject} {tclock-1n} 10p 10p {tinject-10p} 1)} [expr {3 * $grid}] $y 0 vcp
-    current iinjectm {pulse(0 {qinj/tinject} {tclock-1n} 10p 10p {tinject-10p} 1)} [expr {4 * $grid}] $y 0 vcm
+    set repeat [expr {$bench eq "noise" ? "{tperiod}" : "1"}]
+    current iinjectp "pulse(0 {qinj/tinject} {tclock-1n} 10p 10p {tinject-10p} $repeat)" [expr {3 * $grid}] $y 0 vcp
+    current iinjectm "pulse(0 {qinj/tinject} {tclock-1n} 10p 10p {tinject-10p} $repeat)" [expr {4 * $grid}] $y 0 vcm
 
     # Clock, comparator with both trim codes at zero, and output loads
     set y [expr {3 * $grid + 100}]
     switch $bench {
         kickback {set clock {pulse(0 {vdd} {tclock} {tedge} {tedge} {thigh-tedge} 1)}}
         energy {set clock {pulse(0 {vdd} {tclock} {tedge} {tedge} {thigh-tedge} {tperiod})}}
+        noise {set clock {pulse(0 {vdd} {tclock} {tedge} {tedge} {thigh} {tperiod})}}
         default {set clock {pulse(0 {vdd} {tclock} {tedge} {tedge} 1 2)}}
     }
     voltage vclock $clock 0 $y clkc 0

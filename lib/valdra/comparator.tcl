@@ -65,6 +65,13 @@ proc valdra::comparator::pair_width {avt_mv_um l sigma_mv share} {
 
 # Thermal noise during integration
 
+# Drain current noise density of one device, 4kT gamma gm (A^2/Hz)
+proc valdra::comparator::channel_density {gm gamma temperature} {
+    real gm $gm
+    real gamma $gamma
+    expr {4.0 * [kt $temperature] * $gamma * $gm}
+}
+
 proc valdra::comparator::noise_density {gm gamma temperature} {
     real gm $gm
     real gamma $gamma

@@ -7,5 +7,8 @@ package ifneeded valdra::comparator 0.1 [list source [file join $dir comparator.
 package ifneeded valdra::characterise 0.1 [list source [file join $dir characterise.tcl]]
 package ifneeded valdra::bench 0.1 [list source [file join $dir bench.tcl]]
 package ifneeded valdra::fsm 0.1 [list source [file join $dir fsm.tcl]]
+package ifneeded valdra::probit 0.1 [list source [file join $dir probit.tcl]]
+package ifneeded valdra::noise_sources 0.1 [list source [file join $dir noise_sources.tcl]]
 package ifneeded valdra::subcircuit 0.1 [list source [file join $dir subcircuit.tcl]]
 package ifneeded valdra::noise_model 0.1 [list source [file join $dir noise_model.tcl]]
+package ifneeded valdra::noise 0.1 [list source [file join $dir noise.tcl]]

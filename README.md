@@ -79,6 +79,10 @@ Generated files that are committed (the process constants, the sizes, the sizing
 
 ngspice has no device noise in `.tran`. In ngspice 45 `trnoise` sources do not repeat under a fixed `.option seed`, while Gaussian `trrandom` sources do. A figure that gates sign-off must repeat, so gating benches use `trrandom` in place of `trnoise`, and `trnoise` is kept for figures that are only reported. The offset, decision, kickback and energy benches carry no noise sources at all.
 
+Each source is a Gaussian `trrandom` (type 2) held for a time step TS, with sigma squared equal to the one-sided density over 2 TS. `lib/valdra/noise_sources.tcl` sizes them: a voltage source of 4kTR in series with a switch, and a current source of 4kT gamma gm across a device, with kT and gamma taken through the comparator's model code. TS must be at most a tenth of the time constant that the source drives, because a longer hold leaves visibly less than kT/C on a capacitor. The switch sources serve the spectrum bench and no gating bench. A unit test samples a 100 fF capacitor 4000 times through a transmission gate with such a source and holds the variance to kT/C within 10 %.
+
+`tclsh bin/valdra noise`, the `noise` bench's command, measures the comparator's input-referred noise. It takes the bias of the input pair and the latch at mid-integration from the `noise_model` bench's code, puts a current source across each of their devices into the comparator's subcircuit, and runs `benches/noise.sp`. That deck finds the trip point without noise, and then decides once every 7.5 ns with the input stepping through seven levels within +/-1.5 predicted sigmas of the trip point. Every cycle resamples the rails and resets the comparator. The counts of high decisions give sigma by a probit fit (`lib/valdra/probit.tcl`), printed as `vn_rms_mv` with its scatter `vn_scatter_mv`. The number of decisions is fixed in `signoff/prs_core.toml` from the measured time a decision takes, and never from the figure's distance to its limit.
+
 ## Status
 
 The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma, decision time and the noise model's distance from .noise at a static bias at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The sizing commands, the testbench writer and the FSM are built. The transmission gate `tgate` (the switch pair with its own inverter) and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn and signed off for DRC, LVS and extraction. Their switches take the nearest candidate size, because no transmission gate fits the switch roles between their settling and their leakage, and a bootstrapped switch may still replace them. Every switch role must have the same size, since the unit places one tgate cell for all of them. The whole core and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.

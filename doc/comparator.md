@@ -69,7 +69,7 @@ The two cancellation capacitors sit over the empty n-well on either side of the 
 
 ## Testbenches
 
-Every bench drives the comparator from floating rails, because in the core VCP and VCM carry only tens of fF to ground and the comparator's own kickback moves them during the evaluation. Each rail has 25 fF to ground, which counts only what lies outside the comparator, because the comparator's input capacitance is in its extracted netlist. Each bench prints this value as `cgnd_ff`. It stays at 25 fF until the whole core is extracted, and then takes the rails' capacitance with the switches set as at the bench's step. The rails are joined by one unit capacitor in the offset bench and the first kickback step (the input capacitor alone, step 1) and by eight in the decision and energy benches and the second kickback step (step 8), and 0.5 fC of common-mode switch injection enters each rail when the sampling switches open. No bench carries noise sources.
+Every bench drives the comparator from floating rails, because in the core VCP and VCM carry only tens of fF to ground and the comparator's own kickback moves them during the evaluation. Each rail has 25 fF to ground, which counts only what lies outside the comparator, because the comparator's input capacitance is in its extracted netlist. Each bench prints this value as `cgnd_ff`. It stays at 25 fF until the whole core is extracted, and then takes the rails' capacitance with the switches set as at the bench's step. The rails are joined by one unit capacitor in the offset bench and the first kickback step (the input capacitor alone, step 1) and by eight in the decision and energy benches and the second kickback step (step 8), and 0.5 fC of common-mode switch injection enters each rail when the sampling switches open. Only the noise bench carries noise sources.
 
 Each transient may run for the converter's whole 30 ns evaluate phase, and ends as soon as an output has fallen below 0.36 V (ngspice's `stop when`). A slow decision near the trip point is therefore timed, while a fast one costs no more than before. A comparator that has not decided by the end of the phase fails the bench.
 
@@ -82,6 +82,7 @@ Each bench is an xschem testbench written by `valdra bench` (`design/xschem/tb_B
 | `benches/kickback.sp` | the trip point to 0.25 mV, then inputs 1 mV and 10 mV beyond it on each side at steps 1 and 8. The rails' difference is taken at the clock edge and again at the end of the 30 ns reset phase that follows, and the change is multiplied by the step number | `residue_lsb`, the worst of the eight |
 | `benches/energy.sp` | two cycles of 30 ns evaluate and 30 ns reset at 1 mV of input, the second measured | `e_pj`, VDD times the supply charge |
 | `benches/noise_model.sp` | static bias at mid-integration, run by `valdra noise-model` (see below) | `error_pct`, the model's distance from .noise |
+| `benches/noise.sp` | run by `valdra noise`: the trip point without noise, then decisions every 9 ns at seven levels about it with a noise source across each pair and latch device | `vn_rms_mv`, the probit sigma, with `vn_scatter_mv` |
 
 ## Static noise bench
 
@@ -102,6 +103,28 @@ The figures come from `signoff sim signoff/prs_core.toml noise_model --samples 0
 | Model against .noise | -0.5 % | +1.7 % | -10.9 % |
 
 The static current reads 5.5 % to 6.4 % above the transient's. In the transient the tail node sits about 5 mV closer to VDD at mid-integration, so the tail device, which works in triode, delivers less. With the kT term of the model doubled, the planted fault `noise_kt`, the model density doubles, so it reads 78 % (ff -40 C) to 103 % (ss 125 C) above .noise and the row fails at every corner.
+
+## Noise
+
+The `noise` bench is the command `tclsh bin/valdra noise`, because its sources sit inside the comparator's subcircuit. For each corner it first runs the decision transient and the static bias of the `noise_model` bench, which give the gm of every device of the input pair and the latch with CLKC high and both integration nets held at their mid-integration voltage. A Gaussian `trrandom` current source of 4kT gamma gm, held for 80 ps, is then put across each of those devices. gamma is the pfet's channel noise factor from `design/process.tcl`, used for the latch's nfets too. At that bias the latch has decided and carries no current, so its sources come out near 0.1 nA and the pair's eight fingers carry nearly all the noise.
+
+The deck finds the trip point by a 14-step bisection with the sources at zero, on the first cycle. It then runs one transient in which each 9 ns cycle resets the comparator for 3.3 ns while the rails are sampled again, steps the input to the next of seven levels at -1.5 to +1.5 predicted sigmas about the trip point, and evaluates for 5 ns. The command refuses a cycle whose outputs are not both high 0.5 ns before the clock edge, and one that has not decided when it ends. A reset of 1.8 ns was too short at ss 125 C, where every decision then took the opposite sign of the one before over the whole +/-0.2 mV range. With 2.8 ns, levels 6.6 uV apart were decided in order whatever came before.
+
+The counts of high decisions at the levels give sigma and its standard error by a probit fit. The hold of 80 ps is at most a tenth of the integration phase at every corner (0.86 ns at ff -40 C), and the command refuses a longer one. The model's prediction is `valdra::comparator::noise_rms` of the pair's input-referred density 2 x 4kT gamma / gm over the integration phase. The integration phase is taken as twice the time from the clock edge to mid-integration, so that the static bias lies at its middle, and gm is one side's fingers summed at that bias.
+
+The table gives the figures of 280 decisions a corner on the extracted cell, from `signoff sim signoff/prs_core.toml noise` with that count. The scatter is the probit fit's standard error.
+
+| Figure | tt 27 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| Input-referred noise (`vn_rms_mv`) | 0.139 mV | 0.229 mV | 0.132 mV |
+| Its scatter (`vn_scatter_mv`) | 0.015 mV | 0.033 mV | 0.015 mV |
+| Model, noise_rms over the integration phase | 0.119 mV | 0.132 mV | 0.109 mV |
+| Distance of the model from the figure | 14 % | 42 % | 18 % |
+| Integration phase | 0.98 ns | 1.02 ns | 0.86 ns |
+
+Every corner meets the 1.0 mV row and the 0.6 mV budget. At ss 125 C the bench reads 1.7 times the model, outside the 30 % agreement, and a run of 189 decisions gave 0.243 +/- 0.045 mV there too. The model counts only the pair's channel noise over the integration phase, while the bench also sees whatever the sources add after it, so the miss is listed rather than fitted away.
+
+The decision count is fixed at 203 (29 at each level) in `signoff/prs_core.toml`. A decision takes about 0.87 s of one core, and the bench has 8 minutes of CI for its three corners on two cores, of which 6 go to decisions. 280 decisions took 8.1 minutes.
 
 ## Results
 
