@@ -61,14 +61,21 @@ Findings
        point is the latch's metastable point.
      - high
      - CLKC and both integration nets held at mid-integration.
-     - Not built yet. The ``noise_model`` bench comes in step 5 and the
-       noise factor in step 3.
+     - The ``noise_model`` bench holds both integration nets at their
+       mid-integration voltage from its own decision transient and fails
+       when the static pair current lies more than 10 % from the
+       transient's (5.5 % to 6.4 % on the extracted comparator). Tests
+       ``noise_model-`` cover the gap on both sides of 10 %.
    * - R5
      - A doubled kT term moves the model by only 1.41 in V/sqrt(Hz), so a
        model at 0.85 of ``.noise`` still passes with the fault.
      - high
      - Compare in V^2/Hz at 100 MHz.
-     - Not built yet, as R4.
+     - The ``noise_model`` row in V^2/Hz at 100 MHz (-0.5 %, +1.7 % and
+       -10.9 % at tt 27 C, ss 125 C and ff -40 C), and the ``noise_kt``
+       fault, which doubles the model and fails the row at every corner.
+       The noise factor comes from ``valdra characterise`` with its own
+       Boltzmann constant, so the fault cannot cancel.
    * - R6
      - An error frozen when a switch opens is also in the reference value,
        so it reads zero.

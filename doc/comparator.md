@@ -112,17 +112,17 @@ The deck finds the trip point by a 14-step bisection with the sources at zero, o
 
 The counts of high decisions at the levels give sigma and its standard error by a probit fit. The hold of 80 ps is at most a tenth of the integration phase at every corner (0.86 ns at ff -40 C), and the command refuses a longer one. The model's prediction is `valdra::comparator::noise_rms` of the pair's input-referred density 2 x 4kT gamma / gm over the integration phase. The integration phase is taken as twice the time from the clock edge to mid-integration, so that the static bias lies at its middle, and gm is one side's fingers summed at that bias.
 
-The table gives the figures of 280 decisions a corner on the extracted cell, from `signoff sim signoff/prs_core.toml noise` with that count. The scatter is the probit fit's standard error.
+The table gives the figures of 203 decisions a corner (29 at each level) on the extracted cell, from `signoff sim signoff/prs_core.toml noise --samples 0`, which took 3.6 minutes for the three corners on three cores. The scatter is the probit fit's standard error.
 
 | Figure | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| Input-referred noise (`vn_rms_mv`) | 0.139 mV | 0.229 mV | 0.132 mV |
-| Its scatter (`vn_scatter_mv`) | 0.015 mV | 0.033 mV | 0.015 mV |
-| Model, noise_rms over the integration phase | 0.119 mV | 0.132 mV | 0.109 mV |
-| Distance of the model from the figure | 14 % | 42 % | 18 % |
+| Input-referred noise (`vn_rms_mv`) | 0.122 mV | 0.212 mV | 0.112 mV |
+| Its scatter (`vn_scatter_mv`) | 0.015 mV | 0.035 mV | 0.014 mV |
+| Model, noise_rms over the integration phase | 0.114 mV | 0.126 mV | 0.104 mV |
+| Distance of the model from the figure | 6.4 % | 40.6 % | 6.7 % |
 | Integration phase | 0.98 ns | 1.02 ns | 0.86 ns |
 
-Every corner meets the 1.0 mV row and the 0.6 mV budget. At ss 125 C the bench reads 1.7 times the model, outside the 30 % agreement, and a run of 189 decisions gave 0.243 +/- 0.045 mV there too. The model counts only the pair's channel noise over the integration phase, while the bench also sees whatever the sources add after it, so the miss is listed rather than fitted away.
+Every corner meets the 1.0 mV row and the 0.6 mV budget. At ss 125 C the bench reads 1.7 times the model, outside the 30 % agreement, and runs of 189 and 280 decisions gave 0.243 +/- 0.045 and 0.229 +/- 0.033 mV there too. The model counts only the pair's channel noise over the integration phase, while the bench also sees whatever the sources add after it, so the miss is listed rather than fitted away.
 
 The decision count is fixed at 203 (29 at each level) in `signoff/prs_core.toml`. A decision takes about 0.87 s of one core, and the bench has 8 minutes of CI for its three corners on two cores, of which 6 go to decisions. 280 decisions took 8.1 minutes.
 

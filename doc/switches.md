@@ -125,3 +125,147 @@ The VSS plane under the rails is not drawn. A metal 1 plane under the rails and 
 ## Windows
 
 The benches give every connection the whole 30 ns low phase. The FSM asserts SAMPLE for 24.4 ns, holds RS closed for 25.7 ns and leaves the rails 27.7 ns between a change of SAD or SAC and the rise of CLKC (see the FSM note), so the settling figures above are the best that the core can reach.
+
+## Bootstrapped switch study
+
+The bootstrapped switch is an nfet whose gate is lifted above the voltage at A by a boost capacitor that was charged to VDD while the switch was open. Because its gate-to-source voltage stays near 1.4 V over the whole range, its on-resistance no longer peaks in the weak band near 1 V, where the transmission gate `tgate` is slowest. The cell `bootstrap_switch` is in `study/bootstrap_switch.spice`, with the ports of `tgate`. It is a study cell: it has a schematic netlist only, and it is not placed in `dac_unit`.
+
+| Port | Function |
+|---|---|
+| VDD, VSS | supply and ground |
+| A | switch terminal that the boost follows (the driven side where there is one) |
+| B | other switch terminal |
+| EN | closes the switch while high |
+
+### Circuit
+
+| Device | Type, W/L (um) | Connection | Function |
+|---|---|---|---|
+| XMSWITCH | nfet 0.84/0.2 | A to B, gate `gate`, body VSS | the switch |
+| XMFOLLOW | nfet 0.84/0.2 | `bottom` to A, gate `gate` | ties the boost capacitor's bottom plate to A while closed |
+| XCBOOST | MIM 3.5 x 3.5 um (about 26 fF) | capm plate `top`, metal 3 plate `bottom` | boost capacitor |
+| XMCHARGE | pfet 0.42/0.5, body `top` | VDD to `top`, gate `gate` | charges the capacitor to VDD while open |
+| XMGROUND | nfet 0.42/0.15 | `bottom` to VSS, gate `enb` | holds the bottom plate at VSS while open |
+| XMTOP | pfet 0.42/0.15, body `top` | `top` to `gate`, gate `drive` | places the charged capacitor on the gate |
+| XMRELEASE | pfet 0.42/0.15 | VDD to `drive`, gate EN | keeps XMTOP off while open |
+| XMSTART | nfet 0.42/0.15 | `drive` to `bottom`, gate EN | turns XMTOP on at the rising edge |
+| XMHOLD | nfet 0.42/0.15 | `drive` to `bottom`, gate `gate` | holds `drive` at A when A is above VDD - Vt |
+| XMSHIELD | nfet 0.42/0.15 | `gate` to `middle`, gate VDD | cascode that keeps the boosted gate off XMDISCHARGE |
+| XMDISCHARGE | nfet 0.42/0.15 | `middle` to VSS, gate `enb` | discharges the gate while open |
+| XMINVP, XMINVN | pfet 0.84/0.15, nfet 0.42/0.15 | EN to `enb` | complementary enable, as in `tgate` |
+
+The bodies of the nfets are at VSS and that of XMINVP and XMRELEASE at VDD. XMCHARGE and XMTOP sit in their own n-well tied to `top`, as in the textbook circuit, because `top` rises above VDD while the switch is closed. Every diffusion is given the area of a contacted end (0.29 um), so the junctions count before a layout exists.
+
+The switch device was sized for leakage first. With the gate at 0 V and VDD across it, the kit's models give 15 pA at ff 125 C (1.62 V) for 0.84/0.2 um against 64 pA for 0.42/0.25 um, so the wider device leaks less in its bin. XMFOLLOW is the same device, so the two leakages at A add to about 30 pA before junctions. The boost capacitor was then sized for the on-resistance of the sampling role at its top (1.8 V, where body effect lifts the threshold most). A 2 x 2 um capacitor meets 21.2 kOhm with no wiring, but 2 fF more on `gate` lifts its peak to 1.6 MOhm at ss -40 C. At 3.5 x 3.5 um the peak is 2.1 kOhm, and 8.0 kOhm with 4 fF more on `gate`. The boost then reaches 1.26 to 1.45 V.
+
+### Running the study
+
+The study configuration `signoff/bootstrap.toml` lists both cells and three decks under `study/`. Every row in it is a stretch row, so it gates nothing, and it is not part of `signoff/prs_core.toml`. You run one corner with:
+
+    taskset -c 0,1 signoff sim signoff/bootstrap.toml resistance leakage cycle --corner C --samples 0 --schematic --out /tmp/bootstrap_C
+
+Without `--schematic`, `tgate` is simulated on its extracted netlist (build/layout/tgate.gds) and `bootstrap_switch` on its schematic. Every run empties its `--out` folder, so each corner has its own.
+
+| Deck | Measures |
+|---|---|
+| `study/resistance.sp` | on-resistance with 1 mV across the switch at every 25 mV from 0 V to VDD, read 30 ns after each closing, the boost, the boost droop over 480 ns closed at 1.35 V, and the time constant of a 10 mV step into 1 pF at 0.9 V |
+| `study/leakage.sp` | current at every terminal of the open switch with VDD across it, in both directions |
+| `study/cycle.sp` | one on-off cycle (30 ns closed) at 0, 0.45, 0.675, 0.9, 1.125, 1.35 V and VDD: energy, charge left on a 65 fF unit, voltage across each device |
+
+The bootstrapped switch is read at B alone, because the current at A also charges the follower. Both decks with a transient use Gear integration, because trapezoidal ringing on the floating boost nodes is larger than the 1 mV sense. The energy is the charge from VDD over the cycle times VDD, plus the charge into EN during its rising edge times VDD, as logic driving EN would draw. The charge is read in two set-ups. With A driven and the unit at B floating (sampling and reference), the figure is the pedestal left on B after turn-off. With a floating 65 fF unit on each side (sharing and rail), the figures are the shift of the joined units at turn-on and the further shift at B at turn-off.
+
+### Results
+
+The figures of `bootstrap_switch` below come from the `--schematic` runs. Those of `tgate` come from the runs without it (extracted netlist), except where a row says schematic. One LSB is 14.0625 mV.
+
+| Figure | Switch | tt 27 C | ss 125 C | ff -40 C | ss -40 C | ff 125 C, 1.62 V | Limit |
+|---|---|---|---|---|---|---|---|
+| Peak on-resistance, 0 V to VDD (kOhm) | bootstrapped | 2.42 | 3.40 | 1.81 | 2.33 | 3.22 | 21.2 (sampling) |
+| | tgate | 57.1 | 21.9 | 190 | 705 | 24.4 | |
+| Peak on-resistance, 0.45 to 1.35 V (kOhm) | bootstrapped | 2.19 | 3.12 | 1.61 | 2.06 | 3.00 | 35.7 (reference), 30.5 (rail) |
+| | tgate | 57.1 | 21.9 | 190 | 705 | 24.4 | |
+| Peak on-resistance, 0.675 to 1.125 V (kOhm) | bootstrapped | 2.08 | 2.99 | 1.52 | 1.95 | 2.82 | 71.4 (sharing) |
+| | tgate | 57.1 | 21.9 | 190 | 705 | 24.4 | |
+| Least boost, gate less A (V) | bootstrapped | 1.41 | 1.45 | 1.36 | 1.42 | 1.26 | |
+| Boost droop over 480 ns at 1.35 V (mV) | bootstrapped | 1.3 | 2.0 | 1.1 | 1.2 | 2.7 | |
+| Time constant into 1 pF at 0.9 V (ns) | bootstrapped | 1.97 | 2.84 | 1.43 | 1.81 | 2.64 | |
+| On-resistance at 0.9 V (kOhm) | bootstrapped | 1.97 | 2.85 | 1.43 | 1.82 | 2.66 | |
+| Leakage into the low terminal, either direction (pA) | bootstrapped | | 5.6 | | | 15.2 | 47.6 |
+| | tgate | | 27.6 | | | 56.5 | |
+| | tgate, schematic | | 11.5 | | | 40.4 | |
+| Leakage out of A, A at VDD (pA) | bootstrapped | | 34.3 | | | 53.4 | 47.6 |
+| Leakage out of B, B at VDD (pA) | bootstrapped | | 17.2 | | | 26.7 | 47.6 |
+| | tgate | | 22.3 | | | 51.2 | |
+| Energy from VDD an on-off cycle, worst level (pJ) | bootstrapped | 0.0422 | 0.0451 | 0.0398 | 0.0393 | 0.0421 | |
+| | tgate | 0.0248 | 0.0256 | 0.0247 | 0.0239 | 0.0250 | |
+| Charge drawn from A a cycle, at VDD (fC) | bootstrapped | 14.2 | 16.0 | 12.5 | 14.8 | 12.1 | |
+| Pedestal on B from a driven A, worst of 0 V to VDD (mV) | bootstrapped | -15.0 | -15.2 | -15.0 | -14.1 | -14.0 | |
+| | tgate | 22.4 | 25.0 | 20.6 | 19.4 | 22.4 | |
+| Pedestal on B from a driven A, worst of 0.45 to 1.35 V (mV) | bootstrapped | -14.0 | -14.4 | -14.1 | -13.3 | -13.5 | |
+| | tgate | 9.5 | 12.5 | -8.9 | -8.4 | 14.9 | |
+| Shift of two joined units at turn-on, worst of 0.45 to 1.35 V (mV) | bootstrapped | -52.2 | -55.6 | -48.2 | -53.6 | -47.6 | |
+| | tgate | -12.3 | -15.1 | -10.4 | -9.3 | -17.2 | |
+| Shift of B at turn-off, worst of 0.45 to 1.35 V (mV) | bootstrapped | -17.4 | -18.0 | -16.9 | -16.6 | -14.8 | |
+| | tgate | -9.4 | 11.9 | -9.3 | -8.6 | 14.4 | |
+| Shift at turn-on, worst of 0.675 to 1.125 V (mV) | bootstrapped | -46.9 | -49.8 | -43.3 | -48.1 | -42.3 | |
+| | tgate | -6.2 | -8.6 | -4.6 | -3.8 | -10.9 | |
+| Shift at turn-off, worst of 0.675 to 1.125 V (mV) | bootstrapped | -17.4 | -18.0 | -16.3 | -16.2 | -14.8 | |
+| | tgate | -6.3 | -5.9 | -6.3 | -5.7 | 8.0 | |
+| Largest voltage between two terminals, 0 V to VDD (V) | bootstrapped | 3.24 | 3.29 | 3.20 | 3.25 | 2.92 | 1.95 |
+| | tgate | 1.82 | 1.83 | 1.82 | 1.82 | 1.64 | |
+| Largest voltage between two terminals, 0.45 to 1.35 V (V) | bootstrapped | 2.82 | 2.85 | 2.77 | 2.82 | 2.66 | 1.95 |
+| Largest gate to channel voltage of XMSWITCH (V) | bootstrapped | 1.52 | 1.55 | 1.48 | 1.52 | 1.36 | 1.95 |
+
+Leakage is judged at ss 125 C and ff 125 C only. The tgate's resistance is the same on both netlists, and its peak sits between 0.975 and 1.05 V. On the 25 mV grid it is 190 kOhm at ff -40 C and 705 kOhm at ss -40 C, against 174.4 and 615.7 kOhm on the 50 mV grid of `valdra characterise`.
+
+The charge figures in LSB, at the worst corner of each row, are given below with the part that differs between the two plates of a unit. That differential part is taken between levels placed symmetrically about 0.9 V, for example a plate at 1.35 V against its partner at 0.45 V.
+
+| Charge figure | Bootstrapped, mV (LSB) | tgate, mV (LSB) | Budget |
+|---|---|---|---|
+| Pedestal on one plate, 0 V to VDD | -15.2 (-1.08) | 25.0 (1.78) | |
+| Pedestal, plate at VDD less plate at 0 V | -3.0 to -3.8 (0.27) | 32.6 to 39.8 (2.83) | 0.7 mV track |
+| Pedestal, plate at 1.35 V less plate at 0.45 V | -1.4 to -2.0 (0.14) | 14.9 to 22.6 (1.61) | 0.7 mV track |
+| Net left on two joined units at 0.9 V, on and off | -51 to -61 (-4.4) | -2.9 to -3.2 (-0.23) | |
+| Net left, unit at 1.125 V less unit at 0.675 V | -9.8 to -12.7 (-0.90) | under 0.02 | 1.4 mV sharing |
+| Turn-on shift, rails at 1.35 V less rails at 0.45 V | -22 to -26 (-1.86) | -14.7 to -22.2 (-1.58) | 1.4 mV sharing |
+
+The tgate's net charge after a sharing cycle cancels because its channel charge returns to the units. The bootstrapped switch does not return it: at turn-on the bottom plate and the follower take about 14 fC at 1 V from A, and at turn-off XMGROUND and XMDISCHARGE dump it to VSS. A sharing or rail switch joins two floating nodes, so all of that charge lands on a unit or on the rails.
+
+The largest voltages of each device of the bootstrapped switch, at ss 125 C over 0 V to VDD, are these:
+
+| Device | Largest voltage (V) | Between |
+|---|---|---|
+| XMSWITCH, XMFOLLOW, XMHOLD | 3.29 | gate and body (VSS), with the channel formed, so the oxide sees at most 1.55 V |
+| XMSHIELD | 3.29 | drain and body, with 2.45 V from drain to source |
+| XMSTART, XMRELEASE | 2.01 | `drive` against VDD or EN, because `drive` and `bottom` dip to -0.2 V while the switch opens |
+| XMTOP, XMCHARGE | 1.88 | |
+| XMINVN, XMGROUND, XMDISCHARGE | 1.87 | |
+| XMINVP | 1.84 | |
+| XCBOOST | 1.80 | |
+
+The limit used is 1.8 V nominal for the 01v8 devices, and anything above 1.95 V is flagged. The gate-to-body stress of the switch and follower is that of every bootstrapped nfet with its body at VSS. XMSHIELD's 2.45 V from drain to source was read at ss 125 C over the whole sampling range. In the weak band the largest is 2.85 V.
+
+### Cost in the core
+
+The power counts each role's on-off cycles a conversion (sampling 2, reference 16, sharing 12, rail 16) at 2.0833 MS/s with the worst corner's energy, 0.0451 pJ for the bootstrapped switch and 0.0256 pJ for the extracted tgate.
+
+| Switches | Power (uW) | Share |
+|---|---|---|
+| every role bootstrapped | 4.33 | 4 uW, exceeded |
+| every role tgate | 2.46 | 4 uW |
+| sampling and reference bootstrapped, the rest tgate | 3.19 | 4 uW |
+| sampling bootstrapped, the rest tgate | 2.54 | 4 uW |
+
+By role, bootstrapped switches take 0.19 uW for sampling, 1.50 uW for reference, 1.13 uW for sharing and 1.50 uW for rail. The charge taken from A also loads the references. At ss 125 C, C1 and C2 draw 13.4 fC from VREFP and 8.0 fC from VREFN, and C3 to C8 draw 11.4 fC from VMID on each plate, which adds 0.35 uW to the references' 0.33 uW against their 1 uW.
+
+The devices of one bootstrapped switch cover 4.8 um2 of gate and contacted diffusion, and the boost capacitor 14.3 um2 with its metal 3 plate, about 19 um2 in all against 13.6 um2 for the drawn `tgate`. The 72 switches of nine units then take at least 1,380 um2 against 980 um2. A drawn cell will be larger than that sum, because the n-well tied to `top` must keep its spacing from the VDD well.
+
+### Recommendation
+
+A bootstrap closes the sampling and reference roles within the limits. With A on the driven side (the input or the reference) and B on the unit, the peak on-resistance is at most 3.4 kOhm against 21.2 and 35.7 kOhm at every corner and at both crossings, the unit at B sees at most 26.7 pA against 47.6 pA, and the switches draw 3.19 uW with tgates in the other roles. Its pedestal of about -15 mV is nearly the same on both plates, and the part that differs between them (at most 3.8 mV for sampling at full scale, 2.0 mV for the references) grows with the input like a gain error. It is still past the 0.7 mV track budget, but about ten times smaller than the tgate's. You must accept the gate-to-body stress of up to 3.29 V on XMSWITCH, XMFOLLOW and XMHOLD, and 2.45 V from drain to source on XMSHIELD, before you choose it.
+
+The sharing and rail roles stay open. For them the bootstrapped switch leaves 51 to 61 mV on two joined units each cycle, of which 9.8 to 12.7 mV differs across a shared unit against the 1.4 mV budget. With both of its sides floating it leaks 53.4 pA out of A at ff 125 C, past the 47.6 pA ceiling, and bootstrapping every role takes 4.33 uW. The tgate in those roles keeps its figures: a peak of 190 kOhm at ff -40 C (71.4 and 30.5 kOhm needed) and 56.5 pA of leakage at ff 125 C on the extracted cell.
+
+Two switch cells in the unit break the rule that every role uses one tgate size, so `dac_unit` must be drawn again with a bootstrapped switch on the driven side of each plate if you take this choice.
+
+The project keeps the transmission gate for now. The bootstrap's overstress on four devices needs a thick-oxide device or a cascoded boost path, neither of which the core's three device types allow, and its charge on floating units would open the sharing and rail budgets wider than the tgate's settling does. The three budget rows and both crossings therefore stay in `signoff/pending` with the tgate's figures.
