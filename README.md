@@ -85,4 +85,8 @@ Each source is a Gaussian `trrandom` (type 2) held for a time step TS, with sigm
 
 ## Status
 
-The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma, decision time and the noise model's distance from .noise at a static bias at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design, sizes and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`. The sizing commands, the testbench writer and the FSM are built. The transmission gate `tgate` (the switch pair with its own inverter) and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn and signed off for DRC, LVS and extraction. Their switches take the nearest candidate size, because no transmission gate fits the switch roles between their settling and their leakage, and a bootstrapped switch may still replace them. Every switch role must have the same size, since the unit places one tgate cell for all of them. The whole core and the remaining benches are not built yet. Each of them, and every specification row that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
+The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma, decision time, input-referred noise and the noise model's distance from .noise at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`.
+
+The transmission gate `tgate` and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn and signed off for DRC, LVS and extraction. No transmission gate fits the switch roles between their settling and their leakage, so the unit carries the nearest candidate, and the track, sharing and step budgets miss at ff -40 C (track at tt 27 C too). A bootstrapped switch is costed as a study in `signoff/bootstrap.toml` and is not chosen. The switch figures at every corner and crossing are in `doc/switches.md`.
+
+The sizing commands, the testbench writer and the FSM are built. The whole core, its layout rule script and the settling, power, carry, trimmed and linearity benches are not built yet. Each of them, and every figure that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
