@@ -29,9 +29,9 @@ The `railcap` totals count every unit of the core on the rails. Step 1 has C0 co
 
 The four budget benches are rows of `signoff/prs_core.toml`, so `signoff run` runs them on the extracted unit at the three locked corners. `signoff/crossings.toml` is a study that takes no locked limits and holds only stretch rows, so it gates nothing. It runs all six benches at the locked corners and at both crossings:
 
-    taskset -c 2,3 signoff sim signoff/prs_core.toml track sharing step leakage --samples 0 --out /tmp/dac_budgets
-    taskset -c 2,3 signoff sim signoff/crossings.toml switch railcap track sharing step leakage --samples 0 --out /tmp/dac_study
-    taskset -c 2,3 signoff sim signoff/crossings.toml track --corner ss_m40 --samples 0 --out /tmp/dac_track
+    taskset -c 2,3 signoff sim signoff/prs_core.toml track sharing step leakage --samples 0 --out build/study/dac_budgets
+    taskset -c 2,3 signoff sim signoff/crossings.toml switch railcap track sharing step leakage --samples 0 --out build/study/dac_study
+    taskset -c 2,3 signoff sim signoff/crossings.toml track --corner ss_m40 --samples 0 --out build/study/dac_track
 
 Add `--schematic` to run on `build/netlist/dac_unit.spice`. Note that the schematic netlist carries no junction area, so it reads about half the hot leakage and a sixth of the extracted unit's rail capacitance when the unit is open. All six benches take about 11 s of CPU a corner on the extracted unit.
 
@@ -64,7 +64,7 @@ The figures below come from the second command above, on the extracted unit. Eve
 
 The sizing needs at most 21.2 kOhm for sampling, 35.7 kOhm for the references, 71.4 kOhm for sharing and 30.5 kOhm for the rails. With the supply across every open switch, a plate draws 117.6 pA at ss 125 C and 232.5 pA at ff 125 C and 1.62 V, against the 190 pA that the 0.1 LSB droop allows a plate over one conversion. At ff 125 C and 1.8 V it draws 244.6 pA, from this command:
 
-    taskset -c 2,3 signoff sim signoff/crossings.toml switch --corner ff_m40 --at temp=125 --samples 0 --out /tmp/dac_hot
+    taskset -c 2,3 signoff sim signoff/crossings.toml switch --corner ff_m40 --at temp=125 --samples 0 --out build/study/dac_hot
 
 The droop bench, where three of each plate's four switches hold the supply, still meets its row. The cold plate currents of 7.2 pA are ngspice's gmin of 1 pS across the plate's junctions, not leakage. No plate current comes near what a forward-biased junction would draw, which proves that the bodies are at VSS and VDD.
 
@@ -162,7 +162,7 @@ The switch device was sized for leakage first. With the gate at 0 V and VDD acro
 
 The study configuration `signoff/bootstrap.toml` lists both cells and three decks under `study/`. Every row in it is a stretch row, so it gates nothing, and it is not part of `signoff/prs_core.toml`. You run one corner with:
 
-    taskset -c 0,1 signoff sim signoff/bootstrap.toml resistance leakage cycle --corner C --samples 0 --schematic --out /tmp/bootstrap_C
+    taskset -c 0,1 signoff sim signoff/bootstrap.toml resistance leakage cycle --corner C --samples 0 --schematic --out build/study/bootstrap_C
 
 Without `--schematic`, `tgate` is simulated on its extracted netlist (build/layout/tgate.gds) and `bootstrap_switch` on its schematic. Every run empties its `--out` folder, so each corner has its own.
 
