@@ -22,7 +22,6 @@ namespace eval valdra::noise {
     variable row_mv 1.0
     variable budget_mv 0.6
     variable agreement_pct 30.0
-    variable roles {pair_p pair_m latch_pp latch_mp latch_pn latch_mn}
     variable kelvin 273.15
 }
 
@@ -33,15 +32,7 @@ proc valdra::noise::fail {message} {
 proc valdra::noise::main {arguments} {
     set defaults [dict create --deck benches/noise.sp --model-deck benches/noise_model.sp \
         --process design/process.tcl --cell comparator --sources sized --decisions "" --expected-mv ""]
-    foreach {option name} {--netlist SIGNOFF_NETLIST --header SIGNOFF_HEADER --work SIGNOFF_DIR} {
-        dict set defaults $option [expr {[info exists ::env($name)] ? $::env($name) : ""}]
-    }
-    set options [valdra::options $defaults $arguments]
-    foreach {option name} {--netlist SIGNOFF_NETLIST --header SIGNOFF_HEADER --work SIGNOFF_DIR} {
-        if {[dict get $options $option] eq ""} {
-            fail "no $option given, and $name is not set"
-        }
-    }
+    set options [valdra::noise_model::signoff_options $defaults $arguments]
     set decisions [dict get $options --decisions]
     if {![string is entier -strict $decisions] || $decisions < 70} {
         fail "--decisions '$decisions' must be a count of at least 70"
@@ -142,7 +133,7 @@ proc valdra::noise::level_source {offsets decisions period} {
 # Noise current source across each device of the pair and the latch, from
 # its gm at the integration-phase bias
 proc valdra::noise::device_sources {devices gamma temperature step} {
-    variable roles
+    set roles $valdra::noise_model::roles
     set cards {}
     set silent {}
     foreach device $devices {

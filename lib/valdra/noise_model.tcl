@@ -21,6 +21,9 @@ namespace eval valdra::noise_model {
 
     variable kelvin 273.15
     variable probed comparator_probed
+
+    # Devices whose gm the static bias reports, in this order
+    variable roles {pair_p pair_m latch_pp latch_mp latch_pn latch_mn}
     variable columns {time supply clock xp xm outp outm current}
 }
 
@@ -28,17 +31,24 @@ proc valdra::noise_model::fail {message} {
     valdra::fail $message
 }
 
-proc valdra::noise_model::main {arguments} {
-    set defaults [dict create --deck benches/noise_model.sp --cell comparator]
-    foreach {option name} {--netlist SIGNOFF_NETLIST --header SIGNOFF_HEADER --work SIGNOFF_DIR} {
+# Read a command's options, taking the netlist, header and run folder from
+# signoff's environment where they are not given
+proc valdra::noise_model::signoff_options {defaults arguments} {
+    set variables {--netlist SIGNOFF_NETLIST --header SIGNOFF_HEADER --work SIGNOFF_DIR}
+    foreach {option name} $variables {
         dict set defaults $option [expr {[info exists ::env($name)] ? $::env($name) : ""}]
     }
     set options [valdra::options $defaults $arguments]
-    foreach {option name} {--netlist SIGNOFF_NETLIST --header SIGNOFF_HEADER --work SIGNOFF_DIR} {
+    foreach {option name} $variables {
         if {[dict get $options $option] eq ""} {
             fail "no $option given, and $name is not set"
         }
     }
+    return $options
+}
+
+proc valdra::noise_model::main {arguments} {
+    set options [signoff_options [dict create --deck benches/noise_model.sp --cell comparator] $arguments]
 
     set result [measure [dict get $options --deck] [dict get $options --netlist] [dict get $options --cell] \
         [dict get $options --header] [dict get $options --work]]
@@ -122,7 +132,7 @@ proc valdra::noise_model::static_deck {header probed bench xbias roles} {
     append text $bench \n
     append text ".control\n"
     set index 0
-    foreach role {pair_p pair_m latch_pp latch_mp latch_pn latch_mn} {
+    foreach role $::valdra::noise_model::roles {
         if {![dict exists $roles $role]} {
             continue
         }
@@ -300,7 +310,7 @@ proc valdra::noise_model::measure {deck netlist cell header work} {
     }
     set devices {}
     set index 0
-    foreach role {pair_p pair_m latch_pp latch_mp latch_pn latch_mn} {
+    foreach role $::valdra::noise_model::roles {
         if {![dict exists $roles $role]} {
             continue
         }
