@@ -17,6 +17,7 @@ proc standin {name args} {
     set values [dict merge {
         standin_offset 0 standin_delay_pos 2n standin_delay_neg 2n
         standin_kick_high 0 standin_kick_low 0 standin_charge 0 standin_window 30n
+        standin_start 1
     } $args]
     set line .param
     dict for {parameter value} $values {
@@ -91,18 +92,19 @@ set resolution_mv 0.0075
 set delay_tolerance_ns 0.02
 
 # Charge q left half on each rail with opposite signs gives q / (cgnd + 2 cdiff)
-# between them, which counts eight times at step 8 (cdiff eight units).
+# between them, which counts eight times at step 8 (cdiff eight units), in
+# LSB of 6.25 mV.
 set channel [open design/sizes.tcl]
 eval [read $channel]
 close $channel
 set unit [expr {1e-15 * [dict get $sizes dac unit_cap_ff]}]
 proc referred_lsb {charge} {
     global unit
-    expr {8.0 * abs($charge) / (25e-15 + 2 * 8 * $unit) / 14.0625e-3}
+    expr {8.0 * abs($charge) / (25e-15 + 2 * 8 * $unit) / 6.25e-3}
 }
 
 # Charge that leaves 1 % more than the 0.1 LSB limit
-set limit_charge [expr {1.01 * 0.1 * 14.0625e-3 * (25e-15 + 2 * 8 * $unit) / 8.0}]
+set limit_charge [expr {1.01 * 0.1 * 6.25e-3 * (25e-15 + 2 * 8 * $unit) / 8.0}]
 
 test benches-1.1 {offset and decision of a stand-in, high decision slower} -body {
     set result [simulate slow_high [standin slow_high standin_offset 2.5m standin_delay_pos 3n \
@@ -128,6 +130,34 @@ test benches-1.3 {offset and decision just past their limits} -body {
         standin_delay_neg 3n] {offset decision}]
     list [expr {[figure $result vos] > 4.0}] [expr {[figure $result tdec] > 10.0}]
 } -result {1 1}
+
+# ngspice has ended a transient on its first point, before the clock edge,
+# with the stop condition met. A stand-in whose outputs start at 0 V meets it
+# there on every run, and each bench must run again without the stop and
+# read the same figures as benches-1.3.
+
+proc reruns {name bench} {
+    global work
+    set log [glob -nocomplain $work/$name/out/spec/$bench/tt_27/run.log]
+    if {![llength $log]} {
+        return 0
+    }
+    set channel [open [lindex $log 0]]
+    set text [read $channel]
+    close $channel
+    regexp -all {run again without stopping} $text
+}
+
+test benches-1.4 {outputs low at the first time point: rerun without the stop} -body {
+    set result [simulate start_low [standin start_low standin_offset 4.05m standin_delay_pos 10.1n \
+        standin_delay_neg 3n standin_start 0 standin_kick_high 1f standin_kick_low -1f] \
+        {offset decision kickback}]
+    list [near [figure $result vos] 4.05 $resolution_mv] \
+        [near [figure $result tdec] 10.1 $delay_tolerance_ns] \
+        [near [figure $result residue] [referred_lsb 1e-15] 1e-4] \
+        [expr {[reruns start_low offset] == 12}] [expr {[reruns start_low decision] == 14}] \
+        [expr {[reruns start_low kickback] == 8}]
+} -result {1 1 1 1 1 1}
 
 # A decision near the trip point may take the converter's whole 30 ns
 # evaluate phase, and is still timed

@@ -107,6 +107,16 @@ let vstop = 0.2 * supply
 stop when v(outp) < \$&vstop
 stop when v(outm) < \$&vstop
 tran $tstep $stop
+
+* Rerun without the stop conditions a transient that ended before the
+* clock edge, because ngspice has ended some on their first point
+let reached = vecmax(time)
+if reached le [expr {$tclock + $tedge / 2}]
+  echo \"transient ended at \$&reached s, before the clock edge: run again without stopping\"
+  destroy all
+  delete all
+  tran $tstep $stop
+end
 let pair_current = i(v.xdut.vtail_sense)
 wrdata transient.txt v(vdd) v(clkc) v(xp) v(xm) v(outp) v(outm) pair_current
 .endc

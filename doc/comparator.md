@@ -73,12 +73,14 @@ Every bench drives the comparator from floating rails, because in the core VCP a
 
 Each transient may run for the converter's whole 30 ns evaluate phase, and ends as soon as an output has fallen below 0.36 V (ngspice's `stop when`). A slow decision near the trip point is therefore timed, while a fast one costs no more than before. A comparator that has not decided by the end of the phase fails the bench.
 
+A decision is read only from a transient that ran past the clock edge. On another machine of the project's kind, the offset bench on a stand-in comparator ended one bisection step at its first time point with the stop condition met, though the stand-in's outputs are at VDD there. Whether it happened depended only on the length of HOME, and the stale vector of the step before then gave ngspice's "indexing a scalar" error. The cause inside ngspice was not found. The same deck gave the right figures on this machine for every HOME from 5 to 80 characters, with the environment padded by up to 400 characters and with glibc's `MALLOC_PERTURB_` set to five values, so no smaller deck that shows it could be written. ngspice keeps a stop condition across `tran` commands and leaves an interrupted analysis suspended, and the bisection destroys that analysis's plot before the next `tran`, which is one place where state from one step could reach the next. Every bench that ends a transient on `stop when` (offset, decision, kickback and the noise model's decision transient) therefore checks the last time point against the clock edge, runs a transient that ended before it again once without the stop conditions, and fails with a message if that one also ends early. The swing is cleared before each step, so no figure comes from the step before. The test benches-1.4 holds this with a stand-in whose outputs start at 0 V, which meets the stop condition at the first time point on every run.
+
 Each bench is an xschem testbench written by `valdra bench` (`design/xschem/tb_BENCH.sch`) and netlisted into `benches/BENCH.sp`. The capacitance between the rails is one or eight of the DAC's unit capacitors from `design/sizes.tcl`.
 
 | Bench | Method | Figure |
 |---|---|---|
 | `benches/offset.sp` | bisection of the differential input over +/-30 mV in 12 steps, one evaluation each | `vos_mv` |
-| `benches/decision.sp` | the trip point by the same bisection, then 0.8789 mV beyond it on each side | `tdec_ns`, the slower side |
+| `benches/decision.sp` | the trip point by the same bisection, then 0.3906 mV beyond it on each side (half of a 6.25 mV LSB over eight) | `tdec_ns`, the slower side |
 | `benches/kickback.sp` | the trip point to 0.25 mV, then inputs 1 mV and 10 mV beyond it on each side at steps 1 and 8. The rails' difference is taken at the clock edge and again at the end of the 30 ns reset phase that follows, and the change is multiplied by the step number | `residue_lsb`, the worst of the eight |
 | `benches/energy.sp` | two cycles of 30 ns evaluate and 30 ns reset at 1 mV of input, the second measured | `e_pj`, VDD times the supply charge |
 | `benches/noise_model.sp` | static bias at mid-integration, run by `valdra noise-model` (see below) | `error_pct`, the model's distance from .noise |
