@@ -25,7 +25,7 @@ cloadm outm 0 {cload} m=1
 * first edge, because sampling again before the second stopped the transient
 * on a too small time step, and the rails keep their input through a cycle
 * within the kickback residue, far below the 1 mV input.
-.param cgnd=25f cdiff=520f qinj=0.5f input=1m
+.param cgnd=25f cdiff=600f qinj=0.5f input=1m
 .param tclock=2n tedge=0.2n thigh=30n tperiod=60n tinject=0.1n cload=5f
 .csparam supply={vdd}
 .csparam tfrom={tclock+tperiod-tedge}

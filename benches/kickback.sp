@@ -24,7 +24,7 @@ cloadm outm 0 {cload} m=1
 * comparator, whose input capacitance is in its own netlist.
 * The rails float from 1 ns before the clock edge through one evaluate phase
 * and the reset phase that follows, as between two steps of a conversion.
-.param cgnd=25f cdiff=65f qinj=0.5f
+.param cgnd=25f cdiff=75f qinj=0.5f
 .param tclock=2n tedge=0.2n thigh=30n tlow=30n tinject=0.1n cload=5f
 .param lsb=6.25m
 .csparam supply={vdd}
@@ -93,7 +93,7 @@ delete all
 * A rail error at step i counts i times at the converter input.
 let worst = 0
 foreach units 1 8
-  let cdiff = $units * 65e-15
+  let cdiff = $units * 75e-15
   alter crails c = $&cdiff
   foreach overdrive 1m -1m 10m -10m
     let input = trip + $overdrive

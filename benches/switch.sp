@@ -30,10 +30,6 @@ xdut vdd 0 vcp vcm ina inb na nb pa pb ld sad sac rs dac_unit
 set num_threads=1
 let vtest = 1m
 let step = 0.025
-let sampling_high = 1.8
-if sampling_high gt supply
-  let sampling_high = supply
-end
 let ron_sampling_kohm = 0
 let ron_reference_kohm = 0
 let ron_sharing_kohm = 0
@@ -48,14 +44,15 @@ let at = 0
 alter vplatea dc = $&vtest
 alter vplateb dc = $&vtest
 
-* sweep LD, which passes samples from 0 to 1.8 V and references from 0.45 to 1.35 V
+* sweep LD, which passes samples and references inside the node window,
+* 0.45 to 1.35 V
 alter vld dc = $&supply
 dc vbias 0 $&supply $&step
 alter vld dc = 0
 let current = abs(i(vina)) + (abs(i(vinb)) - abs(i(vina))) * (abs(i(vinb)) lt abs(i(vina)))
 let resistance = vtest / current
 let index = vector(length(v(bias)))
-let inside = (v(bias) le sampling_high + 1u)
+let inside = (v(bias) ge 0.45 - 1u) * (v(bias) le 1.35 + 1u)
 let peak = vecmax(resistance * inside)
 let at = v(bias)[vecmax(index * (resistance * inside ge peak))]
 let ron_sampling_kohm = 1e-3 * peak
@@ -67,14 +64,14 @@ let ron_reference_kohm = 1e-3 * peak
 echo "reference: LD peaks at $&ron_reference_kohm kOhm at $&at V"
 destroy all
 
-* sweep RS, which passes the shared plates from 0.675 to 1.125 V
+* sweep RS, which passes the shared plates inside the node window
 alter vrs dc = $&supply
 dc vbias 0 $&supply $&step
 alter vrs dc = 0
 let current = abs(i(vna)) + (abs(i(vnb)) - abs(i(vna))) * (abs(i(vnb)) lt abs(i(vna)))
 let resistance = vtest / current
 let index = vector(length(v(bias)))
-let inside = (v(bias) ge 0.675 - 1u) * (v(bias) le 1.125 + 1u)
+let inside = (v(bias) ge 0.45 - 1u) * (v(bias) le 1.35 + 1u)
 let peak = vecmax(resistance * inside)
 let at = v(bias)[vecmax(index * (resistance * inside ge peak))]
 let ron_sharing_kohm = 1e-3 * peak
@@ -184,8 +181,8 @@ print e_sampling_pj e_reference_pj e_sharing_pj e_rail_pj e_switches_pj
 *.ipin SAD
 *.ipin SAC
 *.ipin RS
-XCPA PA PB sky130_fd_pr__cap_mim_m3_1 W=3.88 L=3.88 MF=1 m=1
-XCPB PB PA sky130_fd_pr__cap_mim_m3_1 W=3.88 L=3.88 MF=1 m=1
+XCPA PA PB sky130_fd_pr__cap_mim_m3_1 W=4.18 L=4.18 MF=1 m=1
+XCPB PB PA sky130_fd_pr__cap_mim_m3_1 W=4.18 L=4.18 MF=1 m=1
 XLDA VDD VSS INA PA LD tgate
 XSADA VDD VSS PA VCP SAD tgate
 XSACA VDD VSS PA VCM SAC tgate
@@ -204,9 +201,9 @@ XRSB VDD VSS PB NB RS tgate
 *.iopin A
 *.iopin B
 *.ipin EN
-XMSWP A enb B VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.68 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2)
+XMSWP A enb B VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2)
 + * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSWN A EN B VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2)
+XMSWN A EN B VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2)
 + * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMINVP enb EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2)
 + * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -1,6 +1,6 @@
 # Written by tclsh bin/valdra size from the design targets, the characterised process and the specification's limits. Do not edit.
 
-# Widths and lengths are in um. A pair width is the total of one side.
+# Widths and lengths are in um, the unit in fF and Vref in V. A pair width is the total of one side.
 set sizes {
     comparator {
         clock_n    {w 1.0  l 0.15}
@@ -19,14 +19,15 @@ set sizes {
         trim_bits  5
     }
     dac {
-        unit_cap_ff 65
-        unit_half   {w 3.88 l 3.88}
+        unit_cap_ff 75
+        unit_half   {w 4.18 l 4.18}
+        vref        0.9
         inverter    {wn 0.42 wp 0.84 l 0.15}
         switches {
-            sampling  {wn 0.84 wp 1.68 l 0.25 fits 0}
-            reference {wn 0.84 wp 1.68 l 0.25 fits 0}
-            sharing   {wn 0.84 wp 1.68 l 0.25 fits 0}
-            rail      {wn 0.84 wp 1.68 l 0.25 fits 0}
+            sampling  {wn 0.84 wp 1.68 l 0.15 fits 0}
+            reference {wn 0.84 wp 1.68 l 0.15 fits 0}
+            sharing   {wn 0.84 wp 1.68 l 0.15 fits 0}
+            rail      {wn 0.84 wp 1.68 l 0.15 fits 0}
         }
     }
 }

@@ -12,18 +12,26 @@
 # side, and the cancellation capacitor's W and L are the sides of its capm).
 # measured holds figures of the drawn comparator from the sign-off run of
 # make on its extracted netlist, and the trim step of one unit from
-# exploratory runs on the first-cut comparator.
+# exploratory runs on the first-cut comparator. Its railcap holds the
+# railcap bench on the extracted 65 fF unit with 0.84/1.68 um switches at
+# L = 0.25 um, split into shares at tt 27 C on VCP, with ff_125 taking the
+# 1.62 V figures, the VSS plane's increments at tt 27 C, and under check
+# the same bench on the extracted 75 fF unit with L = 0.15 um switches,
+# which the split is held against.
 set targets {
     converter {
         bits 8
         supply 1.8
-        vrefp 1.35
-        vrefn 0.45
         vmid 0.9
-        full_scale 3.6
+        window {low 0.45 high 1.35}
         clock_hz 16.67e6
         cycles 8
         evaluate_ns 30
+        windows_ns {track 24.4 sharing 25.7 rail 27.7}
+    }
+
+    sizing {
+        unit_ff {min 20 max 300 step 5}
     }
 
     thesis {
@@ -35,15 +43,15 @@ set targets {
     }
 
     budgets {
-        comparator_noise_mv 0.6
+        comparator_noise_mv 0.5
         residual_dnl_lsb 0.35
         trim_range_sigma 3.5
-        droop_lsb 0.1
-        settling_lsb 0.1
-        track_mv 0.7
-        sharing_mv 1.4
-        rail_ff 25
-        power_uw {comparator 8 switches 4 references 1 margin 2}
+        track_lsb 0.05
+        reference_code_steps 0.1
+        sharing_code_steps 0.1
+        rail_lsb 0.1
+        droop_code_steps 0.1
+        power_uw {comparator 8 switches 3 references 1 margin 3}
     }
 
     corners {
@@ -51,7 +59,8 @@ set targets {
         ss_125 {process ss temp 125 vdd 1.8}
         ff_m40 {process ff temp -40 vdd 1.8}
         ss_m40 {process ss temp -40 vdd 1.8}
-        ff_125 {process ff temp 125 vdd 1.62}
+        ff_125 {process ff temp 125 vdd 1.8}
+        ff_125_1v62 {process ff temp 125 vdd 1.62}
     }
 
     mismatch {
@@ -65,14 +74,14 @@ set targets {
 
     switches {
         roles {
-            sampling  {low 0.0   high 1.8}
-            reference {low 0.45  high 1.35}
-            sharing   {low 0.675 high 1.125}
-            rail      {low 0.45  high 1.35}
+            sampling  {low 0.45 high 1.35}
+            reference {low 0.45 high 1.35}
+            sharing   {low 0.45 high 1.35}
+            rail      {low 0.45 high 1.35}
         }
-        nfet_widths {0.42 0.84 1.68 3.36}
+        nfet_widths {0.42 0.84 1.26 1.68 2.52 3.36}
         pfet_ratio 2
-        lengths {0.15 0.18 0.2 0.25 0.3}
+        lengths {0.15 0.18}
         step 0.025
     }
 
@@ -97,5 +106,33 @@ set targets {
         pair_share 0.89
         energy_pj {tt_27 0.585 ss_125 0.654 ff_m40 0.540}
         trim_step_mv {-40 0.46 27 0.57 125 0.77}
+        railcap {
+            unit_ff 65
+            switch {wn 0.84 wp 1.68 l 0.25}
+            comparator_ff 33
+            outside_ff 25
+            corners {
+                tt_27       {open {vcp 8.6 vcm 9.3} connected {vcp 23.6 vcm 23.8}}
+                ss_125      {open {vcp 8.8 vcm 9.6} connected {vcp 25.0 vcm 25.2}}
+                ff_m40      {open {vcp 8.3 vcm 9.1} connected {vcp 22.2 vcm 22.4}}
+                ss_m40      {open {vcp 8.7 vcm 9.5} connected {vcp 22.9 vcm 23.1}}
+                ff_125_1v62 {open {vcp 8.5 vcm 9.3} connected {vcp 24.3 vcm 24.5}}
+            }
+            stands_in {ff_125 ff_125_1v62}
+            shares {
+                open {devices 2.75 wiring 3.75 plates 2.06}
+                connected {devices 11.06 wiring 3.75 mim 1.0 plate_wiring 7.77}
+            }
+            plane {open {vcp 1.2 vcm 2.1} connected {vcp 4.5 vcm 5.3}}
+            check {
+                unit_ff 75
+                switch {wn 0.84 wp 1.68 l 0.15}
+                corners {
+                    tt_27  {open {vcp 8.514 vcm 9.297} connected {vcp 22.881 vcm 23.076}}
+                    ss_125 {open {vcp 8.755 vcm 9.545} connected {vcp 23.825 vcm 24.020}}
+                    ff_m40 {open {vcp 8.270 vcm 9.050} connected {vcp 21.881 vcm 22.076}}
+                }
+            }
+        }
     }
 }

@@ -9,9 +9,12 @@ no limit was eased. A second review worked further cases through the fixed
 plan.
 
 Coverage is given as the project stands after build step 1 (the comparator)
-and its repair for the cold, and after the DAC unit of step 2 with its switch
-benches, with steps numbered as in the plan's build order. A row that is not built yet stands in ``signoff/pending`` under
-``valdra:`` until its step lands, so you can read there what is still open.
+and its repair for the cold, after the DAC unit of step 2 with its switch
+benches, and after the sizing loop of the node window and full scale, which
+sets the unit, Vref, the full scale and the switches together. Steps are
+numbered as in the plan's build order. A row that is not built yet stands in
+``signoff/pending``, under ``valdra:`` or under its specification row, until
+its step lands, so you can read there what is still open.
 
 Findings
 --------
@@ -246,6 +249,177 @@ measured comparator. These findings were fixed in the plan.
      - The printed ``cgnd_ff`` of every comparator bench. The decision
        inside the extracted core comes in step 6 and stands in
        ``signoff/pending`` as ``valdra:review:decision_in_core``.
+
+Third turn
+----------
+
+The signed-off DAC unit showed that the switch sizing and the full scale
+rested on wrong assumptions. Findings R16 to R20 came from the unit's
+extraction and from short ngspice runs of the kit's transmission gates, and
+R21 to R25 from a reading of the changed plan against the requirements and
+the measured cells. Each was fixed in the plan. Figures given as "about" are
+hand estimates or come from a small charge model of the ideal loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The locked limits assumed a +/-1.8 V input (LSB 14.06 mV). The
+       extracted DAC unit's rails give k1 = 1.15 to 1.20, so at Vref = 0.9 V
+       the full scale is +/-0.82 V and the LSB about 6.4 mV. A
+       comparator-side error at step i then weighs (i + ki)/i times what the
+       benches read, 2.2 times at step 1 and about 1.15 times at step 8.
+     - high
+     - The lock holds ``full_scale`` at +/-0.8 V or more, and the locked
+       rows that state LSB read it as 6.25 mV, which is never easier than
+       the true LSB of a design that meets that row.
+     - Partly. Test ``size-7.1`` refuses a full scale 1 mV under +/-0.8 V,
+       ``size-8.2`` checks the predicted full scale against
+       2 Vref/(1 + k1) by hand, and the sizing run of ``make``
+       (``tclsh bin/valdra size``) prints the full scale, k1, k8 and the
+       LSB. The unit's rows are read again in 6.25 mV, ``budget_track`` at
+       0.3125 mV and ``budget_step`` in LSB times the step number, and
+       ``decision`` and ``crossing_decision_cold`` run at 0.3906 mV. The
+       loop's ``full_scale`` row comes in step 5 and stands in
+       ``signoff/pending`` as ``prs_core:spec:full_scale``.
+   * - R17
+     - With 1.8 V and 0 V on its terminals, a 0.84/1.68 um gate at
+       L = 0.15 um leaks 258 nA at ff 125 C, which ruled out short switches.
+       With both terminals inside the node window (0.45 to 1.35 V) the same
+       gate leaks 34 pA, because every off gate is then at least 0.45 V
+       beyond both terminals.
+     - high
+     - Each role's leakage is taken at the terminal voltages that it holds
+       while open, and the sizing refuses any node outside the window.
+     - Partly. ``valdra characterise`` measures each candidate's leakage
+       with the window's edges on its terminals, and test
+       ``characterise-2.5`` holds that figure to a plain DC run of ngspice
+       at ff 125 C within 20 %. Tests ``size-7.2`` (a reference level or
+       the input 1 mV outside the window) and ``size-7.3`` (leakage 1 %
+       over the ceiling) must be refused. The leakage bench on the drawn
+       unit at the window's edges comes with the DAC unit redrawn from this
+       sizing and stands in ``signoff/pending`` as
+       ``valdra:crossing:fsm_windows``.
+   * - R18
+     - The sampling switch was sized from its peak over 0 to 1.8 V, though
+       its input stays within 0.9 V plus or minus half the full scale. The
+       peak then fell at an edge that the converter never reaches.
+     - medium
+     - Every role is sized from its on-resistance inside the node window.
+     - Partly. ``valdra characterise`` sweeps each candidate over the window
+       only (tests ``characterise-5.x`` read the window), and the sizing
+       run prints the window that every role is sized over with the peak
+       and its voltage at every corner.
+   * - R19
+     - The track bound took 25 fF a rail, but the extracted rails carry
+       about 150 fF at step 1 with the comparator. A 24 ns track then needs
+       about 7 kOhm rather than the 40 kOhm allowed, and the SCMP switch in
+       series with the rails was left out.
+     - high
+     - The track time constant is Rs (Cg + 2 C0) + Rc Cg, with Rc the SCMP
+       switch and Cg the whole core's capacitance from each rail to ground.
+     - Partly. Test ``size-7.4`` refuses a time constant 1 % over its
+       bound, and ``size-8.3`` checks the sum by hand. ``budget_track``
+       measures C0 tracking through the drawn switches of the extracted
+       unit against 0.3125 mV. The FSM's own track window and the whole
+       core's Cg stand in ``signoff/pending`` as
+       ``valdra:crossing:fsm_windows``, ``valdra:cell:rail_plane`` and
+       ``valdra:cell:prs_core``.
+   * - R20
+     - The 65 fF unit was set from the smallest switch's beta, and the full
+       scale was found afterwards from the rails that the unit gives. A
+       wider track switch raises Cg, which lowers the full scale and asks
+       for a larger unit.
+     - high
+     - ``valdra size`` solves the unit, Vref, k1, the full scale and the
+       switch roles as one loop and names the bound that decides each.
+     - Tests ``size-7.1`` to ``size-7.5`` place a case just past each bound
+       (full scale, window, leakage, track and switch power) and must be
+       refused. In ``size-7.6`` unequal candidates given in both orders
+       must pick the same size, and in ``size-5.railcap_missing`` and
+       ``size-5.railcap_garbled`` a missing or garbled railcap figure
+       stops the sizing before anything is written. The
+       sizing run prints each quantity's deciding bound.
+   * - R21
+     - At Vref = 0.9 V the ``full_scale`` row allows k1 of at most 1.25.
+       The core's rail wiring and the VSS plane under it add about 20 fF a
+       rail, so a 65 fF unit gives k1 near 1.35 and about +/-0.76 V. At
+       65 fF the planted 70 fF unit is a growth of 7.7 %, and with a unit
+       near 72 fF it would move DNL by less than 0.9 LSB.
+     - high
+     - k1 comes from the same whole-core Cg as the track time constant and
+       stays between 1.0 and 1.25 at every corner, which puts the unit near
+       80 fF (k1 about 1.09, +/-0.86 V).
+     - Not built yet (steps 5 and 6). ``size-7.1`` refuses a short full
+       scale for the railcap figure that the sizing is given. The whole
+       core's railcap and the VSS plane stand in ``signoff/pending`` as
+       ``valdra:cell:prs_core`` and ``valdra:cell:rail_plane``, the loop's
+       row as ``prs_core:spec:full_scale`` and the C3 fault as
+       ``valdra:fault:unit_c3_70ff``.
+   * - R22
+     - The power table gave the comparator 8 uW, but the signed-off
+       comparator takes 0.54 to 0.65 pJ a decision (9.0 to 10.9 uW). With
+       4 uW for the switches and 1 uW for the references the core needs
+       15.9 uW against the 15 uW row.
+     - high
+     - The switches' share is cut to 3 uW, and the comparator keeps its
+       8 uW share and its missed row. The margin is 0.1 uW until the
+       comparator meets its share.
+     - Partly. Test ``size-7.5`` refuses switch power 1 % over the 3 uW
+       share, and ``budget_comparator_energy`` stays in
+       ``signoff/pending``. The power bench on the core, which prints each
+       share against the table, comes in step 5 and stands there as
+       ``prs_core:spec:power``.
+   * - R23
+     - The first fix of R16 put every budget in 6.25 mV, but k shrinks the
+       input LSB and not the code step that a unit carries (Vref/64,
+       14.06 mV). Code 128 then read 1.12 LSB of DNL a millivolt of offset
+       instead of about 0.5, against equation 2.33. The same slip gave
+       0.27 mV for the comparator noise budget (about 0.5 mV), 46 fF for the
+       kT/C minimum (9 to 20 fF) and 21 pA a switch for the leakage ceiling
+       (about 47 pA).
+     - high
+     - Each error is referred to the input by where it sits, as in the
+       plan's table under Operation. The locked rows keep 6.25 mV, and the
+       project's own budgets and the trim use the table.
+     - Partly. Test ``size-8.1`` checks the DNL of code 128 from an offset,
+       (7 + k8 - k1) Vos/(Vref/64), by hand at one point and as 0.498 LSB
+       at 1 mV with k = 0. The sizing run prints the code step, the leakage
+       bound and the trim's DNL a millivolt. The project's own rows follow
+       the table, ``budget_track`` at 0.3125 mV (0.05 LSB of the input),
+       ``budget_sharing`` at 1.4 mV (0.1 code step across a unit),
+       ``budget_leakage``, and ``budget_comparator_noise`` at 0.5 mV at
+       ss 125 C. The loop's own 1.0 mV case comes with the behavioural loop
+       in step 5.
+   * - R24
+     - The track could start once the last decision had latched. C1 to C7
+       are still on the rails then, because SAD and SAC open only while
+       CLKC is low, so the input drives about 1,250 fF instead of 280 fF.
+       SAMPLE also closes the reference and VMID switches, which ties VIP
+       to VREFP, VREFN and VMID through the rail switches.
+     - high
+     - The track runs in S0's low phase only.
+     - Not built yet. An ``fsm`` test of the gap from SAD and SAC opening to
+       SAMPLE rising, with a stand-in just past it, stands in
+       ``signoff/pending`` as ``valdra:review:track_start``.
+   * - R25
+     - The loop was to be checked against a transistor-level conversion at
+       -1.7 V, twice past the full scale. Both give code 0, so a loop with
+       no device capacitance, or twice too much, passes, and the plates sit
+       outside the node window.
+     - medium
+     - The transition into code 8 (about -0.77 V), found by bisection at
+       transistor level, is held to the loop within 0.2 LSB. A loop without
+       the 11 fF of device capacitance a rail misses it by about 4.7 LSB.
+     - Not built yet (steps 5 and 6). The cross-check needs the behavioural
+       loop and the whole core, and stands in ``signoff/pending`` as
+       ``valdra:review:device_capacitance``.
 
 Comparator
 ----------

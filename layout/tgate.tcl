@@ -112,23 +112,27 @@ set ybar [dev::bar n $yn -1 [expr {$xs - 0.165}] $gate1 -metal [list [expr {$xs 
 dev::rect metal1 [expr {$xs - 0.145}] [expr {$ybar - 0.055}] [expr {$xs + 0.145}] [expr {$yn + 0.85}]
 
 # Bar enb over the switch pfet, joined to the inverter drain in local
-# interconnect under column A
+# interconnect under column A. A short gate's bar is widened towards
+# column A, because its poly contact needs 0.33 um of bar.
+set gate0 [expr {min($gate0, $gate1 - 0.33)}]
 set ybarp [dev::bar p $yp 1 $gate0 $gate1]
 dev::rect locali [expr {$xd - 0.085}] [expr {$ybarp - 0.085}] $gate0 [expr {$ybarp + 0.085}]
 dev::rect locali [expr {$xd - 0.085}] [expr {$ybarp - 0.085}] [expr {$xd + 0.085}] $yp
 
-# Label the ports
+# Label the ports. B sits higher than A, so that the via pads of a short
+# gate's columns keep the metal 2 spacing.
 set ypin [expr {$yn + 0.6}]
+set ypinb [expr {$ypin + 0.45}]
 dev::pin VDD metal1 $left [expr {$ytap + 0.06}] $right [expr {$top - 0.06}] 1
 dev::pin VSS metal1 $left 0.06 $right [expr {$rail - 0.06}] 2
 dev::pin A metal1 [expr {$xa - 0.115}] [expr {$ypin - 0.2}] [expr {$xa + 0.115}] [expr {$ypin + 0.2}] 3
-dev::pin B metal1 [expr {$xb - 0.115}] [expr {$ypin - 0.2}] [expr {$xb + 0.115}] [expr {$ypin + 0.2}] 4
+dev::pin B metal1 [expr {$xb - 0.115}] [expr {$ypinb - 0.2}] [expr {$xb + 0.115}] [expr {$ypinb + 0.2}] 4
 dev::pin EN metal1 [expr {$xs - 0.145}] [expr {$ypin - 0.2}] [expr {$xs + 0.145}] [expr {$ypin + 0.2}] 5
 
 # Pass the outline and pins on to the DAC unit
 set tgate [dict create left $left right $right bottom 0.0 top $top welltop $welltop \
     rail $rail wellbottom [expr {$yp - 0.5}] \
-    pins [dict create A [list $xa $ypin] B [list $xb $ypin] EN [list $xs $ypin]]]
+    pins [dict create A [list $xa $ypin] B [list $xb $ypinb] EN [list $xs $ypin]]]
 set width [expr {$right - $left}]
 say [format "cell is %.2f x %.2f um, %.1f um2" $width $welltop [expr {$width * $welltop}]]
 

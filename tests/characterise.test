@@ -156,9 +156,10 @@ test characterise-1.5 {every key is present and every figure is a finite number}
     return $faults
 } -result {}
 
-test characterise-1.6 {every switch candidate has volts, kohm and leakage at every corner} -body {
+test characterise-1.6 {every switch candidate has volts over the node window, kohm and leakage at every corner} -body {
     set process [read_variable $work/process.tcl process]
     set switches [dict get $targets switches]
+    set window [dict get $targets converter window]
     set faults {}
     set count 0
     foreach width [dict get $switches nfet_widths] {
@@ -177,9 +178,16 @@ test characterise-1.6 {every switch candidate has volts, kohm and leakage at eve
                 set figures [dict get $process switches $size $name]
                 set volts [dict get $figures volts]
                 set kohm [dict get $figures kohm]
-                if {[lindex $volts 0] != 0 || [lindex $volts end] != [dict get $corner vdd]
+                if {[lindex $volts 0] != [dict get $window low] || [lindex $volts end] != [dict get $window high]
                         || [llength $kohm] != [llength $volts]} {
-                    lappend faults "$size $name sweeps [llength $volts] points to [lindex $volts end] V"
+                    lappend faults "$size $name sweeps [llength $volts] points from [lindex $volts 0] to [lindex $volts end] V"
+                }
+
+                # Steps of the sweep, of which only the last may be short
+                foreach previous [lrange $volts 0 end-1] next [lrange $volts 1 end] {
+                    if {$next <= $previous || $next - $previous > [dict get $switches step] + 1e-6} {
+                        lappend faults "$size $name steps from $previous to $next V"
+                    }
                 }
                 foreach value [list {*}$kohm [dict get $figures leakage_pa]] {
                     if {![string is double -strict $value] || $value <= 0} {
@@ -190,7 +198,7 @@ test characterise-1.6 {every switch candidate has volts, kohm and leakage at eve
         }
     }
     list $count [dict size [dict get $process switches]] $faults
-} -result {20 20 {}}
+} -result {12 12 {}}
 
 # Hand checks
 
@@ -254,6 +262,13 @@ test characterise-2.3 {the MIM area capacitance lies within 5 % of sw_cap_mim_ca
     compare "area_ff_um2" [dict get $process mim area_ff_um2] [expr {$area * 1e15}] 0.05
 } -result within
 
+# Drain and source of a device with 0.29 um of contacted diffusion at each end
+proc drawn {width} {
+    set area [expr {$width * 0.29}]
+    set perimeter [expr {2 * ($width + 0.29)}]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
 # Charge 1 pF through the switch by a 2 mV step about the sweep point, and take R from the 63 % time
 test characterise-2.4 {the on-resistance matches the RC time constant of a transient within 10 %} -body {
     set process [read_variable $work/process.tcl process]
@@ -263,6 +278,9 @@ test characterise-2.4 {the on-resistance matches the RC time constant of a trans
     set figures [dict get $process switches $size tt_27]
     set point 0.9
     set index [lsearch -real [dict get $figures volts] $point]
+    if {$index < 0} {
+        return "no sweep point at $point V in [dict get $figures volts]"
+    }
     set resistance [expr {[lindex [dict get $figures kohm] $index] * 1e3}]
 
     set capacitance 1e-12
@@ -282,8 +300,8 @@ test characterise-2.4 {the on-resistance matches the RC time constant of a trans
         "vdd vdd 0 $vdd" \
         "vgp gate_p 0 0" \
         "vin a 0 pwl(0 $low 1n $low 1.001n $high)" \
-        "xn a vdd b 0 sky130_fd_pr__nfet_01v8 w=[dict get $size wn] l=[dict get $size l]" \
-        "xp a gate_p b vdd sky130_fd_pr__pfet_01v8 w=[dict get $size wp] l=[dict get $size l]" \
+        "xn a vdd b 0 sky130_fd_pr__nfet_01v8 w=[dict get $size wn] l=[dict get $size l] [drawn [dict get $size wn]]" \
+        "xp a gate_p b vdd sky130_fd_pr__pfet_01v8 w=[dict get $size wp] l=[dict get $size l] [drawn [dict get $size wp]]" \
         "cload b 0 $capacitance" \
         ".control" \
         "tran 0.01n [expr {1e-9 + 10 * $resistance * $capacitance}] 0 0.01n" \
@@ -306,13 +324,87 @@ test characterise-2.4 {the on-resistance matches the RC time constant of a trans
     compare "on-resistance at $point V from the transient" $measured $resistance 0.10
 } -result within
 
+# Hold an open gate's terminals at the window's edges both ways, then at the rails
+test characterise-2.5 {the leakage matches a deck of its own within 20 %, and lies 100x below the current with the rails across} -body {
+    set process [read_variable $work/process.tcl process]
+    set corner [dict get $targets corners ff_125]
+    set vdd [dict get $corner vdd]
+    set window [dict get $targets converter window]
+    set low [dict get $window low]
+    set high [dict get $window high]
+    set size {wn 0.84 wp 1.68 l 0.15}
+    set figure [expr {[dict get $process switches $size ff_125 leakage_pa] * 1e-12}]
+
+    # Write the deck
+    set folder $work/leakage
+    file mkdir $folder
+    set channel [open $folder/.spiceinit w]
+    puts $channel "set ng_nomodcheck\nset ngbehavior=hsa"
+    close $channel
+    set states [list window $high $low reverse $low $high rail $vdd 0]
+
+    # Lower gmin to 1e-15 S as the characterise deck does, because the default adds about 1 pA a junction
+    set lines [list \
+        "* Open transmission gate at [dict get $corner process] [dict get $corner temp] C" \
+        ".lib \"$library\" [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        ".option gmin=1e-15" \
+        "vdd vdd 0 $vdd" \
+        "vgn gate_n 0 0" \
+        "vgp gate_p 0 $vdd" \
+        "va a 0 0" \
+        "vb b 0 0" \
+        "xn a gate_n b 0 sky130_fd_pr__nfet_01v8 w=[dict get $size wn] l=[dict get $size l] [drawn [dict get $size wn]]" \
+        "xp a gate_p b vdd sky130_fd_pr__pfet_01v8 w=[dict get $size wp] l=[dict get $size l] [drawn [dict get $size wp]]" \
+        ".control" \
+        "set num_threads=1"]
+    foreach {state a b} $states {
+        lappend lines "alter va dc = $a" "alter vb dc = $b" "op" \
+            "let ${state}_a = i(va)" "let ${state}_b = i(vb)" "print ${state}_a" "print ${state}_b"
+    }
+    lappend lines ".endc" ".end"
+    set channel [open $folder/deck.sp w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    # Run it
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.sp 2>@1} log]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        return "ngspice did not run the leakage deck:\n$log"
+    }
+
+    # Take the larger terminal current of each pair of states
+    set currents [dict create]
+    foreach {state a b} $states {
+        foreach terminal {a b} {
+            if {![regexp -line "^${state}_$terminal = (\\S+)\$" $log -> value]
+                    || ![string is double -strict $value]} {
+                return "the leakage deck printed no ${state}_$terminal:\n$log"
+            }
+            dict lappend currents $state [expr {abs($value)}]
+        }
+    }
+    set leakage [tcl::mathfunc::max {*}[dict get $currents window] {*}[dict get $currents reverse]]
+    set rail [tcl::mathfunc::max {*}[dict get $currents rail]]
+    puts [format "    %s at ff_125: window %.4g pA, rails %.4g pA, ratio %.0f" $size \
+        [expr {$leakage * 1e12}] [expr {$rail * 1e12}] [expr {$rail / $leakage}]]
+    list [compare "leakage_pa of $size at ff_125" [expr {$figure * 1e12}] [expr {$leakage * 1e12}] 0.20] \
+        [expr {$rail >= 100 * max($leakage, $figure) ? "below" : "rail current $rail A is not 100x the window's [expr {max($leakage, $figure)}] A"}]
+} -result {within below}
+
 # Bad inputs, which must fail with a message and write nothing
 
 proc leaves_nothing {out} {
     expr {![file exists $out] && ![file exists $out.partial]}
 }
 
-set narrow [list --targets $cases/targets_narrow.tcl --work $work/narrow]
+set narrow [list --targets $cases/targets_narrow_window.tcl --work $work/narrow]
 
 test characterise-3.1 {a kit that is not under PDK_ROOT fails} -body {
     lassign [valdra characterise {*}$narrow --kit nokit --out $work/nokit.tcl] code message
@@ -410,10 +502,10 @@ test characterise-4.4 {a missing figure fails} -body {
 # Leakage is the larger of the two directions, whichever is printed first
 proc leakage {first second} {
     set targets {
-        corners {hot {name hot process tt temp 27 vdd 0.1}}
-        switches {step 0.05 candidates {{w 0.42 l 0.15 wp 0.84}}}
+        corners {hot {name hot process tt temp 27 vdd 1.8}}
+        switches {step 0.05 low 0.45 high 0.55 candidates {{w 0.42 l 0.15 wp 0.84}}}
     }
-    set figures [dict create volts {0 0.05 0.1} ron_0 {1e3 2e3 3e3} leak_a_0 $first leak_b_0 $second]
+    set figures [dict create volts {0.45 0.5 0.55} ron_0 {1e3 2e3 3e3} leak_high_a_0 $first leak_high_b_0 $second]
     set printed [dict create hot [dict create name hot log probe.log figures $figures]]
     set switches [valdra::characterise::switch_figures $printed $targets]
     dict get $switches {wn 0.42 wp 0.84 l 0.15} hot
@@ -421,17 +513,90 @@ proc leakage {first second} {
 
 test characterise-4.5 {the leakage is the larger direction in either order, and R is read in kOhm} -body {
     list [format %.4g [dict get [leakage 2e-12 5e-12] leakage_pa]] \
-        [format %.4g [dict get [leakage 5e-12 2e-12] leakage_pa]] [dict get [leakage 5e-12 2e-12] kohm]
-} -result {5 5 {1.0 2.0 3.0}}
+        [format %.4g [dict get [leakage 5e-12 2e-12] leakage_pa]] [dict get [leakage 5e-12 2e-12] kohm] \
+        [dict get [leakage 5e-12 2e-12] volts]
+} -result {5 5 {1.0 2.0 3.0} {0.45 0.5 0.55}}
 
 test characterise-4.6 {a sweep with a point missing fails} -body {
     set targets {
-        corners {hot {name hot process tt temp 27 vdd 0.1}}
-        switches {step 0.05 candidates {{w 0.42 l 0.15 wp 0.84}}}
+        corners {hot {name hot process tt temp 27 vdd 1.8}}
+        switches {step 0.05 low 0.45 high 0.55 candidates {{w 0.42 l 0.15 wp 0.84}}}
     }
-    set figures [dict create volts {0 0.05} ron_0 {1e3 2e3} leak_a_0 1e-12 leak_b_0 1e-12]
+    set figures [dict create volts {0.45 0.5} ron_0 {1e3 2e3} leak_high_a_0 1e-12 leak_high_b_0 1e-12]
     set printed [dict create hot [dict create name hot log probe.log figures $figures]]
     list [catch {valdra::characterise::switch_figures $printed $targets} message] $message
 } -result {1 {ngspice run hot swept 2 points, not 3}}
+
+test characterise-4.7 {a step that does not divide the window ends the sweep on its top} -body {
+    set targets {
+        corners {hot {name hot process tt temp 27 vdd 1.8}}
+        switches {step 0.05 low 0.45 high 0.57 candidates {{w 0.42 l 0.15 wp 0.84}}}
+    }
+    set figures [dict create volts {0.45 0.5 0.55 0.57} ron_0 {1e3 2e3 3e3 4e3} leak_high_a_0 1e-12 leak_high_b_0 1e-12]
+    set printed [dict create hot [dict create name hot log probe.log figures $figures]]
+    set switches [valdra::characterise::switch_figures $printed $targets]
+    dict get $switches {wn 0.42 wp 0.84 l 0.15} hot volts
+} -result {0.45 0.5 0.55 0.57}
+
+test characterise-4.8 {the deck opens the gates with the window's edges on the terminals, both ways} -body {
+    set corner {name hot process tt temp 27 vdd 1.8}
+    set switches {step 0.05 low 0.45 high 1.35 candidates {{w 0.42 l 0.15 wp 0.84}}}
+    lassign [valdra::characterise::switch_parts $corner $switches] netlist control
+    set opens {}
+    foreach {- a b} [regexp -all -inline {alter va0 dc = (\S+)\nalter vb0 dc = (\S+)\nop\n} $control] {
+        lappend opens [format %.3f $a] [format %.3f $b]
+    }
+    list [regexp {bcommon common 0 v = min\(0.45 \+ v\(index\)\*0.05, 1.35\)} $netlist] \
+        [regexp {alter vindex dc = 0\nalter vgn dc = 0\nalter vgp dc = 1.8\n} $control] $opens
+} -result {1 1 {0.900 0.000 0.000 -0.900}}
+
+# Node window
+
+# Read a targets file, and return ok and the switches or the error code and message
+proc window_error {name} {
+    global cases
+    if {[catch {valdra::characterise::read_targets $cases/$name.tcl} result options]} {
+        return [list [lindex [dict get $options -errorcode] 0] $result]
+    }
+    return [list ok [dict remove [dict get $result switches] candidates]]
+}
+
+test characterise-5.1 {a window whose top reaches a corner's vdd fails the command, naming the window and the corner} -body {
+    lassign [valdra characterise --targets $cases/targets_window_at_vdd.tcl --out $work/at_vdd.tcl \
+        --work $work/at_vdd] code message
+    list $code [string match "*converter window reaches 1.62 V, not below the vdd of corner ff_125_1v62" $message] \
+        [leaves_nothing $work/at_vdd.tcl]
+} -result {1 1 1}
+
+test characterise-5.2 {a window 1 mV below the lowest vdd is read} -body {
+    window_error targets_window_inside
+} -result {ok {step 0.05 low 0.45 high 1.619}}
+
+test characterise-5.3 {a window with its top at or below its bottom fails} -body {
+    list [window_error targets_window_inverted] [window_error targets_window_closed]
+} -result {{VALDRA {tests/cases/targets_window_inverted.tcl: converter window 1.35 to 0.45 V is not a band above 0 V}} {VALDRA {tests/cases/targets_window_closed.tcl: converter window 0.9 to 0.9 V is not a band above 0 V}}}
+
+test characterise-5.4 {a window below ground fails} -body {
+    window_error targets_window_negative
+} -result {VALDRA {tests/cases/targets_window_negative.tcl: converter window -0.1 to 1.35 V is not a band above 0 V}}
+
+test characterise-5.5 {a step equal to the window's span fails} -body {
+    window_error targets_window_step
+} -result {VALDRA {tests/cases/targets_window_step.tcl: switches step 0.9 is not below the window's span}}
+
+test characterise-5.6 {a window without its top edge fails} -body {
+    window_error targets_window_no_high
+} -result {VALDRA {tests/cases/targets_window_no_high.tcl: converter window has no key high}}
+
+test characterise-5.7 {a window edge that is not a number fails} -body {
+    window_error targets_window_garbled
+} -result {VALDRA {tests/cases/targets_window_garbled.tcl: converter window high is '1.35V', not a finite number}}
+
+test characterise-5.8 {a targets file without the window fails the command} -body {
+    lassign [valdra characterise --targets $cases/targets_narrow.tcl --out $work/window.tcl \
+        --work $work/window] code message
+    list $code [string match "*targets_narrow.tcl: targets has no key converter" $message] \
+        [leaves_nothing $work/window.tcl]
+} -result {1 1 1}
 
 cleanupTests

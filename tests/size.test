@@ -40,122 +40,199 @@ proc near {value expected tolerance} {
 
 set process [valdra::size::read_dict $cases/process_small.tcl process]
 set targets [valdra::size::read_dict design/targets.tcl targets]
-set corners [dict get $process corners]
-set locked {tt_27 ss_125 ff_m40}
-set crossings {ss_m40 ff_125}
-set lsb [expr {3.6 / 256}]
+set limits [valdra::size::read_limits signoff/prs_core.limits.toml]
+set context [valdra::size::context $targets $process $limits]
+set small [lindex [dict get $context candidates] 0]
+set wide [lindex [dict get $context candidates] 1]
 
-# Size one sampling role with the low phase and the conversion period that
-# give the wanted resistance limit and leakage ceiling, with a 100 fF unit
-proc size_sampling {limit_kohm ceiling_pa {candidates ""}} {
-    global targets process corners locked crossings lsb
-    set chosen $targets
-    dict set chosen switches roles [dict create sampling {low 0.0 high 1.8}]
-    set load [expr {2 * (100e-15 + 25e-15)}]
-    set needed [expr {log(1.8 / 0.7e-3)}]
-    set low_phase [expr {1e3 * $limit_kohm * $needed * $load}]
-    set period [expr {0.1 * $lsb * 100e-15 / 4 / (1e-12 * $ceiling_pa)}]
-    set sizing $process
-    if {$candidates ne ""} {
-        dict set sizing switches $candidates
+# Bound of one design, by name
+proc bound_of {design name} {
+    foreach bound [dict get $design bounds] {
+        if {[dict get $bound name] eq $name} {
+            return $bound
+        }
     }
-    valdra::size::size_switches $chosen $sizing $corners $locked $crossings 100 $lsb $period $low_phase
+    error "no bound $name"
 }
 
 # Peak on-resistance
 
 test size-1.1 {the peak is found at either end of the band} -body {
-    list [valdra::size::peak {volts {0 0.5 1.0} kohm {5 1 3}} 0 1.0] \
-        [valdra::size::peak {volts {0 0.5 1.0} kohm {3 1 5}} 0 1.0]
-} -result {{5 0} {5 1.0}}
+    list [valdra::size::peak {volts {0.45 0.9 1.35} kohm {9 3 2}} 0.45 1.35] \
+        [valdra::size::peak {volts {0.45 0.9 1.35} kohm {2 3 9}} 0.45 1.35]
+} -result {{9 0.45} {9 1.35}}
 
 test size-1.2 {points outside the band do not count} -body {
-    valdra::size::peak {volts {0 0.5 1.0 1.5} kohm {9 1 3 9}} 0.5 1.0
-} -result {3 1.0}
+    valdra::size::peak {volts {0 0.45 0.9 1.35 1.8} kohm {50 2 3 2 50}} 0.45 1.35
+} -result {3 0.9}
 
 test size-1.3 {a garbled resistance fails} -body {
-    valdra::size::peak {volts {0 0.5} kohm {1 x}} 0 1.0
-} -returnCodes error -match glob -result {*not a number*}
+    valdra::size::peak {volts {0.45 0.9} kohm {2 x}} 0.45 1.35
+} -returnCodes error -match glob -result {*x at 0.9 V is not a number*}
 
 test size-1.4 {a band with no points fails} -body {
-    valdra::size::peak {volts {0 0.5} kohm {1 2}} 0.6 0.9
-} -returnCodes error -match glob -result {*no on-resistance between*}
+    valdra::size::peak {volts {0 1.8} kohm {2 2}} 0.45 1.35
+} -returnCodes error -match glob -result {*no on-resistance between 0.45 and 1.35 V*}
 
-# Switch roles between settling and leakage
+# Rails' capacitance by hand
 
-test size-2.1 {the small gate is taken when it settles} -body {
-    dict get [size_sampling 10.5 50] sampling wn
-} -result 0.42
+test size-3.1 {the gate and inverter load of a switch, by hand} -body {
+    set energy [valdra::size::switch_energy [dict get $process capacitance] {wn 0.42 wp 0.84 l 0.15} 1.8 480e-9]
+    # gates 8 x 0.42 x 0.15 + 0.5 x 0.42 and 8 x 0.84 x 0.15 + 0.5 x 0.84, the
+    # inverter's gates alike and its junctions of 1 fF/um
+    set load [expr {0.714 + 1.428 + 0.714 + 1.428 + 1.26}]
+    list [near [dict get $energy roles sampling load_ff] $load 1e-9] \
+        [near [dict get $energy total_uw] [expr {44 * $load * 1e-15 * 1.8 * 1.8 / 480e-9 * 1e6}] 1e-9]
+} -result {1 1}
 
-test size-2.2 {the wide gate is taken when only it settles} -body {
-    dict get [size_sampling 9.5 50] sampling wn
-} -result 1.68
+test size-3.2 {a unit of the drawn size adds its bench figure and the plane} -body {
+    set railcap [dict get $context railcap]
+    list [near [valdra::size::unit_railcap $railcap tt_27 vcm connected 65 0.84] [expr {23.8 + 5.3}] 1e-9] \
+        [near [valdra::size::unit_railcap $railcap ss_125 vcp open 65 0.84] [expr {8.8 + 1.2}] 1e-9]
+} -result {1 1}
 
-test size-2.3 {the smallest gate wins whatever the candidates' order} -body {
+test size-3.3 {twice the switch and four times the unit, by hand} -body {
+    set railcap [dict get $context railcap]
+    # devices 11.06 twice, wiring 3.75, the MIM plate 1.0 four times and its
+    # wiring 7.77 twice, scaled by 23.6 over the 23.58 of the shares
+    set model [expr {2 * 11.06 + 3.75 + 4 * 1.0 + 2 * 7.77}]
+    near [valdra::size::unit_railcap $railcap tt_27 vcp connected 260 1.68] [expr {$model * 23.6 / 23.58 + 4.5}] 1e-9
+} -result 1
+
+test size-3.4 {the split's error against a second unit picks the worst figure} -body {
+    set railcap [dict get $context railcap]
+    set estimate [expr {[valdra::size::unit_railcap $railcap ff_m40 vcm open 75 0.84] - 2.1}]
+    set exact $railcap
+    dict for {corner figures} [dict get $railcap check corners] {
+        dict for {case rails} $figures {
+            dict for {rail figure} $rails {
+                dict set exact check corners $corner $case $rail \
+                    [expr {[valdra::size::unit_railcap $railcap $corner $rail $case 75 0.84] - [dict get $railcap plane $case $rail]}]
+            }
+        }
+    }
+    set low $exact
+    dict set low check corners ff_m40 open vcm [expr {$estimate / 1.1}]
+    set high $exact
+    dict set high check corners tt_27 connected vcp [expr {1.05 * [dict get $exact check corners tt_27 connected vcp]}]
+    lassign [valdra::size::railcap_fit_error $exact] none
+    lassign [valdra::size::railcap_fit_error $low] ten where
+    lassign [valdra::size::railcap_fit_error $high] under under_where
+    list [near $none 0 1e-9] [near $ten 10 1e-9] $where [near $under [expr {100 * (1 / 1.05 - 1)}] 1e-9] $under_where
+} -result {1 1 {open vcm at ff_m40} 1 {connected vcp at tt_27}}
+
+# Bounds, each just past its limit and just inside
+
+test size-7.1 {a full scale 1 mV under +/-0.8 V is refused at its corner, in either order} -body {
+    set one [valdra::size::full_scale_bound {tt_27 0.85 ff_m40 0.799} 0.8]
+    set other [valdra::size::full_scale_bound {ff_m40 0.799 tt_27 0.85} 0.8]
+    set inside [valdra::size::full_scale_bound {tt_27 0.85 ff_m40 0.8} 0.8]
+    list [dict get $one met] [dict get $one where] [dict get $other where] [dict get $inside met] \
+        [string match "full scale: +/-0.7990 V at ff_m40 is under the +/-0.8 V of the full_scale row" [dict get $one message]]
+} -result {0 ff_m40 ff_m40 1 1}
+
+test size-7.2 {a reference level or an input 1 mV outside the node window is refused} -body {
+    set window {low 0.45 high 1.35}
+    set reference [valdra::size::window_bound $window 0.9 0.902 {tt_27 0.8}]
+    set input [valdra::size::window_bound $window 0.9 0.9 {tt_27 0.8 ss_125 0.902}]
+    set inside [valdra::size::window_bound $window 0.9 0.9 {tt_27 0.9}]
+    list [dict get $reference met] [dict get $reference message] \
+        [dict get $input met] [dict get $input message] [dict get $inside met]
+} -result {0 {node window: VREFP at 1.3510 V is outside the window of 0.45 to 1.35 V} 0 {node window: VIP at ss_125 at 1.3510 V is outside the window of 0.45 to 1.35 V} 1}
+
+# A design of the small candidate with one of its figures or limits set by the test
+proc small_design {change} {
+    global context small
+    set here $context
+    set candidate $small
+    eval $change
+    valdra::size::design $here $candidate 80
+}
+
+test size-7.3 {leakage 1 % over the ceiling is refused, 1 % under it is met} -body {
+    set design [small_design {}]
+    # 0.1 code step of 0.9 V / 64 on 80 fF over a conversion, four switches a plate
+    set ceiling [expr {1e12 * 0.1 * 0.9 / 64 * 80e-15 / (8 / 16.67e6) / 4}]
+    set over [small_design "dict set candidate figures ff_125 leakage_pa [expr {1.01 * $ceiling}]"]
+    set under [small_design "dict set candidate figures ss_125 leakage_pa [expr {0.99 * $ceiling}]"]
+    list [near [dict get $design ceiling_pa] $ceiling 1e-9] \
+        [dict get [bound_of $over leakage] met] [dict get [bound_of $over leakage] where] \
+        [string match "leakage: the open switch leaks * pA at ff_125 is over its bound of * pA" [dict get [bound_of $over leakage] message]] \
+        [dict get [bound_of $under leakage] met]
+} -result {1 0 ff_125 1 1}
+
+test size-7.4 {a track time constant 1 % over its bound is refused, 1 % under it is met} -body {
+    set design [small_design {}]
+    set tau [dict get $design taus ff_m40]
+    set limit [dict get $design tau_limits ff_m40]
+    set track [dict get $context windows track]
+    set over [small_design "dict set here windows track [expr {$track * $tau / $limit / 1.01}]"]
+    set under [small_design "dict set here windows track [expr {$track * $tau / $limit / 0.99}]"]
+    list [dict get [bound_of $over track] met] [dict get [bound_of $over track] where] \
+        [string match "track: the track time constant of * ns at ff_m40 is over its bound of * ns" [dict get [bound_of $over track] message]] \
+        [dict get [bound_of $under track] met]
+} -result {0 ff_m40 1 1}
+
+test size-7.5 {a switch power 1 % over the 3 uW share is refused, 1 % under it is met} -body {
+    set power [dict get [small_design {}] power total_uw]
+    set over [small_design "dict set here power_share [expr {$power / 1.01}]"]
+    set under [small_design "dict set here power_share [expr {$power / 0.99}]"]
+    list [dict get [bound_of $over power] met] \
+        [string match "power: the switches and their inverters draw * uW, over their * uW share" [dict get [bound_of $over power] message]] \
+        [dict get [bound_of $under power] met] [dict get [valdra::size::power_bound 3.03 3] met] \
+        [dict get [valdra::size::power_bound 2.97 3] met]
+} -result {0 1 1 0 1}
+
+test size-7.6 {unequal candidates given in both orders pick the same size} -body {
     set reversed {}
     foreach {candidate figures} [lreverse [dict get $process switches]] {
         lappend reversed $figures $candidate
     }
-    dict get [size_sampling 10.5 50 $reversed] sampling wn
-} -result 0.42
+    set other $process
+    dict set other switches $reversed
+    set one [valdra::size::compute $targets $process $limits]
+    set two [valdra::size::compute $targets $other $limits]
+    list [expr {[dict get $one design candidate] eq [dict get $two design candidate]}] \
+        [expr {[dict get $one design unit] == [dict get $two design unit]}] \
+        [expr {[lindex [dict keys [dict get $process switches]] 0] ne [lindex [dict keys $reversed] 0]}]
+} -result {1 1 1}
 
-test size-2.4 {a role whose settling needs more width than its leakage allows is refused} -body {
-    set role [dict get [size_sampling 9.5 39] sampling]
-    list [dict get $role fits] [string match {no switch size fits role sampling: settling needs at most 9.5 kOhm at every locked corner, but the lowest peak within the leakage ceiling of 39 pA is 10.0 kOhm at tt_27*} [dict get $role message]]
-} -result {0 1}
+test size-7.8 {the worst corner of the track is found in either order of the corners} -body {
+    set one [valdra::size::ceiling_bound track {tt_27 2.0 ff_m40 3.5} {tt_27 3.0 ff_m40 3.0} ns "the track time constant"]
+    set two [valdra::size::ceiling_bound track {ff_m40 3.5 tt_27 2.0} {ff_m40 3.0 tt_27 3.0} ns "the track time constant"]
+    list [dict get $one where] [dict get $two where] [dict get $one met]
+} -result {ff_m40 ff_m40 0}
 
-test size-2.5 {a case just inside both limits is accepted} -body {
-    set role [dict get [size_sampling 3.05 40.5] sampling]
-    list [dict get $role wn] [dict get $role leakage_pa]
-} -result {1.68 40}
+# Figures by hand
 
-test size-2.6 {every candidate over the leakage ceiling is refused} -body {
-    set role [dict get [size_sampling 50 9] sampling]
-    list [dict get $role fits] [string match {*every candidate leaks more than the ceiling of 9 pA, the least 10 pA at ss_125*} [dict get $role message]]
-} -result {0 1}
+test size-8.1 {the DNL of code 128 from an offset, by hand} -body {
+    # 7 x 1 mV over 14.0625 mV with k = 0, and (7 + 2.134 - 1.228) x 1 mV with k
+    list [format %.3f [valdra::prs::code_dnl 8 1e-3 0.9 0 0]] \
+        [near [valdra::prs::code_dnl 8 1e-3 0.9 1.228 2.134] [expr {(7 + 2.134 - 1.228) / 14.0625}] 1e-12] \
+        [near [valdra::prs::offset_for_code_dnl 8 0.9 0.9 0 0] [expr {0.9 * 14.0625e-3 / 7}] 1e-12]
+} -result {0.498 1 1}
 
-test size-2.8 {a refused role keeps its nearest candidate with fits 0, and the MIM halves are written} -body {
-    set result [dict create comparator_roles {pair {w 44.0 l 0.15}} comparator {trim {bits 5}} \
-        unit {ff 100 half {w 4.9 l 4.9 ff 50.96}} \
-        switches [dict create sampling [dict get [size_sampling 9.5 39] sampling] \
-            rail [dict get [size_sampling 10.5 50] sampling]]]
-    set text [valdra::size::sizes_text $result {}]
-    list [regexp {sampling +\{wn [0-9.]+ wp [0-9.]+ l [0-9.]+ fits 0\}} $text] \
-        [regexp {rail +\{wn 0.42 wp 0.84 l 0.3 fits 1\}} $text] \
-        [regexp {unit_half +\{w 4.9 l 4.9\}} $text] [regexp {inverter +\{wn 0.42 wp 0.84 l 0.15\}} $text]
-} -result {1 1 1 1}
+test size-8.2 {the full scale at the drawn unit and switch, by hand} -body {
+    set candidate [dict create wn 0.84 wp 1.68 l 0.15 gate_ff 4.284 figures [dict get $wide figures]]
+    set design [valdra::size::design $context $candidate 65]
+    # VCM at tt 27 C: one connected unit 23.8 + 5.3, eight open 9.3 + 2.1, the
+    # comparator's 33 fF and 25 fF outside, over two units of 65 fF
+    set k1 [expr {(23.8 + 5.3 + 8 * (9.3 + 2.1) + 33 + 25) / 130.0}]
+    list [near [dict get $design figures tt_27 k1] $k1 1e-9] [dict get $design vref] \
+        [near [dict get $design figures tt_27 full_scale] [expr {2 * 0.9 / (1 + $k1)}] 1e-9] \
+        [format %.4f [dict get $design figures tt_27 full_scale]]
+} -result {1 0.9 1 0.7590}
 
-test size-2.7 {a crossing that misses is reported and bounds nothing} -body {
-    set role [dict get [size_sampling 10.5 50] sampling]
-    list [dict get $role peaks ss_m40 kohm] [dict get $role peaks ss_m40 met] [dict get $role peaks tt_27 met]
-} -result {40 0 1}
-
-# Hand checks of the switch power and the full scale
-
-test size-3.1 {the gate and inverter load of a switch, by hand} -body {
-    set switches [dict create sampling [dict create cgg_n_ff [valdra::size::gate_ff [dict get $process capacitance] nfet 0.42 0.3] \
-        cgg_p_ff [valdra::size::gate_ff [dict get $process capacitance] pfet 0.84 0.3]]]
-    set saved $valdra::size::toggles
-    set valdra::size::toggles {sampling 2}
-    try {
-        set energy [valdra::size::switch_energy $process $switches 1.8 480e-9]
-    } finally {
-        set valdra::size::toggles $saved
-    }
-    # gates 8 x 0.42 x 0.3 + 0.5 x 0.42 and 8 x 0.84 x 0.3 + 0.5 x 0.84, the
-    # inverter's gates at 0.15 um and its junctions of 1 fF/um
-    set load [expr {1.218 + 2.436 + 0.714 + 1.428 + 1.26}]
-    list [near [dict get $energy roles sampling load_ff] $load 1e-9] \
-        [near [dict get $energy total_uw] [expr {2 * $load * 1e-15 * 1.8 * 1.8 / 480e-9 * 1e6}] 1e-9]
+test size-8.3 {the track time constant, by hand} -body {
+    set candidate [dict create wn 0.84 wp 1.68 l 0.15 gate_ff 4.284 figures [dict get $wide figures]]
+    set design [valdra::size::design $context $candidate 65]
+    set cg [expr {23.8 + 5.3 + 8 * (9.3 + 2.1) + 33 + 25}]
+    # 3 kOhm for both switches at tt 27 C, in ns
+    set tau [expr {3e3 * ($cg + 130) * 1e-15 * 1e9 + 3e3 * $cg * 1e-15 * 1e9}]
+    set k1 [expr {$cg / 130.0}]
+    set limit [expr {24.4 / log((1.8 / (1 + $k1)) / (0.05 * 0.9 / 64 / (1 + $k1)))}]
+    list [near [dict get $design taus tt_27] $tau 1e-9] [near [dict get $design tau_limits tt_27] $limit 1e-9]
 } -result {1 1}
-
-test size-3.2 {the rail capacitance and full scale, by hand} -body {
-    set switches [dict create rail {wn 0.42 wp 0.84 l 0.3}]
-    set rail [valdra::size::rail_capacitance $targets $process $switches]
-    # fourteen junctions and half overlaps, and the 1.5 um MIM
-    set expected [expr {25 + 14 * (0.42 + 0.84 + 0.5 * 0.5 * (0.42 + 0.84)) + 2.0 * 2.25 + 0.2 * 6}]
-    near [dict get $rail total_ff] $expected 1e-9
-} -result 1
 
 # The command
 
@@ -176,6 +253,8 @@ foreach {name arguments pattern} [list \
         missing [list --process $cases/process_absent.tcl] {*process_absent.tcl: no such file*} \
         garbled [list --process $cases/process_garbled.tcl] {*does not parse*} \
         limits [list --process $cases/process_small.tcl --limits $cases/limits_absent.toml] {*no such limits file*} \
+        railcap_missing [list --process $cases/process_small.tcl --targets $cases/targets_railcap_missing.tcl] {*measured railcap*no corners ss_125 open vcm*} \
+        railcap_garbled [list --process $cases/process_small.tcl --targets $cases/targets_railcap_garbled.tcl] {*measured railcap corners tt_27 connected vcp is 23,6, not a number*} \
         option [list --colour red] {*unknown option --colour*}] {
     test size-5.$name "valdra size fails on a $name input and writes nothing" -body {
         file delete -force $work/$name
@@ -189,8 +268,9 @@ foreach {name arguments pattern} [list \
 
 test size-6.1 {the Pelgrom model with the characterised AVT is within 30 % of the measured offset} -body {
     set committed [valdra::size::read_dict design/process.tcl process]
-    set limits [valdra::size::read_limits signoff/prs_core.limits.toml]
-    set figures [valdra::size::comparator_figures $targets $committed $limits 8 3.6 0.9]
+    set design [dict get [valdra::size::compute $targets $committed $limits] design]
+    set figures [valdra::size::comparator_figures $targets $committed $limits \
+        [valdra::size::context $targets $committed $limits] $design]
     puts "  predicted [format %.2f [dict get $figures predicted_mv]] mV, measured [dict get $figures measured_mv] mV"
     expr {abs([dict get $figures error_pct]) <= 30}
 } -result 1

@@ -97,7 +97,10 @@ proc logged {result bench pattern} {
 }
 
 set supply 1.8
+set window 0.9
+set edge 1.35
 set lsb 14.0625e-3
+set input_lsb 6.25e-3
 set cunit 65e-15
 set rail [expr {25e-15 + 33e-15}]
 
@@ -120,10 +123,15 @@ test switches-1.2 {SAD the larger rail switch} -body {
     near [figure $result ron_rail] 60 0.001
 } -result 1
 
-test switches-1.3 {a peak at 0.2 V counts for sampling only} -body {
+test switches-1.3 {a peak at 0.2 V, below the node window, counts for no role} -body {
     set result [simulate low_peak [standin low_peak standin_r_ld 40k standin_bump 1 standin_at 0.2] switch]
-    list [near [figure $result ron_sampling] 80 0.001] [near [figure $result ron_reference] 40 0.001] \
+    list [near [figure $result ron_sampling] 40 0.001] [near [figure $result ron_reference] 40 0.001] \
         [near [figure $result ron_sharing] 50 0.001] [near [figure $result ron_rail] 50 0.001]
+} -result {1 1 1 1}
+
+test switches-1.5 {a peak at 1.3 V, inside the node window, counts for every role} -body {
+    set result [simulate high_peak [standin high_peak standin_bump 1 standin_at 1.3] switch]
+    lmap role {sampling reference sharing rail} {near [figure $result ron_$role] 100 0.001}
 } -result {1 1 1 1}
 
 test switches-1.4 {a peak at 1.1 V counts for every role} -body {
@@ -237,12 +245,12 @@ test switches-4.3 {sharing error just past 1.4 mV} -body {
 # and C1's plate shares with it through SAC
 
 proc step_lsb {resistance input} {
-    global cunit rail on long lsb
+    global cunit rail on long input_lsb
     set rails [expr {2 * $cunit + 4e-15 + $rail + 2 * 2e-15}]
     set unit [expr {2 * $cunit + 4e-15}]
     set final [expr {($rails * $input + $unit * 0.9) / ($rails + $unit)}]
     set tau [expr {$resistance * $rails * $unit / ($rails + $unit)}]
-    expr {2 * abs($final - $input) * (exp(-$on / $tau) - exp(-$long / $tau)) / $lsb}
+    expr {2 * abs($final - $input) * (exp(-$on / $tau) - exp(-$long / $tau)) / $input_lsb}
 }
 set step [list standin_r_sad 100 standin_r_sac 60k standin_cplate 4f standin_cvcp 2f standin_cvcm 2f]
 
@@ -268,14 +276,14 @@ test switches-5.3 {step 2 error just past 0.1 LSB} -body {
     set rails [expr {2 * $cunit + 4e-15 + $rail + 4e-15}]
     set unit [expr {2 * $cunit + 4e-15}]
     set swing [expr {2 * $unit * 1.5 / ($rails + $unit)}]
-    set tau [expr {$on / log($swing / (0.101 * $lsb))}]
+    set tau [expr {$on / log($swing / (0.101 * $input_lsb))}]
     set resistance [expr {$tau * ($rails + $unit) / ($rails * $unit)}]
     set result [simulate step_limit [standin step_limit {*}$step standin_r_sac $resistance] step]
     set error [figure $result step]
     expr {$error > 0.1 && $error < 0.11}
 } -result 1
 
-# Leakage: six switches hold the supply, and the droop of a floating unit
+# Leakage: six switches hold the node window, 0.9 V, and the droop of a floating unit
 # is the two plates' current over twice the unit and one plate. Both plates
 # must carry the same current, or their common mode runs away.
 
@@ -286,23 +294,24 @@ proc droop_lsb {current} {
 
 test switches-6.1 {droop through six open switches} -body {
     set result [simulate droop [standin droop standin_roff 20e9] leakage]
-    list [near [figure $result droop] [droop_lsb [expr {6 * $supply / 20e9}]] 0.01] \
-        [near [figure $result droop_mv] [expr {1e3 * $lsb * [droop_lsb [expr {6 * $supply / 20e9}]]}] 0.01]
+    list [near [figure $result droop] [droop_lsb [expr {6 * $window / 20e9}]] 0.01] \
+        [near [figure $result droop_mv] [expr {1e3 * $lsb * [droop_lsb [expr {6 * $window / 20e9}]]}] 0.01]
 } -result {1 1}
 
 # A junction on each plate that draws when plate A is high, and then when it
-# is low, adds 180 pA to both plates' current in one polarity only
+# is low, adds 135 pA to both plates' current in one polarity only, because
+# each holds 1.35 V from its plate to its rail
 foreach {case junctions} {high {standin_rvss_a 10e9 standin_rvdd_b 10e9}
         low {standin_rvdd_a 10e9 standin_rvss_b 10e9}} {
     test switches-6.2.$case "droop with junctions that draw with plate A $case" -body {
         set result [simulate droop_$case [standin droop_$case standin_roff 20e9 {*}$junctions] leakage]
-        near [figure $result droop] [droop_lsb [expr {6 * $supply / 20e9 + 2 * $supply / 10e9}]] 0.01
+        near [figure $result droop] [droop_lsb [expr {6 * $window / 20e9 + 2 * $edge / 10e9}]] 0.01
     } -result 1
 }
 
 test switches-6.3 {droop just past 0.1 LSB} -body {
     set current [expr {0.101 * $lsb * 2 * $cunit / 480e-9}]
-    set result [simulate droop_limit [standin droop_limit standin_roff [expr {6 * $supply / $current}]] leakage]
+    set result [simulate droop_limit [standin droop_limit standin_roff [expr {6 * $window / $current}]] leakage]
     set droop [figure $result droop]
     expr {$droop > 0.1 && $droop < 0.105}
 } -result 1

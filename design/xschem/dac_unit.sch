@@ -24,8 +24,8 @@ C {devices/ipin.sym} -400 480 0 0 {name=p14 lab=RS}
 T {Unit capacitor halves} -80 -180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CPA
 model=cap_mim_m3_1
-W=3.88
-L=3.88
+W=4.18
+L=4.18
 MF=1
 spiceprefix=X
 }
@@ -35,8 +35,8 @@ N 0 30 0 60 {lab=PB}
 C {devices/lab_pin.sym} 0 60 0 1 {name=l2 lab=PB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 0 0 0 {name=CPB
 model=cap_mim_m3_1
-W=3.88
-L=3.88
+W=4.18
+L=4.18
 MF=1
 spiceprefix=X
 }

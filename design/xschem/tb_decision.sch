@@ -76,11 +76,12 @@ C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value="*
 * comparator, whose input capacitance is in its own netlist.
 * cdiff is eight unit capacitors, as in the eighth step. The window is the
 * converter's whole evaluate phase, so a slow decision is timed, not lost.
-.param cgnd=25f cdiff=520f qinj=0.5f
-.param overdrive=0.8789m
+.param cgnd=25f cdiff=600f qinj=0.5f
+.param overdrive=0.3906m
 .param tclock=2n tedge=0.2n twindow=30n tinject=0.1n cload=5f
 .csparam supply=\{vdd\}
 .csparam tstop=\{tclock+twindow\}
+.csparam tclockedge=\{tclock+tedge/2\}
 .csparam overdrive=\{overdrive\}
 .csparam cgnd=\{cgnd\}
 .model sampler sw vt=0.5 vh=0 ron=10 roff=1e15
@@ -110,6 +111,24 @@ while step lt 12
   let input = (low + high) / 2
   alter vdiff dc = $&input
   tran 20p $&tstop
+
+  * Rerun without the stop conditions a transient that ended before the
+  * clock edge, because ngspice has ended some on their first point
+  let swing = 0
+  let reached = vecmax(time)
+  if reached le tclockedge
+    echo \\"transient ended at $&reached s, before the clock edge, at $&input V: run again without stopping\\"
+    destroy all
+    delete all
+    tran 20p $&tstop
+    let reached = vecmax(time)
+    stop when v(outp) < $&vstop
+    stop when v(outm) < $&vstop
+    if reached le tclockedge
+      echo \\"Error: the transient ended at $&reached s, before the clock edge, at $&input V\\"
+      quit 1
+    end
+  end
   let swing = v(outp)[length(time) - 1] - v(outm)[length(time) - 1]
   if abs(swing) lt vhalf
     echo \\"Error: the comparator did not decide at $&input V\\"
@@ -140,6 +159,24 @@ foreach sign 1 -1
   let input = trip + $sign * overdrive
   alter vdiff dc = $&input
   tran 20p $&tstop
+
+  * Rerun without the stop conditions a transient that ended before the
+  * clock edge, because ngspice has ended some on their first point
+  let swing = 0
+  let reached = vecmax(time)
+  if reached le tclockedge
+    echo \\"transient ended at $&reached s, before the clock edge, at $&input V: run again without stopping\\"
+    destroy all
+    delete all
+    tran 20p $&tstop
+    let reached = vecmax(time)
+    stop when v(outp) < $&vstop
+    stop when v(outm) < $&vstop
+    if reached le tclockedge
+      echo \\"Error: the transient ended at $&reached s, before the clock edge, at $&input V\\"
+      quit 1
+    end
+  end
   let swing = v(outp)[length(time) - 1] - v(outm)[length(time) - 1]
   if abs(swing) lt vhalf or $sign * swing lt 0
     echo \\"Error: no decision of sign $sign at $&input V\\"
@@ -152,15 +189,17 @@ foreach sign 1 -1
   let before = after - 1
   let edge = time[before] + (time[after] - time[before]) * (vhalf - v(clkc)[before]) / (v(clkc)[after] - v(clkc)[before])
 
+  * take the first fall after the edge, with both outputs high at the edge
   let first = tstop
+  let atedge = vecmax(index * (time le edge))
   foreach output outp outm
-    let below = v($output) lt vhalf
+    if v($output)[atedge] lt vhalf
+      echo \\"Error: $output is low at the clock edge\\"
+      quit 1
+    end
+    let below = (v($output) lt vhalf) * (time gt edge)
     if vecmax(below) gt 0
       let after = vecmin(index + (1 - below) * length(time))
-      if after lt 1
-        echo \\"Error: $output is low in reset\\"
-        quit 1
-      end
       let before = after - 1
       let fall = time[before] + (time[after] - time[before]) * (v($output)[before] - vhalf) / (v($output)[before] - v($output)[after])
       if fall lt first

@@ -76,13 +76,14 @@ C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value="*
 * comparator, whose input capacitance is in its own netlist.
 * The rails float from 1 ns before the clock edge through one evaluate phase
 * and the reset phase that follows, as between two steps of a conversion.
-.param cgnd=25f cdiff=65f qinj=0.5f
+.param cgnd=25f cdiff=75f qinj=0.5f
 .param tclock=2n tedge=0.2n thigh=30n tlow=30n tinject=0.1n cload=5f
-.param lsb=14.0625m
+.param lsb=6.25m
 .csparam supply=\{vdd\}
 .csparam tbefore=\{tclock\}
 .csparam tafter=\{tclock+thigh+tlow\}
 .csparam twindow=\{tclock+thigh\}
+.csparam tclockedge=\{tclock+tedge/2\}
 .csparam cgnd=\{cgnd\}
 .csparam lsb=\{lsb\}
 .model sampler sw vt=0.5 vh=0 ron=10 roff=1e15
@@ -104,6 +105,24 @@ while step lt 8
   let input = (low + high) / 2
   alter vdiff dc = $&input
   tran 20p $&twindow
+
+  * Rerun without the stop conditions a transient that ended before the
+  * clock edge, because ngspice has ended some on their first point
+  let swing = 0
+  let reached = vecmax(time)
+  if reached le tclockedge
+    echo \\"transient ended at $&reached s, before the clock edge, at $&input V: run again without stopping\\"
+    destroy all
+    delete all
+    tran 20p $&twindow
+    let reached = vecmax(time)
+    stop when v(outp) < $&vstop
+    stop when v(outm) < $&vstop
+    if reached le tclockedge
+      echo \\"Error: the transient ended at $&reached s, before the clock edge, at $&input V\\"
+      quit 1
+    end
+  end
   let swing = v(outp)[length(time) - 1] - v(outm)[length(time) - 1]
   if abs(swing) lt vhalf
     echo \\"Error: the comparator did not decide at $&input V\\"
@@ -126,12 +145,17 @@ delete all
 * A rail error at step i counts i times at the converter input.
 let worst = 0
 foreach units 1 8
-  let cdiff = $units * 65e-15
+  let cdiff = $units * 75e-15
   alter crails c = $&cdiff
   foreach overdrive 1m -1m 10m -10m
     let input = trip + $overdrive
     alter vdiff dc = $&input
     tran 20p $&tafter
+    let reached = vecmax(time)
+    if reached lt tafter * 0.999
+      echo \\"Error: the transient ended at $&reached s, short of the reset phase's end\\"
+      quit 1
+    end
 
     * check that the comparator decided the input's side in the evaluate phase
     let index = vector(length(time))

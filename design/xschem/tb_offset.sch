@@ -76,10 +76,11 @@ C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value="*
 * comparator, whose input capacitance is in its own netlist.
 * cdiff is the input capacitor alone, as in the first step, where kickback
 * moves the rails most.
-.param cgnd=25f cdiff=65f qinj=0.5f
+.param cgnd=25f cdiff=75f qinj=0.5f
 .param tclock=2n tedge=0.2n twindow=30n tinject=0.1n cload=5f
 .csparam supply=\{vdd\}
 .csparam tstop=\{tclock+twindow\}
+.csparam tclockedge=\{tclock+tedge/2\}
 .csparam cgnd=\{cgnd\}
 .model sampler sw vt=0.5 vh=0 ron=10 roff=1e15
 
@@ -110,6 +111,24 @@ while step lt 12
   let input = (low + high) / 2
   alter vdiff dc = $&input
   tran 10p $&tstop
+
+  * Rerun without the stop conditions a transient that ended before the
+  * clock edge, because ngspice has ended some on their first point
+  let swing = 0
+  let reached = vecmax(time)
+  if reached le tclockedge
+    echo \\"transient ended at $&reached s, before the clock edge, at $&input V: run again without stopping\\"
+    destroy all
+    delete all
+    tran 10p $&tstop
+    let reached = vecmax(time)
+    stop when v(outp) < $&vstop
+    stop when v(outm) < $&vstop
+    if reached le tclockedge
+      echo \\"Error: the transient ended at $&reached s, before the clock edge, at $&input V\\"
+      quit 1
+    end
+  end
   let swing = v(outp)[length(time) - 1] - v(outm)[length(time) - 1]
   if abs(swing) lt vhalf
     echo \\"Error: the comparator did not decide at $&input V\\"

@@ -75,10 +75,6 @@ C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value="*
 set num_threads=1
 let vtest = 1m
 let step = 0.025
-let sampling_high = 1.8
-if sampling_high gt supply
-  let sampling_high = supply
-end
 let ron_sampling_kohm = 0
 let ron_reference_kohm = 0
 let ron_sharing_kohm = 0
@@ -93,14 +89,15 @@ let at = 0
 alter vplatea dc = $&vtest
 alter vplateb dc = $&vtest
 
-* sweep LD, which passes samples from 0 to 1.8 V and references from 0.45 to 1.35 V
+* sweep LD, which passes samples and references inside the node window,
+* 0.45 to 1.35 V
 alter vld dc = $&supply
 dc vbias 0 $&supply $&step
 alter vld dc = 0
 let current = abs(i(vina)) + (abs(i(vinb)) - abs(i(vina))) * (abs(i(vinb)) lt abs(i(vina)))
 let resistance = vtest / current
 let index = vector(length(v(bias)))
-let inside = (v(bias) le sampling_high + 1u)
+let inside = (v(bias) ge 0.45 - 1u) * (v(bias) le 1.35 + 1u)
 let peak = vecmax(resistance * inside)
 let at = v(bias)[vecmax(index * (resistance * inside ge peak))]
 let ron_sampling_kohm = 1e-3 * peak
@@ -112,14 +109,14 @@ let ron_reference_kohm = 1e-3 * peak
 echo \\"reference: LD peaks at $&ron_reference_kohm kOhm at $&at V\\"
 destroy all
 
-* sweep RS, which passes the shared plates from 0.675 to 1.125 V
+* sweep RS, which passes the shared plates inside the node window
 alter vrs dc = $&supply
 dc vbias 0 $&supply $&step
 alter vrs dc = 0
 let current = abs(i(vna)) + (abs(i(vnb)) - abs(i(vna))) * (abs(i(vnb)) lt abs(i(vna)))
 let resistance = vtest / current
 let index = vector(length(v(bias)))
-let inside = (v(bias) ge 0.675 - 1u) * (v(bias) le 1.125 + 1u)
+let inside = (v(bias) ge 0.45 - 1u) * (v(bias) le 1.35 + 1u)
 let peak = vecmax(resistance * inside)
 let at = v(bias)[vecmax(index * (resistance * inside ge peak))]
 let ron_sharing_kohm = 1e-3 * peak

@@ -15,7 +15,7 @@ C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=EN}
 T {Switch, bodies on the rails} -80 -180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MSWP
 W=1.68
-L=0.25
+L=0.15
 nf=1
 mult=1
 model=pfet_01v8
@@ -31,7 +31,7 @@ N 20 0 100 0 {lab=VDD}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MSWN
 W=0.84
-L=0.25
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8

@@ -395,8 +395,8 @@ proc valdra::bench::unit_elements {bench} {
         }
         leakage {
             # Each plate's neighbours at the other plate's level, every switch open
-            voltage vsidea {{vdd*(1-platea)}} $grid 0 sidea 0
-            voltage vsideb {{vdd*platea}} [expr {2 * $grid}] 0 sideb 0
+            voltage vsidea {{vlow+(vhigh-vlow)*(1-platea)}} $grid 0 sidea 0
+            voltage vsideb {{vlow+(vhigh-vlow)*platea}} [expr {2 * $grid}] 0 sideb 0
             dac_unit xu [expr {2 * $grid}] [expr {2 * $grid}] {VDD vdd VSS 0 VCP sidea VCM sideb
                 INA sidea INB sideb NA sidea NB sideb PA ua PB ub LD 0 SAD 0 SAC 0 RS 0}
         }

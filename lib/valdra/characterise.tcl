@@ -172,14 +172,25 @@ proc valdra::characterise::read_targets {path} {
             lappend candidates $size
         }
     }
+    # Node window, which every switch passes and holds while open
+    set record [key $path [key $path $targets targets converter] converter window]
+    set low [number $path "converter window low" [key $path $record "converter window" low]]
+    set high [number $path "converter window high" [key $path $record "converter window" high]]
+    if {$low < 0 || $high <= $low} {
+        fail "$path: converter window $low to $high V is not a band above 0 V"
+    }
+    if {$step >= $high - $low - 1e-9} {
+        fail "$path: switches step $step is not below the window's span"
+    }
     dict for {name corner} $corners {
-        if {$step >= [dict get $corner vdd]} {
-            fail "$path: switches step $step is not below the vdd of corner $name"
+        if {$high >= [dict get $corner vdd]} {
+            fail "$path: converter window reaches $high V, not below the vdd of corner $name"
         }
     }
 
     return [dict create corners $corners reference [dict get $corners $reference] \
-        mismatch $mismatch noise $noise switches [dict create step $step candidates $candidates]]
+        mismatch $mismatch noise $noise \
+        switches [dict create step $step low $low high $high candidates $candidates]]
 }
 
 proc valdra::characterise::is_dict {value} {
@@ -423,25 +434,29 @@ proc valdra::characterise::small_signal_parts {targets} {
     return [list $netlist $control]
 }
 
-# Every candidate of one corner in one deck. The common voltage is a B source
-# on a sweep index, so that the last point lands on vdd when step does not divide it.
+# Every candidate of one corner in one deck, swept over the node window. The
+# common voltage is a B source on a sweep index, so that the last point lands
+# on the window's top when step does not divide the span.
 proc valdra::characterise::switch_parts {corner switches} {
     variable models
     variable half_step
+    variable diffusion_length
     set vdd [dict get $corner vdd]
     set step [dict get $switches step]
-    set last [points $vdd $step]
+    set low [dict get $switches low]
+    set high [dict get $switches high]
+    set last [points [expr {$high - $low}] $step]
     set candidates [dict get $switches candidates]
 
     set netlist "vgn gate_n 0 $vdd\nvgp gate_p 0 0\nvindex index 0 0\n"
-    append netlist "bcommon common 0 v = min(v(index)*$step, $vdd)\n"
+    append netlist "bcommon common 0 v = min($low + v(index)*$step, $high)\n"
     set index 0
     foreach size $candidates {
         append netlist "* wn [dict get $size w] wp [dict get $size wp] l [dict get $size l]\n"
         append netlist "xn$index a$index gate_n b$index 0 [dict get $models nfet]\
-            w=[dict get $size w] l=[dict get $size l]\n"
+            w=[dict get $size w] l=[dict get $size l] [diffusion [dict get $size w]]\n"
         append netlist "xp$index a$index gate_p b$index vdd [dict get $models pfet]\
-            w=[dict get $size wp] l=[dict get $size l]\n"
+            w=[dict get $size wp] l=[dict get $size l] [diffusion [dict get $size wp]]\n"
         append netlist "va$index a$index common $half_step\nvb$index common b$index $half_step\n"
         incr index
     }
@@ -455,28 +470,35 @@ proc valdra::characterise::switch_parts {corner switches} {
         append control "let ron_$k = -$sense/((i(va$k)+i(vb$k))/2)\nprint line ron_$k\n"
     }
 
-    # Open the gates with vdd across them, high side first at a, then at b
+    # Open the gates with the window's edges on their terminals, as an open
+    # switch of the core holds them, high side first at a, then at b. A plate
+    # at either edge loses the channel's current and its own junctions', so
+    # the current at each terminal is read.
+    set span [expr {$high - $low}]
     append control "alter vindex dc = 0\nalter vgn dc = 0\nalter vgp dc = $vdd\n"
-    for {set k 0} {$k < $count} {incr k} {
-        append control "alter va$k dc = $vdd\nalter vb$k dc = 0\n"
-    }
-    append control "op\n"
-    for {set k 0} {$k < $count} {incr k} {
-        append control "let leak_b_$k = -i(vb$k)\nprint leak_b_$k\n"
-    }
-    for {set k 0} {$k < $count} {incr k} {
-        append control "alter va$k dc = 0\nalter vb$k dc = -$vdd\n"
-    }
-    append control "op\n"
-    for {set k 0} {$k < $count} {incr k} {
-        append control "let leak_a_$k = i(va$k)\nprint leak_a_$k\n"
+    foreach {direction a b} [list high_a $span 0 high_b 0 -$span] {
+        for {set k 0} {$k < $count} {incr k} {
+            append control "alter va$k dc = $a\nalter vb$k dc = $b\n"
+        }
+        append control "op\n"
+        for {set k 0} {$k < $count} {incr k} {
+            append control "let leak_${direction}_$k = max(abs(i(va$k)), abs(i(vb$k)))\nprint leak_${direction}_$k\n"
+        }
     }
     return [list $netlist $control]
 }
 
-# Index of the last sweep point, where the common voltage reaches vdd
-proc valdra::characterise::points {vdd step} {
-    expr {int(ceil($vdd / $step - 1e-9))}
+# Drain and source areas of a device with contacted diffusion ends, as drawn
+proc valdra::characterise::diffusion {width} {
+    variable diffusion_length
+    set area [expr {$width * $diffusion_length}]
+    set perimeter [expr {2 * ($width + $diffusion_length)}]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
+# Index of the last sweep point, where the common voltage reaches the top
+proc valdra::characterise::points {span step} {
+    expr {int(ceil($span / $step - 1e-9))}
 }
 
 # Runs
@@ -814,12 +836,13 @@ proc valdra::characterise::switch_figures {printed targets} {
     set figures [dict create]
     dict for {name corner} [dict get $targets corners] {
         set run [dict get $printed $name]
-        set vdd [dict get $corner vdd]
+        set low [dict get $switches low]
+        set high [dict get $switches high]
 
         # Check the sweep against the voltages that the deck asked for
         set volts {}
-        for {set k 0} {$k <= [points $vdd $step]} {incr k} {
-            lappend volts [expr {min($k * $step, $vdd)}]
+        for {set k 0} {$k <= [points [expr {$high - $low}] $step]} {incr k} {
+            lappend volts [expr {min($low + $k * $step, $high)}]
         }
         set swept [series $run volts]
         if {[llength $swept] != [llength $volts]} {
@@ -840,7 +863,7 @@ proc valdra::characterise::switch_figures {printed targets} {
             foreach value $resistance volt $volts {
                 above_zero "on-resistance of [candidate_key $size] at $name and $volt V" $value
             }
-            set leakage [expr {max([scalar $run leak_a_$index], [scalar $run leak_b_$index])}]
+            set leakage [expr {max([scalar $run leak_high_a_$index], [scalar $run leak_high_b_$index])}]
             dict set figures [candidate_key $size] $name [dict create \
                 volts $volts kohm [lmap value $resistance {expr {$value / 1e3}}] \
                 leakage_pa [expr {$leakage * 1e12}]]

@@ -310,6 +310,28 @@ proc valdra::prs::offset_dnl {bits full_scale offset} {
     worst [linearity $levels $lsb] dnl
 }
 
+# DNL of the middle code from a comparator offset with the rails' capacitance.
+# Its lower edge is decided at step 1 and its upper at step B, and an error e
+# at step i weighs (i + ki) code steps of Vref / 2^(B-2).
+proc valdra::prs::code_dnl {bits offset vref k1 kb} {
+    set bits [whole bits $bits 2 16]
+    real offset $offset
+    real vref $vref positive
+    real k1 $k1 nonnegative
+    real kb $kb nonnegative
+    expr {($bits - 1 + $kb - $k1) * $offset / ($vref / pow(2.0, $bits - 2))}
+}
+
+# Offset whose middle-code DNL reaches a limit
+proc valdra::prs::offset_for_code_dnl {bits dnl vref k1 kb} {
+    real dnl $dnl positive
+    set slope [code_dnl $bits 1.0 $vref $k1 $kb]
+    if {$slope <= 0} {
+        valdra::fail "k1 = $k1 and kb = $kb leave the middle code no offset slope"
+    }
+    expr {$dnl / $slope}
+}
+
 # Bisect on the offset between a passing and a failing bound
 proc valdra::prs::bisect_offset {passes low high} {
     for {set round 0} {$round < 200 && $high - $low > 1e-12 * $high} {incr round} {

@@ -4,8 +4,9 @@ DAC unit step 2 on the rails
 * after a low MSB decision. The rails carry cgnd outside the cells and the
 * comparator's input capacitance, as in the track bench. The rails at the
 * end of the low phase are compared with the same connection left ten
-* times as long, and the difference counts twice at the converter input.
-.param vmid=0.9 vrefp=1.35 vrefn=0.45 vin=-0.1 cgnd=25f cinput=33f lsb=14.0625m
+* times as long, and the difference counts twice at the converter input,
+* in the 6.25 mV LSB of the locked rows.
+.param vmid=0.9 vrefp=1.35 vrefn=0.45 vin=-0.1 cgnd=25f cinput=33f lsb=6.25m
 .param tstart=1n tedge=0.2n tlow=30n
 .csparam tread={tstart+tlow}
 .csparam tlong={tstart+10*tlow}

@@ -55,11 +55,11 @@ While you work on one bench, `signoff sim signoff/prs_core.toml offset --samples
 | `junction_ff_um` | capbd of a 1 x 0.15 um device with 0.29 um of diffusion at 0.9 V reverse bias, from .op |
 | `area_ff_um2`, `perimeter_ff_um` | MIM capacitors of 20 x 20 um and 5 x 80 um, from .ac |
 | `gamma` | drain current noise density of the comparator's input pfet at 100 MHz over 4kT gm |
-| `kohm`, `leakage_pa` | each switch candidate at each corner with 1 mV across the closed gate, and with VDD across the open gate in both directions |
+| `kohm`, `leakage_pa` | each switch candidate at each corner with 1 mV across the closed gate, swept over the node window (`converter window`), and with the window's edges on the terminals of the open gate in both directions, the larger current at either terminal |
 
 AVT and Abeta are quoted for one device, so they are the pair's spread over the square root of two. The kit models mismatch in threshold only, so Abeta comes out near zero. The capacitance and noise figures are taken at the tt 27 C corner. Because the diodes' drains follow their gates, DIBL takes about 8 % of each threshold shift, and with seed 1 the pfet's AVT reads 12 % below the kit's `sw_mm_vth0` parameter, the rest being the sampling error of 200 pairs. The tests hold AVT within 20 % of that parameter.
 
-`valdra size` reads those constants, the converter targets and design choices in `design/targets.tcl` and the specification's limits, and writes the sizes that the schematics and layouts are drawn from, with the comparison of the thesis's case and the sky130 core in `doc/sizing.md`. A switch role that no candidate fits between its settling and its leakage ceiling is named there, and the sizes file carries its nearest candidate with `fits 0`, so that the cells can be drawn and measured while the role stays open in `signoff/pending`. After a change of targets run `make update`, which copies the fresh sizing and schematics over the committed ones.
+`valdra size` reads those constants, the converter targets and design choices in `design/targets.tcl`, the railcap figures of the extracted DAC unit kept there, and the specification's limits. It sizes the unit capacitor, Vref and the switches as one loop over a grid of units and every switch candidate. Each design is held at the three locked corners to the node window, the `full_scale` row with the rails' capacitance to ground, the track time constant Rs (Cg + 2 C0) + Rc Cg in the FSM's 24.4 ns, the reference, sharing and rail settling, the leakage ceiling, beta, the SNDR row's noise and the 3 uW switch share. The command prints Vref, the code step, the unit, k1, k8, the full scale, the LSB and every bound with its figure, and writes the sizes that the schematics and layouts are drawn from, with the note `doc/sizing.md`. When no design meets every bound, the one that misses the fewest, by the least, is written with `fits 0`, so that the cells can be drawn and measured while the miss stays open in `signoff/pending`. After a change of targets run `make update`, which copies the fresh sizing and schematics over the committed ones.
 
 ## Layout of the project
 
@@ -87,6 +87,6 @@ Each source is a Gaussian `trrandom` (type 2) held for a time step TS, with sigm
 
 The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma, decision time, input-referred noise and the noise model's distance from .noise at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`.
 
-The transmission gate `tgate` and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn and signed off for DRC, LVS and extraction. No transmission gate fits the switch roles between their settling and their leakage, so the unit carries the nearest candidate, and the track, sharing and step budgets miss at ff -40 C (track at tt 27 C too). A bootstrapped switch is costed as a study in `signoff/bootstrap.toml` and is not chosen. The switch figures at every corner and crossing are in `doc/switches.md`.
+The transmission gate `tgate` and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn from the sizing and signed off for DRC, LVS and extraction. The sizing closes the full scale at about +/-0.81 V with a 75 fF unit and Vref = 0.9 V, but no transmission gate meets the track at ff -40 C with the whole core's rail capacitance, and the 0.84/1.68 um gate at L = 0.15 um that every role carries is over beta. The track, sharing, step and leakage budgets are met on the benches, whose rails and windows are still best cases. A bootstrapped switch is costed as a study in `signoff/bootstrap.toml` and is not chosen. The switch figures at every corner and crossing are in `doc/switches.md`.
 
 The sizing commands, the testbench writer and the FSM are built. The whole core, its layout rule script and the settling, power, carry, trimmed and linearity benches are not built yet. Each of them, and every figure that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
