@@ -39,17 +39,18 @@ Findings
      - A 0.42/0.84 um gate peaks at 44 kOhm at ss 125 C but 1.1 MOhm at
        ss -40 C. At ff -40 C, tracking leaves 39 to 75 mV on C0.
      - high
-     - On-resistance from 0 to 1.8 V at every corner and crossing.
-     - ``valdra characterise`` sweeps every switch candidate at the three
-       locked corners and both crossings, and ``valdra size`` sizes each
-       role from its peak over its voltages. No transmission gate fits any
-       role within the leakage ceiling, so the nearest candidate is drawn
-       and the rows ``budget_track``, ``budget_sharing`` and ``budget_step``
-       measure the three probe cases on the extracted DAC unit at the
-       locked corners, with ``signoff/crossings.toml`` at ss -40 C and
-       ff 125 C. They miss at ff -40 C and stand in ``signoff/pending``
-       with their figures. The bootstrapped switch is costed as a study.
-       The reworked ``settling`` row comes with the whole core (step 6).
+     - On-resistance over the node window at every corner and crossing.
+     - ``valdra characterise`` sweeps every switch candidate over the node
+       window at the three locked corners and the crossings, and
+       ``valdra size`` holds every design to all of them. No transmission
+       gate meets the track at ff -40 C with the whole core's rail
+       capacitance, which stands in ``signoff/pending`` as
+       ``valdra:sizing:switches``. The rows ``budget_track``,
+       ``budget_sharing`` and ``budget_step`` measure the three probe cases
+       on the extracted DAC unit at the locked corners, and are met there
+       with the 30 ns benches, with ``signoff/crossings.toml`` at ss -40 C
+       and ff 125 C. The bootstrapped switch is costed as a study. The
+       reworked ``settling`` row comes with the whole core (step 6).
    * - R3
      - DNL at codes 127 and 128 is 7 Vos/LSB, so a 2.01 mV residual gives a
        missing code. The plan allowed a 4 mV step.
@@ -107,9 +108,10 @@ Findings
      - With the DAC's kT/C noise, 1.0 mV of comparator noise gives 43.8 dB,
        below the 44 dB stretch row.
      - medium
-     - ``valdra size`` budgets 0.6 mV rms at ss 125 C.
+     - ``valdra size`` budgets 0.5 mV rms at ss 125 C, the 0.6 mV of the
+       ideal loop less what the rails add at step 8 (R16).
      - ``valdra size`` sizes the unit capacitor for the SNDR row with
-       0.6 mV of comparator noise, and the stretch row
+       0.5 mV of comparator noise, and the stretch row
        ``budget_comparator_noise`` holds the noise bench to it at ss 125 C.
        The spectrum bench comes in step 5.
    * - R10
@@ -197,7 +199,7 @@ measured comparator. These findings were fixed in the plan.
        which becomes a row of the project's own.
      - ``crossing_decision_cold`` with 25 fF per rail. The full-scale row
        comes with the behavioural loop (step 5) and stands in
-       ``signoff/pending`` as ``valdra:review:full_scale``.
+       ``signoff/pending`` as ``prs_core:spec:full_scale``.
    * - R12
      - Sizing every switch for ss -40 C by width alone takes about
        1,350 um of gate, more than 20 uW of drive and about 0.9 nA of

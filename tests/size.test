@@ -234,6 +234,30 @@ test size-8.3 {the track time constant, by hand} -body {
     list [near [dict get $design taus tt_27] $tau 1e-9] [near [dict get $design tau_limits tt_27] $limit 1e-9]
 } -result {1 1}
 
+test size-8.4 {the noise unit and the rail settling bound, by hand} -body {
+    set candidate [dict create wn 0.84 wp 1.68 l 0.15 gate_ff 4.284 figures [dict get $wide figures]]
+    set design [valdra::size::design $context $candidate 65]
+    set figures [dict get $design figures ss_125]
+    set k1 [dict get $figures k1]
+    set k8 [dict get $figures k8]
+    set k2 [dict get $design figures ff_m40 k2]
+    set fs [dict get $figures full_scale]
+    # signal at -0.5 dBFS over 44 dB, less quantization and 0.5 mV of
+    # comparator noise times (8 + k8)/(1 + k1), against g(8) kT/C with all
+    # but C0's source divided by (1 + k1)^2, at 398.15 K
+    set signal [expr {pow($fs * pow(10, -0.025), 2) / 2}]
+    set lsb [expr {2 * $fs / 256}]
+    set allowed [expr {$signal / pow(10, 4.4) - $lsb * $lsb / 12 - pow(0.5e-3 * (8 + $k8) / (1 + $k1), 2)}]
+    set factor [expr {1 + ([valdra::prs::g 8] - 1) / pow(1 + $k1, 2)}]
+    set unit [expr {1e15 * $factor * 1.380649e-23 * 398.15 / $allowed}]
+    # the rail's 27.7 ns to 0.1 LSB of the input at step 2, at ff -40 C
+    set rail_limit [expr {27.7 / log(64 * 10 * (2 + $k2))}]
+    set rail_bound [bound_of $design rail]
+    list [near [dict get $design noise_minimum ss_125] $unit 1e-9] \
+        [near [dict get $rail_bound limit] $rail_limit 1e-9] [dict get $rail_bound where] \
+        [near [dict get $rail_bound figure] [expr {2 * 4 * 65e-3}] 1e-9]
+} -result {1 1 ff_m40 1}
+
 # The command
 
 test size-4.1 {valdra size writes the sizes and the note, and prints the thesis case} -body {

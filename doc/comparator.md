@@ -124,21 +124,21 @@ The table gives the figures of 203 decisions a corner (29 at each level) on the 
 | Distance of the model from the figure | 6.4 % | 40.6 % | 6.7 % |
 | Integration phase | 0.98 ns | 1.02 ns | 0.86 ns |
 
-Every corner meets the 1.0 mV row and the 0.6 mV budget. At ss 125 C the bench reads 1.7 times the model, outside the 30 % agreement, and runs of 189 and 280 decisions gave 0.243 +/- 0.045 and 0.229 +/- 0.033 mV there too. The model counts only the pair's channel noise over the integration phase, while the bench also sees whatever the sources add after it, so the miss is listed rather than fitted away.
+Every corner meets the 1.0 mV row and the 0.5 mV budget. At ss 125 C the bench reads 1.7 times the model, outside the 30 % agreement, and runs of 189 and 280 decisions gave 0.243 +/- 0.045 and 0.229 +/- 0.033 mV there too. The model counts only the pair's channel noise over the integration phase, while the bench also sees whatever the sources add after it, so the miss is listed rather than fitted away.
 
 The decision count is fixed at 203 (29 at each level) in `signoff/prs_core.toml`. A decision takes about 0.87 s of one core, and the bench has 8 minutes of CI for its three corners on two cores, of which 6 go to decisions. 280 decisions took 8.1 minutes.
 
 ## Results
 
-The figures below come from `signoff run` of `make` on the extracted cell (parasitics "c"), with the DAC's unit capacitor of 65 fF from the sizing between the rails. The rows at -40 C are the project's own row `crossing_decision_cold`.
+The figures below come from `signoff run` of `make` on the extracted cell (parasitics "c"), with eight of the sizing's 75 fF unit capacitors between the rails at step 8. The decision rows take 0.3906 mV beyond the trip point, 0.5 LSB of 6.25 mV over eight. The rows at -40 C are the project's own row `crossing_decision_cold`.
 
 | Row | Limit | tt 27 C | ss 125 C | ff -40 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|---|---|
-| Decision time at 0.8789 mV | at most 10 ns | 1.29 ns | 1.01 ns | 1.99 ns | 3.06 ns | 3.92 ns |
-| Kickback, input-referred | at most 0.1 LSB | 0.0135 LSB | 0.0079 LSB | 0.0168 LSB | | |
+| Decision time at 0.3906 mV | at most 10 ns | 1.34 ns | 1.04 ns | 2.11 ns | 3.27 ns | 4.21 ns |
+| Kickback, input-referred | at most 0.1 LSB | 0.0264 LSB | 0.0156 LSB | 0.0330 LSB | | |
 | Energy a decision | at most 0.48 pJ (budget) | 0.585 pJ | 0.654 pJ | 0.540 pJ | | |
 
-The offset sigma over the 40 sign-off samples at tt 27 C is 3.30 mV, inside the 4.0 mV row and at the lower end of the plan's aim of 3.3 to 3.5 mV. With the pair halved, the planted fault of the sign-off configuration, it reads 4.67 mV and the row fails as it must.
+The offset sigma over the 40 sign-off samples at tt 27 C is 3.29 mV, inside the 4.0 mV row and at the lower end of the plan's aim of 3.3 to 3.5 mV. With the pair halved, the planted fault of the sign-off configuration, it reads 4.67 mV and the row fails as it must.
 
 ## The cold repair
 
@@ -146,7 +146,7 @@ The cancellation was measured before the sizing existed, with 100 fF units betwe
 
 | Row | Limit | Cell | tt 27 C | ss 125 C | ff -40 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|---|---|---|
-| Decision time at 0.8789 mV | at most 10 ns | before | 3.31 ns | 1.66 ns | 7.43 ns | no decision near the trip point | no decision near the trip point |
+| Decision time at 0.8789 mV, as measured then | at most 10 ns | before | 3.31 ns | 1.66 ns | 7.43 ns | no decision near the trip point | no decision near the trip point |
 | | | after | 1.29 ns | 1.01 ns | 1.99 ns | 3.05 ns | 3.92 ns |
 | Kickback, input-referred | at most 0.1 LSB | before | 0.0068 LSB | 0.0048 LSB | 0.0104 LSB | no decision near the trip point | no decision near the trip point |
 | | | after | 0.0088 LSB | 0.0053 LSB | 0.0110 LSB | 0.0089 LSB | 0.0072 LSB |
