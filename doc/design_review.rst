@@ -407,9 +407,10 @@ hand estimates or come from a small charge model of the ideal loop.
        to VREFP, VREFN and VMID through the rail switches.
      - high
      - The track runs in S0's low phase only.
-     - Not built yet. An ``fsm`` test of the gap from SAD and SAC opening to
-       SAMPLE rising, with a stand-in just past it, stands in
-       ``signoff/pending`` as ``valdra:review:track_start``.
+     - The ``fsm`` bench measures ``gap_track_ns``, the time from the last
+       SAD or SAC opening to SAMPLE rising (1.2 ns), and fails under 1 ns.
+       Tests ``fsm-2.1`` and ``fsm-2.2`` hold it to the stated delays, and
+       ``fsm-3.4`` plants a SAMPLE gate that leaves 0.9 ns and must fail.
    * - R25
      - The loop was to be checked against a transistor-level conversion at
        -1.7 V, twice past the full scale. Both give code 0, so a loop with

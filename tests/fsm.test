@@ -118,6 +118,7 @@ dict with timing {
     set flop_ns [expr {$flop_clock_ns + $flop_output_ns}]
     set sample_gap_ns [expr {$clkc_rise_ns - $low_fall_ns - $sample_fall_ns}]
     set share_gap_ns [expr {30.0 + $low_rise_ns + $flop_ns - $low_fall_ns - $share_fall_ns}]
+    set track_gap_ns [expr {$sample_rise_ns - $flop_ns}]
 }
 set gap_tolerance_ns 0.02
 
@@ -155,8 +156,8 @@ test fsm-1.2 {ports of prs_fsm, and only XSPICE digital primitives and bridges} 
     {adc_bridge d_and d_buffer d_dff d_inverter d_nor d_or d_pullup d_xor dac_bridge} {}]
 
 test fsm-1.3 {the nominal gaps that the delays give} -body {
-    list [expr {$sample_gap_ns >= 1.0}] [expr {$share_gap_ns >= 1.0}]
-} -result {1 1}
+    list [expr {$sample_gap_ns >= 1.0}] [expr {$share_gap_ns >= 1.0}] [expr {$track_gap_ns >= 1.0}]
+} -result {1 1 1}
 
 # Two decision sequences. Neither is the other's reverse or complement, so a
 # bit-reversed FSM with an inverted comparator sense cannot pass both.
@@ -176,11 +177,13 @@ foreach {case decisions} [list 1 $first 2 $second] {
         set result [simulate sequence$case -D comparator=[standin sequence$case $decisions]]
         set sample_gap [figure $result gap_sample]
         set share_gap [figure $result gap_rs]
+        set track_gap [figure $result gap_track]
         list [expr {int([figure $result code])}] \
             [expr {$sample_gap >= 1.0}] [near $sample_gap $sample_gap_ns $gap_tolerance_ns] \
             [expr {$share_gap >= 1.0}] [near $share_gap $share_gap_ns $gap_tolerance_ns] \
+            [expr {$track_gap >= 1.0}] [near $track_gap $track_gap_ns $gap_tolerance_ns] \
             [expr {[figure $result violations] == 0}] [expr {[figure $result mismatches] == 0}]
-    } -result [list [code_of $decisions] 1 1 1 1 1 1]
+    } -result [list [code_of $decisions] 1 1 1 1 1 1 1 1]
 }
 
 test fsm-2.3 {a decision 29.5 ns into the 30 ns evaluate phase is stored} -body {
@@ -204,6 +207,14 @@ test fsm-3.2 {an RS pair opening 0.9 ns before its unit connects fails} -body {
         "RS opens late, only 0.9 ns before the rail switch of the same unit closes."]
     failed [simulate share_gap -D fsm=$fsm -D comparator=[standin share_gap $first]] \
         {Error: an RS pair opens 0\.9 ns before}
+} -result {1 0 1}
+
+test fsm-3.4 {SAMPLE rising 0.9 ns after the rail connections open fails} -body {
+    set value [expr {$flop_ns + 0.9}]
+    set fsm [planted track_gap sample_gate rise_delay $value \
+        "SAMPLE rises early, only 0.9 ns after the rail connections of S7 open."]
+    failed [simulate track_gap -D fsm=$fsm -D comparator=[standin track_gap $first]] \
+        {Error: SAMPLE rises 0\.9 ns after a rail connection opens}
 } -result {1 0 1}
 
 test fsm-3.3 {SAD changing while CLKC is high fails} -body {

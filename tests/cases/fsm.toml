@@ -42,7 +42,7 @@ schematic = "$comparator"
 [[bench]]
 name = "fsm"
 deck = "benches/fsm.sp"
-as_printed = ["code", "gap_sample_ns", "gap_rs_ns", "violations", "mismatches"]
+as_printed = ["code", "gap_sample_ns", "gap_rs_ns", "gap_track_ns", "violations", "mismatches"]
 
 [[spec]]
 name = "code"
@@ -62,6 +62,14 @@ cell = "prs_fsm"
 [[spec]]
 name = "gap_rs"
 figure = "fsm.gap_rs_ns"
+min = -1000
+max = 1000
+unit = "ns"
+cell = "prs_fsm"
+
+[[spec]]
+name = "gap_track"
+figure = "fsm.gap_track_ns"
 min = -1000
 max = 1000
 unit = "ns"

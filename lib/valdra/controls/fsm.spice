@@ -175,10 +175,40 @@ if gap_rs ge 1
   quit 1
 end
 
+* Time from the last rail connection opening to each rise of SAMPLE,
+* negative when a connection is still closed as SAMPLE rises. SCMP keeps
+* C0 on the rails through the track, so it does not count.
+let gap_track = 1
+let count = 0
+while count lt 16
+  let rise = rises_sample[count]
+  if rise gt 0
+    foreach pin sad6 sad5 sad4 sad3 sad2 sad1 sad0 sac6 sac5 sac4 sac3 sac2 sac1 sac0
+      let lastrise = vecmax(rises_$pin * (rises_$pin lt rise))
+      let lastfall = vecmax(falls_$pin * (falls_$pin lt rise))
+      if lastrise gt 0
+        let gap = rise - lastfall
+        if lastrise gt lastfall
+          let gap = lastrise - rise
+        end
+        if gap lt gap_track
+          let gap_track = gap
+        end
+      end
+    end
+  end
+  let count = count + 1
+end
+if gap_track ge 1
+  echo "Error: SAMPLE never rises after a rail connection"
+  quit 1
+end
+
 let code = 128 * level_b7 + 64 * level_b6 + 32 * level_b5 + 16 * level_b4 + 8 * level_b3 + 4 * level_b2 + 2 * level_b1 + level_b0
 let gap_sample_ns = 1e9 * gap_sample
 let gap_rs_ns = 1e9 * gap_rs
-print code gap_sample_ns gap_rs_ns violations mismatches
+let gap_track_ns = 1e9 * gap_track
+print code gap_sample_ns gap_rs_ns gap_track_ns violations mismatches
 
 let failed = 0
 if gap_sample_ns lt 1
@@ -187,6 +217,10 @@ if gap_sample_ns lt 1
 end
 if gap_rs_ns lt 1
   echo "Error: an RS pair opens $&gap_rs_ns ns before a rail control of its unit closes, less than 1 ns"
+  let failed = 1
+end
+if gap_track_ns lt 1
+  echo "Error: SAMPLE rises $&gap_track_ns ns after a rail connection opens, less than 1 ns"
   let failed = 1
 end
 if violations gt 0

@@ -81,7 +81,7 @@ These give the rules that the core needs (design review R13). The figures were m
 | SAMPLE falls before CLKC rises for the MSB decision | at least 1 ns | 2.1 ns |
 | RS[i] opens before the rail connection of a unit it joins closes | at least 1 ns | 34.4 ns |
 | SAD, SAC, SCMP and SAMPLE change only while CLKC is low | no change while CLKC is high | none, 2.3 ns after CLKC falls at the earliest |
-| SAMPLE rises after the rail connections open | | 1.2 ns |
+| SAMPLE rises after the rail connections open, so the track starts in S0's low phase only | at least 1 ns | 1.2 ns |
 
 RS may change while CLKC is high, because the units it joins are off the rails then, but with these delays it never does.
 
@@ -96,6 +96,7 @@ A decision is stored when the falling output crosses mid supply while CLKC is hi
 | `code` | B[7:0] in the low phase of the next S0, as an integer |
 | `gap_sample_ns` | smallest time from SAMPLE falling to the next rise of CLKC |
 | `gap_rs_ns` | smallest time from an RS pair opening to a connection of one of its units closing, negative if the pair is still closed |
+| `gap_track_ns` | smallest time from the last rail connection (SAD or SAC) opening to a rise of SAMPLE, negative if a connection is still closed |
 | `violations` | changes of SAMPLE, SCMP, SAD or SAC while CLKC is high |
 | `mismatches` | state bits, controls and stored bits of the nine low phases that differ from the state table and from the decisions read at the comparator outputs |
 
@@ -113,6 +114,7 @@ The sequences 11010000 and 01100111 must give codes 208 and 103. Neither is the 
 |---|---|---|
 | SAMPLE gap | SAMPLE gate falls in 1.4 ns | `Error: SAMPLE falls 0.9 ns before CLKC rises, less than 1 ns` |
 | RS gap | RS gates fall in 33.7 ns | `Error: an RS pair opens 0.9 ns before a rail control of its unit closes, less than 1 ns` |
+| track gap | SAMPLE gate rises in 1.2 ns | `Error: SAMPLE rises 0.9 ns after a rail connection opens, less than 1 ns` |
 | overlap | low-phase inverter rises in 2.1 ns | `Error: 16 changes of SAMPLE, SCMP, SAD or SAC while CLKC is high` |
 | no decision | `comparator_undecided.spice` | `Error: the comparator did not decide in step 0, and the FSM held S0` |
 | missing or garbled FSM | no file, `prs_fsm_garbled.sp` | signoff's own error |
