@@ -327,7 +327,11 @@ hand estimates or come from a small charge model of the ideal loop.
      - The track time constant is Rs (Cg + 2 C0) + Rc Cg, with Rc the SCMP
        switch and Cg the whole core's capacitance from each rail to ground.
      - Partly. Test ``size-7.4`` refuses a time constant 1 % over its
-       bound, and ``size-8.3`` checks the sum by hand. ``budget_track``
+       bound, and ``size-8.3`` checks the sum by hand. ``size-8.6`` runs C0
+       tracking through the gates onto the rails' Cg, whose slow time
+       constant lies within 1 % of the exact poles and 12 % under the sum,
+       so the 10 % agreement stands open as ``valdra:sizing:track_formula``.
+       ``budget_track``
        measures C0 tracking through the drawn switches of the extracted
        unit against 0.3125 mV. The FSM's own track window and the whole
        core's Cg stand in ``signoff/pending`` as

@@ -258,6 +258,80 @@ test size-8.4 {the noise unit and the rail settling bound, by hand} -body {
         [near [dict get $rail_bound figure] [expr {2 * 4 * 65e-3}] 1e-9]
 } -result {1 1 ff_m40 1}
 
+# C0 tracks a small differential step through two gates a side, sampling
+# and SCMP, onto rails with the sizing's Cg to ground. The tail of the
+# response gives the slow time constant, which the two-capacitor network's
+# exact poles predict by hand, and which the sizing's sum of open-circuit
+# time constants bounds from above.
+test size-8.6 {the track's slow time constant against a transient of C0 and the rails} -body {
+    set committed [valdra::size::read_dict design/process.tcl process]
+    set here [valdra::size::context $targets $committed $limits]
+    set candidate ""
+    foreach item [dict get $here candidates] {
+        if {[dict get $item wn] == 0.84 && [dict get $item l] == 0.15} {
+            set candidate $item
+        }
+    }
+    if {$candidate eq ""} {
+        return "no 0.84/1.68 um candidate at L = 0.15 um in the process"
+    }
+    set design [valdra::size::design $here $candidate 75]
+    lassign [dict get $design peaks tt_27] kohm volts
+    set cg [dict get $design figures tt_27 cg1]
+    set bound [dict get $design taus tt_27]
+
+    # Poles of R (2 C0 + Cg) + R Cg and R R 2 C0 Cg, in ns
+    set first [expr {1e-3 * $kohm * (2 * 75 + 2 * $cg)}]
+    set second [expr {1e-6 * $kohm * $kohm * 2 * 75 * $cg}]
+    set slow [expr {$first / 2 * (1 + sqrt(1 - 4 * $second / ($first * $first)))}]
+
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set devices {}
+    foreach width {0.84 1.68} {
+        set area [expr {0.29 * $width}]
+        set perimeter [expr {2 * ($width + 0.29)}]
+        lappend devices "ad=$area as=$area pd=$perimeter ps=$perimeter"
+    }
+    lassign $devices narrow wide
+    set lines [list "* C0 tracking through the sampling and SCMP gates" \
+        ".lib \"$library\" tt" ".temp 27" ".option reltol=1e-6 abstol=1e-15 vntol=1e-12" \
+        "vdd vdd 0 1.8" "vgp gate_p 0 0" \
+        "vip inp 0 pwl(0 $volts 1n $volts 1.01n [expr {$volts + 0.005}])" \
+        "vim inm 0 pwl(0 $volts 1n $volts 1.01n [expr {$volts - 0.005}])"]
+    foreach {name from to} {sa inp pa sb inm pb ca pa vcp cb pb vcm} {
+        lappend lines "xn$name $from vdd $to 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $narrow" \
+            "xp$name $from gate_p $to vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $wide"
+    }
+    lappend lines "c0 pa pb 75f" "cgp vcp 0 ${cg}f" "cgm vcm 0 ${cg}f" \
+        ".ic v(pa)=$volts v(pb)=$volts v(vcp)=$volts v(vcm)=$volts" \
+        ".control" "set num_threads=1" "tran 0.01n 150n 0 0.01n uic" \
+        "let difference = v(pa) - v(pb)" \
+        "let settled = difference\[length(difference) - 1\]" \
+        "let remaining = 1 - difference / settled" \
+        "let early = vecmax(time * (remaining gt 0.1))" \
+        "let late = vecmax(time * (remaining gt 0.001))" \
+        "let tau_ns = 1e9 * (late - early) / ln(100)" \
+        "print tau_ns" ".endc" ".end"
+    set folder $work/track
+    file mkdir $folder
+    set channel [open $folder/deck.sp w]
+    puts $channel [join $lines \n]
+    close $channel
+    set before [pwd]
+    cd $folder
+    try {
+        set log [exec ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $before
+    }
+    if {![regexp -line {^tau_ns = (\S+)$} $log -> measured] || ![string is double -strict $measured]} {
+        return "the transient printed no time constant:\n$log"
+    }
+    puts [format "  track at tt 27 C: slow time constant %.3f ns from the transient, %.3f ns from the poles, %.3f ns the sizing's bound (%.2f kOhm at %g V, Cg %.1f fF)" \
+        $measured $slow $bound $kohm $volts $cg]
+    list [expr {abs($measured - $slow) <= 0.10 * $slow}] [expr {$measured <= $bound}] [near $first $bound 1e-9]
+} -result {1 1 1}
+
 # The command
 
 test size-4.1 {valdra size writes the sizes and the note, and prints the thesis case} -body {

@@ -39,6 +39,8 @@ Every bound is taken at the three locked corners (tt 27 C, ss 125 C, ff -40 C), 
 | Noise | the least unit (fF) for the SNDR row with kT/C and the comparator's budget | 30.4 | 75 | ss_125 | yes |
 | Switch power | every switch with its inverter (uW) against the 3 uW share | 2.301 | 3 | every corner | yes |
 
+The track bound is the sum of the open-circuit time constants of C0 and the rails. It errs on the safe side: in the transient of test size-8.6 (0.84/1.68 um gates, 75 fF, tt 27 C) the response settles with a slow time constant 12 % under the sum, within 1 % of the network's exact slow pole.
+
 ## Rails and full scale
 
 C0 stays on the rails while it tracks, so the rails' capacitance to ground Cg is sampled with it and the full scale shrinks to +/-2 Vref/(1 + k1), with k = Cg/(2 Cunit) at the step. Cg at step i holds i connected units, the other 9 - i open, the comparator's 33 fF and 25 fF of wiring outside the units, on the larger rail.
