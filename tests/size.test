@@ -8,6 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root lib]
 package require valdra::size
+package require valdra::characterise
 set cases tests/cases
 set work build/tests/size
 file delete -force $work
@@ -286,13 +287,8 @@ test size-8.6 {the track's slow time constant against a transient of C0 and the 
     set slow [expr {$first / 2 * (1 + sqrt(1 - 4 * $second / ($first * $first)))}]
 
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set devices {}
-    foreach width {0.84 1.68} {
-        set area [expr {0.29 * $width}]
-        set perimeter [expr {2 * ($width + 0.29)}]
-        lappend devices "ad=$area as=$area pd=$perimeter ps=$perimeter"
-    }
-    lassign $devices narrow wide
+    set narrow [valdra::characterise::diffusion 0.84]
+    set wide [valdra::characterise::diffusion 1.68]
     set lines [list "* C0 tracking through the sampling and SCMP gates" \
         ".lib \"$library\" tt" ".temp 27" ".option reltol=1e-6 abstol=1e-15 vntol=1e-12" \
         "vdd vdd 0 1.8" "vgp gate_p 0 0" \
@@ -347,12 +343,26 @@ test size-4.2 {the sizes keep the comparator roles of the targets} -body {
     dict get $sizes comparator pair
 } -result {w 44.0 l 0.15 segments 4 fingers 2}
 
+# Copy the design targets with one railcap figure dropped or garbled
+proc railcap_case {name from to} {
+    global work
+    set text [slurp design/targets.tcl]
+    if {[string first $from $text] < 0} {
+        error "design/targets.tcl has no '$from'"
+    }
+    set channel [open $work/targets_$name.tcl w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+}
+railcap_case railcap_missing "ss_125      {open {vcp 8.8 vcm 9.6}" "ss_125      {open {vcp 8.8}"
+railcap_case railcap_garbled "connected {vcp 23.6 vcm 23.8}" "connected {vcp 23,6 vcm 23.8}"
+
 foreach {name arguments pattern} [list \
         missing [list --process $cases/process_absent.tcl] {*process_absent.tcl: no such file*} \
         garbled [list --process $cases/process_garbled.tcl] {*does not parse*} \
         limits [list --process $cases/process_small.tcl --limits $cases/limits_absent.toml] {*no such limits file*} \
-        railcap_missing [list --process $cases/process_small.tcl --targets $cases/targets_railcap_missing.tcl] {*measured railcap*no corners ss_125 open vcm*} \
-        railcap_garbled [list --process $cases/process_small.tcl --targets $cases/targets_railcap_garbled.tcl] {*measured railcap corners tt_27 connected vcp is 23,6, not a number*} \
+        railcap_missing [list --process $cases/process_small.tcl --targets $work/targets_railcap_missing.tcl] {*measured railcap*no corners ss_125 open vcm*} \
+        railcap_garbled [list --process $cases/process_small.tcl --targets $work/targets_railcap_garbled.tcl] {*measured railcap corners tt_27 connected vcp is 23,6, not a number*} \
         option [list --colour red] {*unknown option --colour*}] {
     test size-5.$name "valdra size fails on a $name input and writes nothing" -body {
         file delete -force $work/$name

@@ -366,7 +366,6 @@ proc valdra::characterise::small_signal_parts {targets} {
     variable mim_model
     variable oxide_device
     variable switch_device
-    variable diffusion_length
     variable junction_bias
     variable mim_sizes
     variable ac_frequency
@@ -376,9 +375,7 @@ proc valdra::characterise::small_signal_parts {targets} {
     set netlist ""
     set w [dict get $switch_device w]
     set l [dict get $switch_device l]
-    set area [expr {$w * $diffusion_length}]
-    set perimeter [expr {2 * ($w + $diffusion_length)}]
-    set diffusion "ad=$area as=$area pd=$perimeter ps=$perimeter"
+    set diffusion [diffusion $w]
     set oxide "w=[dict get $oxide_device w] l=[dict get $oxide_device l]"
     set capacitances {}
     dict for {kind model} $models {

@@ -463,6 +463,7 @@ proc valdra::size::power_bound {figure share} {
 
 # One design: a switch candidate for every role at one unit
 proc valdra::size::design {context candidate unit} {
+    variable plate_switches
     set bits [dict get $context bits]
     set railcap [dict get $context railcap]
     set budgets [dict get $context budgets]
@@ -541,7 +542,7 @@ proc valdra::size::design {context candidate unit} {
     # Leakage of an open switch at the window's edges, against 0.1 code
     # step of droop across a floating unit over one conversion
     set ceiling [expr {1e12 * [dict get $budgets droop_code_steps] * $code_step * 1e-15 * $unit / \
-        [dict get $context period] / [valdra::size::plate_switches]}]
+        [dict get $context period] / $plate_switches}]
     set leakages {}
     set ceilings {}
     foreach corner [dict get $context hot] {
@@ -588,11 +589,6 @@ proc valdra::size::design {context candidate unit} {
         figures $figures bounds $bounds fits $fits misses $misses excess $excess power $power \
         ceiling_pa $ceiling leakage $leakages beta $beta peaks $peaks taus $taus tau_limits $tau_limits \
         noise_minimum $noise_minimum
-}
-
-proc valdra::size::plate_switches {} {
-    variable plate_switches
-    return $plate_switches
 }
 
 # How far a bound is missed, as a fraction of its limit
@@ -743,10 +739,6 @@ proc valdra::size::role_sizes {context chosen} {
         }
     }
     return $roles
-}
-
-proc valdra::size::round_up {value step} {
-    expr {$step * ceil($value / double($step) - 1e-9)}
 }
 
 # Largest on-resistance of a candidate over a voltage band at a corner
@@ -921,29 +913,17 @@ proc valdra::size::size_name {size} {
     return "[fmt [dict get $size wn]]/[fmt [dict get $size wp]] um at L [fmt [dict get $size l]] um"
 }
 
-# The least figure over the locked corners, and where
-proc valdra::size::least {design key} {
-    set least 1e99
+# The least or greatest figure over the locked corners, and where
+proc valdra::size::extreme {design key sense} {
+    set found ""
     foreach corner {tt_27 ss_125 ff_m40} {
         set value [dict get $design figures $corner $key]
-        if {$value < $least} {
-            set least $value
+        if {$found eq "" || ($sense eq "least" ? $value < $found : $value > $found)} {
+            set found $value
             set where $corner
         }
     }
-    list $least $where
-}
-
-proc valdra::size::greatest {design key} {
-    set greatest -1e99
-    foreach corner {tt_27 ss_125 ff_m40} {
-        set value [dict get $design figures $corner $key]
-        if {$value > $greatest} {
-            set greatest $value
-            set where $corner
-        }
-    }
-    list $greatest $where
+    list $found $where
 }
 
 proc valdra::size::summary_text {result} {
@@ -954,10 +934,10 @@ proc valdra::size::summary_text {result} {
     set lines {}
     lappend lines "thesis case: kT/C minimum [format %.1f [dict get $thesis minimum_ff]] fF (quoted [dict get $thesis quoted_ff] fF), f([dict get $thesis bits]) = [format %.3f [dict get $thesis f]], g = [format %.2f [dict get $thesis g]], choice [dict get $thesis choice_ff] fF"
     lappend lines "window [fmt [dict get $context window low]] to [fmt [dict get $context window high]] V, Vref [fmt [dict get $design vref]] V, code step [format %.4f [expr {1e3 * [dict get $design code_step]}]] mV"
-    lassign [least $design full_scale] full_scale where
-    lassign [least $design lsb] lsb lsb_where
-    lassign [greatest $design k1] k1 k1_where
-    lassign [greatest $design k$bits] kb kb_where
+    lassign [extreme $design full_scale least] full_scale where
+    lassign [extreme $design lsb least] lsb lsb_where
+    lassign [extreme $design k1 greatest] k1 k1_where
+    lassign [extreme $design k$bits greatest] kb kb_where
     lappend lines "unit [fmt [dict get $design unit]] fF, k1 [format %.3f $k1] and k$bits [format %.3f $kb] at worst, full scale +/-[format %.4f $full_scale] V at $where, LSB [format %.4f [expr {1e3 * $lsb}]] mV"
     lassign [railcap_fit_error [dict get $context railcap]] fit_error fit_where
     lappend lines "railcap split against the [fmt [dict get $context railcap check unit_ff]] fF unit: [format %+.1f $fit_error] % at worst ($fit_where)"
@@ -1003,10 +983,10 @@ proc valdra::size::doc_text {result sources} {
     append text "This note is written by `tclsh bin/valdra size` from the process constants that `tclsh bin/valdra characterise` measures with ngspice on the kit's models, so every figure below comes from that run. Equation and section numbers are those of \"Passive Reference-Sharing SAR ADC for Ultra Low Power Applications\" (Jara Toro, 2016).\n\n"
 
     append text "## Result\n\n"
-    lassign [least $design full_scale] full_scale fs_where
-    lassign [least $design lsb] lsb lsb_where
-    lassign [greatest $design k1] k1 k1_where
-    lassign [greatest $design k$bits] kb kb_where
+    lassign [extreme $design full_scale least] full_scale fs_where
+    lassign [extreme $design lsb least] lsb lsb_where
+    lassign [extreme $design k1 greatest] k1 k1_where
+    lassign [extreme $design k$bits greatest] kb kb_where
     append text "| Quantity | Value | Set by |\n|---|---|---|\n"
     append text "| Node window | [fmt [dict get $context window low]] to [fmt [dict get $context window high]] V | the converter's targets |\n"
     append text "| Vref | [fmt [dict get $design vref]] V (VREFP [fmt [expr {[dict get $context vmid] + [dict get $design vref] / 2.0}] 4] V, VREFN [fmt [expr {[dict get $context vmid] - [dict get $design vref] / 2.0}] 4] V) | the largest that keeps both levels and the input inside the window |\n"
