@@ -27,7 +27,8 @@ build/sizing/process.tcl: design/targets.tcl lib/valdra/characterise.tcl
 	echo "== characterise took $$(( $$(date +%s) - start )) s"
 
 build/sizing/sizes.tcl: build/sizing/process.tcl design/targets.tcl signoff/prs_core.limits.toml \
-		lib/valdra/size.tcl lib/valdra/prs.tcl lib/valdra/comparator.tcl
+		lib/valdra/size.tcl lib/valdra/size_loop.tcl lib/valdra/size_switches.tcl \
+		lib/valdra/size_comparator.tcl lib/valdra/size_note.tcl lib/valdra/prs.tcl lib/valdra/comparator.tcl
 	@start=$$(date +%s); echo "== size"; \
 	$(TCLSH) bin/valdra size --process build/sizing/process.tcl --sizes $@ --doc build/sizing/sizing.md || exit 1; \
 	echo "== size took $$(( $$(date +%s) - start )) s"
