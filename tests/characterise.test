@@ -200,6 +200,57 @@ test characterise-1.6 {every switch candidate has volts over the node window, ko
     list $count [dict size [dict get $process switches]] $faults
 } -result {12 12 {}}
 
+test characterise-1.7 {every sampler width and boost has a curve over the node window at every corner, and leakage at the hot ones} -body {
+    set process [read_variable $work/process.tcl process]
+    set sampler [dict get $targets sampler]
+    set window [dict get $targets converter window]
+    set hot {ss_125 ff_125 ff_125_1v62}
+    set faults {}
+    set count 0
+    foreach width [dict get $sampler widths] {
+        foreach boost [dict get $sampler boosts] {
+            set size [list w $width l [dict get $sampler l] boost $boost]
+            if {![dict exists $process sampler $size]} {
+                lappend faults "no sampler $size"
+                continue
+            }
+            incr count
+            dict for {name corner} [dict get $targets corners] {
+                if {![dict exists $process sampler $size $name]} {
+                    lappend faults "no $name for sampler $size"
+                    continue
+                }
+                set figures [dict get $process sampler $size $name]
+                set volts [dict get $figures volts]
+                set kohm [dict get $figures kohm]
+                if {[lindex $volts 0] != [dict get $window low] || [lindex $volts end] != [dict get $window high]
+                        || [llength $kohm] != [llength $volts]} {
+                    lappend faults "sampler $size $name sweeps [llength $volts] points from [lindex $volts 0] to [lindex $volts end] V"
+                }
+                foreach previous [lrange $volts 0 end-1] next [lrange $volts 1 end] {
+                    if {$next <= $previous || $next - $previous > [dict get $sampler step] + 1e-6} {
+                        lappend faults "sampler $size $name steps from $previous to $next V"
+                    }
+                }
+                set values $kohm
+                if {$name in $hot} {
+                    lappend values [dict get $figures leakage_pa]
+                } elseif {[dict exists $figures leakage_pa]} {
+                    lappend faults "sampler $size has leakage at $name"
+                }
+                foreach value $values {
+                    if {![string is double -strict $value] || $value <= 0} {
+                        lappend faults "sampler $size $name has $value"
+                    }
+                }
+            }
+        }
+    }
+    set expected [expr {[llength [dict get $sampler widths]] * [llength [dict get $sampler boosts]]}]
+    puts "    $count of $expected sampler curves, [dict size [dict get $process sampler]] in the process file"
+    list [expr {$count == $expected}] [expr {[dict size [dict get $process sampler]] == $expected}] $faults
+} -result {1 1 {}}
+
 # Hand checks
 
 test characterise-2.1 {Cox lies within 15 % of 3.9 eps0 / toxe of the model cards} -body {
@@ -322,6 +373,59 @@ test characterise-2.4 {the on-resistance matches the RC time constant of a trans
     }
     set measured [expr {($crossing - 1.0005e-9) / $capacitance}]
     compare "on-resistance at $point V from the transient" $measured $resistance 0.10
+} -result within
+
+# Discharge 1 pF from 0.91 V into the input at 0.9 V through the sampler, its
+# gate stepping with the input, and take R from the 1/e time
+test characterise-2.6 {the sampler's on-resistance matches the RC time constant of a transient within 10 %} -body {
+    set process [read_variable $work/process.tcl process]
+    set corner [dict get $targets corners tt_27]
+    set size {w 1.0 l 0.15 boost 1.4}
+    set boost [dict get $size boost]
+    set figures [dict get $process sampler $size tt_27]
+    set point 0.9
+    set index [lsearch -real [dict get $figures volts] $point]
+    if {$index < 0} {
+        return "no sweep point at $point V in [dict get $figures volts]"
+    }
+    set resistance [expr {[lindex [dict get $figures kohm] $index] * 1e3}]
+
+    set capacitance 1e-12
+    set high [expr {$point + 10e-3}]
+    set level [expr {$point + ($high - $point) * exp(-1)}]
+    set folder $work/sampler_transient
+    file mkdir $folder
+    set channel [open $folder/.spiceinit w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
+    close $channel
+    set channel [open $folder/deck.sp w]
+    puts $channel [join [list \
+        "* Sampler switch discharging a capacitor" \
+        ".lib \"$library\" [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        "vin a 0 pwl(0 $high 1n $high 1.001n $point)" \
+        "vgate gate 0 pwl(0 [expr {$high + $boost}] 1n [expr {$high + $boost}] 1.001n [expr {$point + $boost}])" \
+        "xs a gate b 0 sky130_fd_pr__nfet_01v8 w=[dict get $size w] l=[dict get $size l] [drawn [dict get $size w]]" \
+        "cload b 0 $capacitance" \
+        ".control" \
+        "tran 1p [expr {1e-9 + 10 * $resistance * $capacitance}] 0 1p" \
+        "meas tran crossing when v(b)=$level fall=1" \
+        "print crossing" \
+        ".endc" \
+        ".end"] \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        set log [exec ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    if {![regexp -line {^crossing = (\S+)$} $log -> crossing]} {
+        return "the transient printed no crossing:\n$log"
+    }
+    set measured [expr {($crossing - 1.0005e-9) / $capacitance}]
+    compare "sampler on-resistance at $point V from the transient" $measured $resistance 0.10
 } -result within
 
 # Hold an open gate's terminals at the window's edges both ways, then at the rails
@@ -550,6 +654,72 @@ test characterise-4.8 {the deck opens the gates with the window's edges on the t
         [regexp {alter vindex dc = 0\nalter vgn dc = 0\nalter vgp dc = 1.8\n} $control] $opens
 } -result {1 1 {0.900 0.000 0.000 -0.900}}
 
+# Sampler figures from printed runs, one width and boost at a hot and a cold corner
+proc sampler_printed {hot cold} {
+    set runs [dict create]
+    foreach {name figures} [list hot $hot cold $cold] {
+        dict set runs sampler-$name [dict create name sampler-$name log probe.log figures $figures]
+    }
+    return $runs
+}
+
+set sampler_targets {
+    corners {hot {name hot process ff temp 125 vdd 1.8} cold {name cold process ss temp -40 vdd 1.8}}
+    sampler {step 0.05 low 0.45 high 0.55 l 0.15 widths {1.0} boosts {1.4} hot hot}
+}
+
+proc sampler_leakage {first second} {
+    global sampler_targets
+    set sweep {sampler_volts {0.45 0.5 0.55} sampler_ron_0 {1e3 2e3 3e3}}
+    set printed [sampler_printed \
+        [dict create {*}$sweep sampler_leak_high_a_0 $first sampler_leak_high_b_0 $second] $sweep]
+    valdra::characterise::sampler_figures $printed $sampler_targets
+}
+
+test characterise-4.9 {the sampler's leakage is the larger direction in either order, at the hot corner only} -body {
+    set one [sampler_leakage 2e-12 5e-12]
+    set other [sampler_leakage 5e-12 2e-12]
+    set size {w 1.0 l 0.15 boost 1.4}
+    list [format %.4g [dict get $one $size hot leakage_pa]] [format %.4g [dict get $other $size hot leakage_pa]] \
+        [dict get $other $size hot kohm] [dict keys [dict get $other $size cold]]
+} -result {5 5 {1.0 2.0 3.0} {volts kohm}}
+
+test characterise-4.10 {a sampler sweep with a point missing, a garbled resistance or no leakage fails} -body {
+    set leakage {sampler_leak_high_a_0 1e-12 sampler_leak_high_b_0 1e-12}
+    set sweep {sampler_volts {0.45 0.5 0.55} sampler_ron_0 {1e3 2e3 3e3}}
+    set messages {}
+    foreach {hot cold} [list \
+        [dict create {*}$sweep {*}$leakage] {sampler_volts {0.45 0.5} sampler_ron_0 {1e3 2e3}} \
+        [dict create {*}$sweep {*}$leakage] {sampler_volts {0.45 0.5 0.55} sampler_ron_0 {1e3 nan 3e3}} \
+        [dict create {*}$sweep sampler_leak_high_a_0 1e-12] $sweep] {
+        catch {valdra::characterise::sampler_figures [sampler_printed $hot $cold] $sampler_targets} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {ngspice run sampler-cold swept 2 points, not 3
+ngspice run sampler-cold printed sampler_ron_0 = nan, not a finite number (log in probe.log)
+ngspice run sampler-hot printed no figure sampler_leak_high_b_0 (log in probe.log)}
+
+test characterise-4.11 {the sampler deck holds each gate at the input plus its boost, and opens it both ways at a hot corner} -body {
+    set sampler {step 0.05 low 0.45 high 1.35 l 0.15 widths {0.5 1.0} boosts {1.2 1.4} hot hot}
+    lassign [valdra::characterise::sampler_parts 1 $sampler] netlist control
+    lassign [valdra::characterise::sampler_parts 0 $sampler] cold_netlist cold_control
+    set opens {}
+    foreach {- a b} [regexp -all -inline {alter vsla1 dc = (\S+)\nalter vslb1 dc = (\S+)\n} $control] {
+        lappend opens $a $b
+    }
+    list [regexp -all {bsampler_gate\d sampler_gate\d 0 v = v\(sampler_input\) \+ 1\.[24]\n} $netlist] \
+        [regexp {xs3 sa3 sampler_gate1 sb3 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 } $netlist] \
+        [regexp {xsl1 sla1 0 slb1 0 sky130_fd_pr__nfet_01v8 w=1.0 } $netlist] $opens \
+        [regexp {xsl|alter} $cold_netlist$cold_control]
+} -result {2 1 1 {1.35 0.45 0.45 1.35} 0}
+
+test characterise-4.12 {the hot corners are those at the highest temperature, in either order} -body {
+    list [valdra::characterise::hot_corners {a {temp 125} b {temp 27} c {temp 125}}] \
+        [valdra::characterise::hot_corners {a {temp 27} b {temp 125}}] \
+        [valdra::characterise::hot_corners {a {temp -40}}]
+} -result {{a c} b a}
+
 # Node window
 
 # Read a targets file, and return ok and the switches or the error code and message
@@ -597,6 +767,33 @@ test characterise-5.8 {a targets file without the window fails the command} -bod
         --work $work/window] code message
     list $code [string match "*targets_narrow.tcl: targets has no key converter" $message] \
         [leaves_nothing $work/window.tcl]
+} -result {1 1 1}
+
+# Sampler block
+
+test characterise-6.1 {a sampler block at the kit's minimum width and 1 mV under the lowest vdd is read} -body {
+    set sampler [dict get [valdra::characterise::read_targets $cases/targets_sampler_inside.tcl] sampler]
+    list [dict get $sampler widths] [dict get $sampler boosts] [dict get $sampler hot]
+} -result {0.42 1.619 ff_125_1v62}
+
+test characterise-6.2 {a sampler block past a limit fails, naming the key} -body {
+    lmap name {targets_sampler_narrow targets_sampler_short targets_sampler_at_vdd targets_sampler_step} {
+        window_error $name
+    }
+} -result {{VALDRA {tests/cases/targets_sampler_narrow.tcl: sampler widths holds 0.41, below the kit's 0.42 um}} {VALDRA {tests/cases/targets_sampler_short.tcl: sampler l is 0.149, below the kit's 0.15 um}} {VALDRA {tests/cases/targets_sampler_at_vdd.tcl: sampler boosts holds 1.62 V, not below the vdd of corner ff_125_1v62}} {VALDRA {tests/cases/targets_sampler_step.tcl: sampler step is 0, not above zero}}}
+
+test characterise-6.3 {a garbled sampler block fails the command, naming the key} -body {
+    lassign [valdra characterise --targets $cases/targets_sampler_garbled.tcl --out $work/sampler_garbled.tcl \
+        --work $work/sampler_garbled] code message
+    list $code [string match "*targets_sampler_garbled.tcl: sampler boosts is '1.4V', not a finite number" $message] \
+        [leaves_nothing $work/sampler_garbled.tcl]
+} -result {1 1 1}
+
+test characterise-6.4 {a targets file without the sampler block fails the command} -body {
+    lassign [valdra characterise --targets $cases/targets_no_sampler.tcl --out $work/no_sampler.tcl \
+        --work $work/no_sampler] code message
+    list $code [string match "*targets_no_sampler.tcl: targets has no key sampler" $message] \
+        [leaves_nothing $work/no_sampler.tcl]
 } -result {1 1 1}
 
 cleanupTests

@@ -83,6 +83,9 @@ proc valdra::characterise::main {arguments} {
     dict for {name corner} [dict get $targets corners] {
         dict set decks $name [corner_deck $library $corner $targets]
     }
+    dict for {name corner} [dict get $targets corners] {
+        dict set decks sampler-$name [sampler_deck $library $corner $targets]
+    }
 
     set printed [simulate $command $work $decks $jobs]
 
@@ -90,7 +93,8 @@ proc valdra::characterise::main {arguments} {
     set process [dict create \
         mismatch [mismatch_figures [dict get $printed mismatch] $targets] \
         small_signal [small_signal_figures [dict get $printed [dict get $targets reference name]] $targets] \
-        switches [switch_figures $printed $targets]]
+        switches [switch_figures $printed $targets] \
+        sampler [sampler_figures $printed $targets]]
     set text [process_text $source $kit $targets $process]
 
     # Rename at the end, so that a failed run leaves no file behind
@@ -108,6 +112,7 @@ proc valdra::characterise::main {arguments} {
 
 proc valdra::characterise::read_targets {path} {
     variable sections
+    variable minimums
     set targets [valdra::read_variable $path targets "targets file"]
     if {![is_dict $targets]} {
         fail "$path: targets is not a dict"
@@ -188,9 +193,58 @@ proc valdra::characterise::read_targets {path} {
         }
     }
 
+    # Sampler switches, each boost under every corner's vdd
+    set record [key $path $targets targets sampler]
+    set length [positive $path "sampler l" [key $path $record sampler l]]
+    if {$length < [dict get $minimums l]} {
+        fail "$path: sampler l is $length, below the kit's [dict get $minimums l] um"
+    }
+    set boost_step [positive $path "sampler step" [key $path $record sampler step]]
+    if {$boost_step >= $high - $low - 1e-9} {
+        fail "$path: sampler step $boost_step is not below the window's span"
+    }
+    set widths {}
+    foreach width [list_of $path sampler widths [key $path $record sampler widths]] {
+        positive $path "sampler widths" $width
+        if {$width < [dict get $minimums w]} {
+            fail "$path: sampler widths holds $width, below the kit's [dict get $minimums w] um"
+        }
+        if {[lsearch -exact -real $widths $width] >= 0} {
+            fail "$path: sampler widths holds $width twice"
+        }
+        lappend widths $width
+    }
+    set boosts {}
+    foreach boost [list_of $path sampler boosts [key $path $record sampler boosts]] {
+        positive $path "sampler boosts" $boost
+        dict for {name corner} $corners {
+            if {$boost >= [dict get $corner vdd]} {
+                fail "$path: sampler boosts holds $boost V, not below the vdd of corner $name"
+            }
+        }
+        if {[lsearch -exact -real $boosts $boost] >= 0} {
+            fail "$path: sampler boosts holds $boost twice"
+        }
+        lappend boosts $boost
+    }
+
     return [dict create corners $corners reference [dict get $corners $reference] \
         mismatch $mismatch noise $noise \
-        switches [dict create step $step low $low high $high candidates $candidates]]
+        switches [dict create step $step low $low high $high candidates $candidates] \
+        sampler [dict create step $boost_step low $low high $high l $length widths $widths boosts $boosts \
+            hot [hot_corners $corners]]]
+}
+
+# Corners at the highest temperature of the list, where leakage peaks
+proc valdra::characterise::hot_corners {corners} {
+    set hottest [tcl::mathfunc::max {*}[lmap corner [dict values $corners] {dict get $corner temp}]]
+    set names {}
+    dict for {name corner} $corners {
+        if {[dict get $corner temp] == $hottest} {
+            lappend names $name
+        }
+    }
+    return $names
 }
 
 proc valdra::characterise::is_dict {value} {
@@ -359,6 +413,19 @@ proc valdra::characterise::corner_deck {library corner targets} {
     return $deck
 }
 
+# The sampler runs in a deck of its own, because added devices move the
+# convergence of the gates' leakage in its last printed digit.
+proc valdra::characterise::sampler_deck {library corner targets} {
+    set sampler [dict get $targets sampler]
+    set name [dict get $corner name]
+    lassign [sampler_parts [expr {$name in [dict get $sampler hot]}] $sampler] netlist control
+    set deck [header "Sampler switches at $name" $library [dict get $corner process] [dict get $corner temp]]
+    append deck ".option gmin=1e-15\n"
+    append deck $netlist
+    append deck ".control\n" $control ".endc\n.end\n"
+    return $deck
+}
+
 # Gate capacitance from .ac, since the cgg of .op leaves out overlap and fringe.
 # Junction capacitance is capbd from .op.
 proc valdra::characterise::small_signal_parts {targets} {
@@ -480,6 +547,70 @@ proc valdra::characterise::switch_parts {corner switches} {
         append control "op\n"
         for {set k 0} {$k < $count} {incr k} {
             append control "let leak_${direction}_$k = max(abs(i(va$k)), abs(i(vb$k)))\nprint leak_${direction}_$k\n"
+        }
+    }
+    return [list $netlist $control]
+}
+
+# Every sampler width and boost of one corner on a sweep of its own, with the
+# gate held at the input plus the boost and the body at VSS. Leakage devices
+# with their gates at VSS are added at the hot corners only.
+proc valdra::characterise::sampler_parts {leakage sampler} {
+    variable models
+    variable half_step
+    set step [dict get $sampler step]
+    set low [dict get $sampler low]
+    set high [dict get $sampler high]
+    set l [dict get $sampler l]
+    set last [points [expr {$high - $low}] $step]
+
+    set netlist "vsampler_index sampler_index 0 0\n"
+    append netlist "bsampler_input sampler_input 0 v = min($low + v(sampler_index)*$step, $high)\n"
+    set index 0
+    foreach boost [dict get $sampler boosts] {
+        append netlist "bsampler_gate$index sampler_gate$index 0 v = v(sampler_input) + $boost\n"
+        incr index
+    }
+    set index 0
+    foreach width [dict get $sampler widths] {
+        set gate 0
+        foreach boost [dict get $sampler boosts] {
+            append netlist "* sampler w $width l $l boost $boost\n"
+            append netlist "xs$index sa$index sampler_gate$gate sb$index 0 [dict get $models nfet]\
+                w=$width l=$l [diffusion $width]\n"
+            append netlist "vsa$index sa$index sampler_input $half_step\nvsb$index sampler_input sb$index $half_step\n"
+            incr index
+            incr gate
+        }
+    }
+    set count $index
+    set sense [expr {2 * $half_step}]
+
+    # Sweep the input, averaging the terminal currents as for the gates
+    set control "dc vsampler_index 0 $last 1\n"
+    append control "let sampler_volts = v(sampler_input)\nprint line sampler_volts\n"
+    for {set k 0} {$k < $count} {incr k} {
+        append control "let sampler_ron_$k = -$sense/((i(vsa$k)+i(vsb$k))/2)\nprint line sampler_ron_$k\n"
+    }
+    if {!$leakage} {
+        return [list $netlist $control]
+    }
+
+    # Hold the window's edges on an open switch, high side first at a, then at b
+    set index 0
+    foreach width [dict get $sampler widths] {
+        append netlist "* sampler w $width l $l open\n"
+        append netlist "xsl$index sla$index 0 slb$index 0 [dict get $models nfet] w=$width l=$l [diffusion $width]\n"
+        append netlist "vsla$index sla$index 0 0\nvslb$index slb$index 0 0\n"
+        incr index
+    }
+    foreach {direction a b} [list high_a $high $low high_b $low $high] {
+        for {set k 0} {$k < $index} {incr k} {
+            append control "alter vsla$k dc = $a\nalter vslb$k dc = $b\n"
+        }
+        append control "op\n"
+        for {set k 0} {$k < $index} {incr k} {
+            append control "let sampler_leak_${direction}_$k = max(abs(i(vsla$k)), abs(i(vslb$k)))\nprint sampler_leak_${direction}_$k\n"
         }
     }
     return [list $netlist $control]
@@ -833,23 +964,7 @@ proc valdra::characterise::switch_figures {printed targets} {
     set figures [dict create]
     dict for {name corner} [dict get $targets corners] {
         set run [dict get $printed $name]
-        set low [dict get $switches low]
-        set high [dict get $switches high]
-
-        # Check the sweep against the voltages that the deck asked for
-        set volts {}
-        for {set k 0} {$k <= [points [expr {$high - $low}] $step]} {incr k} {
-            lappend volts [expr {min($low + $k * $step, $high)}]
-        }
-        set swept [series $run volts]
-        if {[llength $swept] != [llength $volts]} {
-            fail "ngspice run $name swept [llength $swept] points, not [llength $volts]"
-        }
-        foreach value $swept wanted $volts {
-            if {abs($value - $wanted) > 1e-6} {
-                fail "ngspice run $name swept $value V where $wanted V was asked for"
-            }
-        }
+        set volts [swept $run volts [dict get $switches low] [dict get $switches high] $step]
 
         set index 0
         foreach size [dict get $switches candidates] {
@@ -865,6 +980,62 @@ proc valdra::characterise::switch_figures {printed targets} {
                 volts $volts kohm [lmap value $resistance {expr {$value / 1e3}}] \
                 leakage_pa [expr {$leakage * 1e12}]]
             incr index
+        }
+    }
+    return $figures
+}
+
+# The sweep's voltages, checked against those that the deck asked for
+proc valdra::characterise::swept {run name low high step} {
+    set volts {}
+    for {set k 0} {$k <= [points [expr {$high - $low}] $step]} {incr k} {
+        lappend volts [expr {min($low + $k * $step, $high)}]
+    }
+    set values [series $run $name]
+    if {[llength $values] != [llength $volts]} {
+        fail "ngspice run [dict get $run name] swept [llength $values] points, not [llength $volts]"
+    }
+    foreach value $values wanted $volts {
+        if {abs($value - $wanted) > 1e-6} {
+            fail "ngspice run [dict get $run name] swept $value V where $wanted V was asked for"
+        }
+    }
+    return $volts
+}
+
+proc valdra::characterise::sampler_figures {printed targets} {
+    set sampler [dict get $targets sampler]
+    set figures [dict create]
+    dict for {name corner} [dict get $targets corners] {
+        set run [dict get $printed sampler-$name]
+        set volts [swept $run sampler_volts [dict get $sampler low] [dict get $sampler high] \
+            [dict get $sampler step]]
+        set hot [expr {$name in [dict get $sampler hot]}]
+
+        set index 0
+        set width_index 0
+        foreach width [dict get $sampler widths] {
+            if {$hot} {
+                set leakage [expr {max([scalar $run sampler_leak_high_a_$width_index],
+                    [scalar $run sampler_leak_high_b_$width_index]) * 1e12}]
+            }
+            foreach boost [dict get $sampler boosts] {
+                set key [list w $width l [dict get $sampler l] boost $boost]
+                set resistance [series $run sampler_ron_$index]
+                if {[llength $resistance] != [llength $volts]} {
+                    fail "ngspice run [dict get $run name] printed [llength $resistance] points of sampler_ron_$index"
+                }
+                foreach value $resistance volt $volts {
+                    above_zero "on-resistance of sampler $key at $name and $volt V" $value
+                }
+                dict set figures $key $name [dict create volts $volts \
+                    kohm [lmap value $resistance {expr {$value / 1e3}}]]
+                if {$hot} {
+                    dict set figures $key $name leakage_pa $leakage
+                }
+                incr index
+            }
+            incr width_index
         }
     }
     return $figures
@@ -926,8 +1097,16 @@ proc valdra::characterise::process_text {source kit targets process} {
         frequency [dict get $noise frequency] {*}[record [dict get $small noise]]]
     append text "    noise [list [list pfet $device]]\n"
 
-    append text "    switches \{\n"
-    dict for {size corners} [dict get $process switches] {
+    append text [curves switches [dict get $process switches]]
+    append text [curves sampler [dict get $process sampler]]
+    append text "\}\n"
+    return $text
+}
+
+# One line a corner under each device size
+proc valdra::characterise::curves {block sizes} {
+    set text "    $block \{\n"
+    dict for {size corners} $sizes {
         append text "        [list $size] \{\n"
         dict for {name figures} $corners {
             append text "            $name [list [record $figures]]\n"
@@ -935,7 +1114,6 @@ proc valdra::characterise::process_text {source kit targets process} {
         append text "        \}\n"
     }
     append text "    \}\n"
-    append text "\}\n"
     return $text
 }
 

@@ -1,4 +1,4 @@
-# Targets cut down to one switch, two corners and 20 mismatch samples, so that the failing characterise cases end quickly
+# Targets cut down to one switch, one sampler, two corners and 20 mismatch samples, so that the failing characterise cases end quickly
 
 set targets {
     converter {
@@ -23,6 +23,13 @@ set targets {
         nfet_widths {0.42}
         pfet_ratio 2
         lengths {0.15}
+        step 0.05
+    }
+
+    sampler {
+        widths {1.0}
+        l 0.15
+        boosts {1.4}
         step 0.05
     }
 }

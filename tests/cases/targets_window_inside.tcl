@@ -25,4 +25,11 @@ set targets {
         lengths {0.15}
         step 0.05
     }
+
+    sampler {
+        widths {1.0}
+        l 0.15
+        boosts {1.4}
+        step 0.05
+    }
 }

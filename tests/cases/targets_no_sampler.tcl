@@ -1,0 +1,28 @@
+# Targets without the sampler key
+
+set targets {
+    converter {
+        window {low 0.45 high 1.35}
+    }
+
+    corners {
+        tt_27  {process tt temp 27  vdd 1.8}
+        ff_125_1v62 {process ff temp 125 vdd 1.62}
+    }
+
+    mismatch {
+        pfet {w 44.0 l 0.15}
+        nfet {w 2.0 l 0.15}
+        samples 20
+        seed 1
+    }
+
+    noise_bias {w 44.0 l 0.15 vs 1.78 vg 0.9 vd 0.9 frequency 1e8}
+
+    switches {
+        nfet_widths {0.42}
+        pfet_ratio 2
+        lengths {0.15}
+        step 0.05
+    }
+}
