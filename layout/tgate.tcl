@@ -34,13 +34,13 @@ proc dac_device {path keys minimums} {
 }
 
 # Check the switch roles, which all share this one cell
-set roles {sampling reference sharing rail}
-set switch [dac_device {switches sampling} {wn wp l} {0.42 0.42 0.15}]
+set roles {reference sharing rail}
+set switch [dac_device {switches reference} {wn wp l} {0.42 0.42 0.15}]
 foreach role [lrange $roles 1 end] {
     set other [dac_device [list switches $role] {wn wp l} {0.42 0.42 0.15}]
     dict for {key value} $switch {
         if {[dict get $other $key] != $value} {
-            error "tgate: switch role $role is {$other} but sampling is {$switch}, and the DAC unit\
+            error "tgate: switch role $role is {$other} but reference is {$switch}, and the DAC unit\
                 draws one tgate cell for every switch, so every role needs the same size"
         }
     }

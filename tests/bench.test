@@ -123,7 +123,7 @@ proc symbol_variant {name pattern replacement} {
     set channel [open $work/$name/dac_unit.sym w]
     puts -nonewline $channel $text
     close $channel
-    foreach file {comparator.sym dac_unit.sch tgate.sch tgate.sym} {
+    foreach file {comparator.sym dac_unit.sch tgate.sch tgate.sym sampler.sch sampler.sym} {
         file copy -force $work/first/$file $work/$name/$file
     }
 }

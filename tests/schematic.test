@@ -443,7 +443,7 @@ test schematic-5.2 {a garbled switch size fails} -body {
 
 test schematic-5.3 {roles of unequal size fail, since the unit has one tgate cell} -body {
     lassign [valdra schematic --sizes $cases/sizes_switch_unequal.tcl --out $work/unequal] code output message
-    list $code [string match "*role sharing is {wn 1.26 wp 2.52 l 0.25} but sampling is*same size*" $message] \
+    list $code [string match "*role sharing is {wn 1.26 wp 2.52 l 0.25} but reference is*same size*" $message] \
         [file exists $work/unequal]
 } -result {1 1 0}
 
@@ -454,7 +454,7 @@ test schematic-5.4 {sizes without a DAC fail} -body {
 
 test schematic-5.5 {a switch width given in metres fails} -body {
     lassign [valdra schematic --sizes $cases/sizes_switch_metres.tcl --out $work/metres] code output message
-    list $code [string match "*role sampling has wn 8.4e-7, below the kit's 0.42 um*" $message] \
+    list $code [string match "*role reference has wn 8.4e-7, below the kit's 0.42 um*" $message] \
         [file exists $work/metres]
 } -result {1 1 0}
 

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 160 -60 0 1 {name=l3 lab=PB}
 N 160 30 160 60 {lab=PA}
 C {devices/lab_pin.sym} 160 60 0 1 {name=l4 lab=PA}
 T {Switches on plate PA} 400 -180 0 0 0.4 0.4 {}
-T {LD, sampling size} 400 -110 0 0 0.3 0.3 {}
+T {LD, reference size} 400 -110 0 0 0.3 0.3 {}
 C {tgate.sym} 480 0 0 0 {name=XLDA}
 N 480 -50 480 -80 {lab=VDD}
 C {devices/lab_pin.sym} 480 -80 0 1 {name=l5 lab=VDD}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1700 -10 0 1 {name=l23 lab=NA}
 N 1460 10 1420 10 {lab=RS}
 C {devices/lab_pin.sym} 1420 10 0 0 {name=l24 lab=RS}
 T {Switches on plate PB} 400 180 0 0 0.4 0.4 {}
-T {LD, sampling size} 400 250 0 0 0.3 0.3 {}
+T {LD, reference size} 400 250 0 0 0.3 0.3 {}
 C {tgate.sym} 480 360 0 0 {name=XLDB}
 N 480 310 480 280 {lab=VDD}
 C {devices/lab_pin.sym} 480 280 0 1 {name=l25 lab=VDD}

@@ -5,6 +5,7 @@ package require valdra::options
 package require valdra::schematic
 package require valdra::fsm
 package require valdra::comparator
+package require valdra::sampler
 
 namespace eval valdra::bench {
     variable here [file dirname [file normalize [info script]]]
@@ -32,6 +33,9 @@ namespace eval valdra::bench {
 
     # Testbenches of the DAC unit, whose pins are read from its symbol
     variable unit_benches {switch railcap track sharing step leakage}
+
+    # Nets of the stress testbench on the sampler's ports
+    variable sampler_nets {VDD vdd VSS 0 VIP vip VIM vim VCP vcp VCM vcm SAMPLE sample}
 
     variable records {}
     variable labels 0
@@ -63,6 +67,8 @@ proc valdra::bench::main {arguments} {
     foreach bench $unit_benches {
         dict set files [file join $out tb_$bench.sch] [unit_testbench_text $bench $source]
     }
+    dict set pins sampler.sym [symbol_pins [file join $out sampler.sym]]
+    dict set files [file join $out tb_stress.sch] [stress_testbench_text $source $unit]
     dict set files [file join $out tb_fsm.sch] [fsm_testbench_text $comparator $source]
     dict set files [file join $out prs_fsm.sym] [fsm_symbol_text]
     dict set files [file join $decks prs_fsm.sp] [valdra::fsm::subcircuit]
@@ -443,6 +449,158 @@ proc valdra::bench::noise_model_text {comparator sizes process} {
     set trims [join [lrepeat [expr {2 * [dict get $comparator trim_bits]}] 0]]
     set body [string map [list @noise_coefficient@ [format %.6e $coefficient] @trims@ $trims] $body]
     return "* $title, written by tclsh bin/valdra bench from $process and $sizes. Do not edit.\n[string trimright $body]\n"
+}
+
+# Read the rails' capacitance to ground, which loads them in the stress testbench
+proc valdra::bench::rail_ground_ff {path} {
+    set sizes [valdra::read_variable $path sizes "sizes file"]
+    if {![dict exists $sizes dac rail_ground_ff]} {
+        fail "$path: dac has no rail_ground_ff, the rails' capacitance to ground that valdra size writes"
+    }
+    set value [dict get $sizes dac rail_ground_ff]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$path: dac rail_ground_ff is $value, not a positive number"
+    }
+    return $value
+}
+
+# Read the sampler's device table
+proc valdra::bench::sampler_devices {path} {
+    set sizes [valdra::read_variable $path sizes "sizes file"]
+    if {![dict exists $sizes sampler]} {
+        fail "$path: sizes has no key sampler"
+    }
+    try {
+        return [valdra::sampler::devices [dict get $sizes sampler]]
+    } trap VALDRA message {
+        fail "$path: $message"
+    }
+}
+
+# Vector of a sampler net in the stress deck
+proc valdra::bench::probe {net} {
+    variable sampler_nets
+    if {[dict exists $sampler_nets $net]} {
+        set bench [dict get $sampler_nets $net]
+        return [expr {$bench eq "0" ? "0" : "v($bench)"}]
+    }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+        fail "sampler net '$net' is no name that a deck can probe"
+    }
+    return "v(xdut.[string tolower $net])"
+}
+
+# Measurement lines of the stress deck, built from the device table so that
+# a new device or net needs no edit here
+proc valdra::bench::stress_measurements {table} {
+    set lines {}
+    set transistors {}
+    set switches {}
+    foreach entry $table {
+        foreach key {name role kind terminals} {
+            if {![dict exists $entry $key]} {
+                fail "sampler device has no $key: $entry"
+            }
+        }
+        set name [dict get $entry name]
+        set kind [dict get $entry kind]
+        if {$kind eq "mim"} {
+            continue
+        }
+        if {$kind ni {nfet pfet}} {
+            fail "sampler device $name is a $kind, not an nfet, pfet or mim"
+        }
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            fail "sampler device '$name' is no name that a deck can use"
+        }
+        set vector [string tolower $name]
+        if {$vector in $transistors} {
+            fail "sampler device $name is listed twice"
+        }
+        set terminals [dict get $entry terminals]
+
+        # List the four terminals and the sense of the body's reference
+        lappend lines "  * $name, [dict get $entry role] $kind"
+        foreach {key label} {d drain g gate s source b body} {
+            if {![dict exists $terminals $key]} {
+                fail "sampler device $name has no terminal $key"
+            }
+            lappend lines "  let $label$vector = [probe [dict get $terminals $key]]"
+        }
+        lappend lines "  let kind$vector = [expr {$kind eq "nfet" ? 1 : -1}]"
+        lappend transistors $vector
+
+        # Take a switch's input from the terminal on VIP or VIM
+        if {[dict get $entry role] eq "switch"} {
+            set inputs {}
+            foreach key {d s} {
+                set net [dict get $terminals $key]
+                if {$net in {VIP VIM}} {
+                    lappend inputs $net
+                }
+            }
+            if {[llength $inputs] != 1} {
+                fail "sampler switch $name has [llength $inputs] terminals on VIP or VIM, not one"
+            }
+            lappend lines "  let input$vector = [probe [lindex $inputs 0]]"
+            lappend switches $vector
+        }
+    }
+    if {![llength $transistors]} {
+        fail "the sampler has no transistor"
+    }
+    if {![llength $switches]} {
+        fail "the sampler has no device of role switch"
+    }
+    dict create terminals [join $lines \n] transistors $transistors switches $switches
+}
+
+# Place the sampler with every pin of its symbol connected
+proc valdra::bench::sampler_instance {name x y} {
+    variable pins
+    variable sampler_nets
+    set drawn [lsort [dict keys [dict get $pins sampler.sym]]]
+    set wanted [lsort [dict keys $sampler_nets]]
+    if {$drawn ne $wanted} {
+        fail "sampler.sym has pins $drawn, but the testbench connects $wanted"
+    }
+    place sampler.sym $x $y "name=$name" $sampler_nets
+}
+
+proc valdra::bench::stress_testbench_text {source unit} {
+    variable records {}
+    variable labels 0
+    set measurements [stress_measurements [sampler_devices $source]]
+    set ground [rail_ground_ff $source]
+    lassign [read_control stress] title control
+    set transistors [dict get $measurements transistors]
+    set control [string map [list @unit_ff@ [format %g $unit] @rail_ground_ff@ [format %g $ground] \
+        @terminals@ [dict get $measurements terminals] @transistors@ $transistors \
+        @switches@ [dict get $measurements switches] @count@ [llength $transistors]] $control]
+
+    # Supply, inputs at the window's edges and SAMPLE from reset
+    voltage vsupply {{vdd}} 0 0 vdd 0
+    voltage vinp {{vhigh-(vhigh-vlow)*swap}} 200 0 vip 0
+    voltage vinm {{vlow+(vhigh-vlow)*swap}} 400 0 vim 0
+    voltage vsample {pulse({vdd} 0 {ttrack-tedge/2} {tedge} {tedge} {tperiod-ttrack-tedge} {tperiod})} 600 0 sample 0
+
+    # C0 between the rails and each rail's capacitance to ground
+    capacitor c0 {{cunit}} 0 200 vcp vcm
+    capacitor cgndp {{cgnd}} 200 200 vcp 0
+    capacitor cgndm {{cgnd}} 400 200 vcm 0
+
+    # Preset of both rails before the measured track, to the window's middle or
+    # each to the edge opposite to its input
+    voltage vrailp {{vmid+opposite*(vlow+(vhigh-vlow)*swap-vmid)}} 600 200 railp 0
+    voltage vrailm {{vmid+opposite*(vhigh-(vhigh-vlow)*swap-vmid)}} 800 200 railm 0
+    voltage vpreset {pulse(0 {vdd} {tpreset} {tedge} {tedge} {tpreset_width} 1)} 1000 200 preset 0
+    place devices/switch_ngspice.sym 1200 200 "name=spresetp model=preset" {P vcp M railp CP preset CM 0}
+    place devices/switch_ngspice.sym 1400 200 "name=spresetm model=preset" {P vcm M railm CP preset CM 0}
+    sampler_instance xdut 400 500
+
+    emit "C {devices/code_shown.sym} 1600 0 0 0 {name=control only_toplevel=false value=\"[escape [string trimright $control]]\"}"
+    emit "T {[escape $title], written by tclsh bin/valdra bench from $source} 0 -200 0 0 0.6 0.6 {}"
+    return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
 }
 
 package provide valdra::bench 0.1

@@ -12,3 +12,4 @@ package ifneeded valdra::noise_sources 0.1 [list source [file join $dir noise_so
 package ifneeded valdra::subcircuit 0.1 [list source [file join $dir subcircuit.tcl]]
 package ifneeded valdra::noise_model 0.1 [list source [file join $dir noise_model.tcl]]
 package ifneeded valdra::noise 0.1 [list source [file join $dir noise.tcl]]
+package ifneeded valdra::sampler 0.1 [list source [file join $dir sampler.tcl]]

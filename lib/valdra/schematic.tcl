@@ -2,6 +2,8 @@
 
 package require Tcl 8.6
 package require valdra::options
+package require valdra::sampler
+package require valdra::characterise
 
 namespace eval valdra::schematic {
     # Device kind of each role
@@ -15,8 +17,8 @@ namespace eval valdra::schematic {
     variable minimums {nfet {0.42 0.15} pfet {0.42 0.15} mim {1.0 1.0}}
 
     # Switch roles of the DAC unit, and the role of each of its switches
-    variable switch_roles {sampling reference sharing rail}
-    variable switch_of_control {LD sampling SAD rail SAC rail RS sharing}
+    variable switch_roles {reference sharing rail}
+    variable switch_of_control {LD reference SAD rail SAC rail RS sharing}
     variable xschem_version 3.4.7
 
     # Records of the drawing being typed out, and its label count
@@ -36,13 +38,16 @@ proc valdra::schematic::main {arguments} {
     # Build every file before anything is written
     set comparator [read_sizes $source]
     set dac [read_dac $source]
+    set sampler [read_sampler $source]
     set files [dict create \
         comparator.sch [schematic_text $comparator $source] \
         comparator.sym [symbol_text $comparator $source] \
         tgate.sch [tgate_text $dac $source] \
         tgate.sym [cell_symbol_text tgate $source] \
         dac_unit.sch [dac_unit_text $dac $source] \
-        dac_unit.sym [cell_symbol_text dac_unit $source]]
+        dac_unit.sym [cell_symbol_text dac_unit $source] \
+        sampler.sch [sampler_text $sampler $source] \
+        sampler.sym [cell_symbol_text sampler $source]]
 
     file mkdir $out
     dict for {name text} $files {
@@ -145,6 +150,19 @@ proc valdra::schematic::read_dac {path} {
     return $checked
 }
 
+# Read the sampler's device table
+proc valdra::schematic::read_sampler {path} {
+    set sizes [valdra::read_variable $path sizes "sizes file"]
+    if {![dict exists $sizes sampler]} {
+        fail "$path: sizes has no key sampler"
+    }
+    try {
+        return [valdra::sampler::devices [dict get $sizes sampler]]
+    } trap VALDRA message {
+        fail "$path: $message"
+    }
+}
+
 # Check one device's keys are numbers of at least the kit's minimum
 proc valdra::schematic::read_device {path what parent key keys minimums} {
     if {![dict exists $parent $key]} {
@@ -217,8 +235,8 @@ proc valdra::schematic::stub {x y dx dy net} {
 }
 
 # Place one kit transistor and label its drain, gate, source and body
-proc valdra::schematic::device {name kind width length x y drain gate source body} {
-    emit "C {sky130_fd_pr/${kind}_01v8.sym} $x $y 0 0 {name=$name\nW=$width\nL=$length\nnf=1\nmult=1\nmodel=${kind}_01v8\nspiceprefix=X\n}"
+proc valdra::schematic::device {name kind width length x y drain gate source body {extra {}}} {
+    emit "C {sky130_fd_pr/${kind}_01v8.sym} $x $y 0 0 {name=$name\nW=$width\nL=$length\nnf=1\nmult=1\n${extra}model=${kind}_01v8\nspiceprefix=X\n}"
 
     # A pfet symbol has its source on top, an nfet its drain
     if {$kind eq "pfet"} {
@@ -408,6 +426,10 @@ proc valdra::schematic::cell_ports {cell} {
             INA {inout left} INB {inout left} NA {inout right} NB {inout right}
             PA {inout right} PB {inout right} LD {in left} SAD {in left} SAC {in left} RS {in left}
         }
+        sampler {
+            VDD {inout top} VSS {inout bottom} VIP {in left} VIM {in left}
+            VCP {inout right} VCM {inout right} SAMPLE {in left}
+        }
     } $cell
 }
 
@@ -467,7 +489,7 @@ proc valdra::schematic::instance {cell name x y nets} {
 proc valdra::schematic::tgate_text {dac source} {
     variable records {}
     variable labels 0
-    set switch [dict get $dac switches sampling]
+    set switch [dict get $dac switches reference]
     set inverter [dict get $dac inverter]
 
     text -640 -360 "Transmission gate, written by tclsh bin/valdra schematic from $source" 0.6
@@ -518,6 +540,65 @@ proc valdra::schematic::dac_unit_text {dac source} {
     }
 
     return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+}
+
+proc valdra::schematic::sampler_text {table source} {
+    variable records {}
+    variable labels 0
+
+    text -640 -360 "Bootstrapped sampler, written by tclsh bin/valdra schematic from $source" 0.6
+    cell_port_pins sampler
+
+    # Sort the devices into one row for each half and rows for the shared control
+    set rows [dict create]
+    foreach entry $table {
+        set name [dict get $entry name]
+        if {[regexp {_([PM])$} $name -> half] && [dict get $entry role] ne "inverter"} {
+            set title [dict get {P "Half p, VIP to VCP" M "Half m, VIM to VCM"} $half]
+        } elseif {[string match *DOUBLER* $name]} {
+            set title "Clock doubler"
+        } else {
+            set title "Control"
+        }
+        dict lappend rows $title $entry
+    }
+
+    # Place each row, ten devices a line
+    set y 0
+    dict for {title entries} $rows {
+        text -80 [expr {$y - 180}] $title
+        set column 0
+        foreach entry $entries {
+            set x [expr {($column % 10) * 320}]
+            set top [expr {$y + ($column / 10) * 240}]
+            set nets [dict get $entry terminals]
+            if {[dict get $entry kind] eq "mim"} {
+                capacitor [dict get $entry name] [dict get $entry w] [dict get $entry l] $x $top \
+                    [dict get $nets top] [dict get $nets bottom]
+            } else {
+                device [dict get $entry name] [dict get $entry kind] [dict get $entry w] [dict get $entry l] \
+                    $x $top [dict get $nets d] [dict get $nets g] [dict get $nets s] [dict get $nets b] \
+                    [diffusion [dict get $entry w]]
+            }
+            incr column
+        }
+        incr y [expr {(($column + 9) / 10) * 240 + 200}]
+    }
+
+    return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+}
+
+# Give a transistor the kit's drain and source diffusion, also in the LVS
+# netlist. The symbol's lvs_format leaves them out, and the junctions of the
+# sampler's gate and bottom plates set its boost.
+proc valdra::schematic::diffusion {width} {
+    set lines {}
+    foreach pair [valdra::characterise::diffusion $width] {
+        lassign [split $pair =] key value
+        lappend lines $key=[format %.6g $value]
+    }
+    lappend lines {lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+    return "[join $lines \n]\n"
 }
 
 # Symbol of a DAC cell, pins in the order of the subcircuit

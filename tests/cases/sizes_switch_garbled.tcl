@@ -22,7 +22,6 @@ set sizes {
         unit_half   {w 3.88 l 3.88}
         inverter    {wn 0.42 wp 0.84 l 0.15}
         switches {
-            sampling  {wn 0.84 wp 1.68 l 0.25 fits 0}
             reference {wn 0.84 wp 1.68 l 0.25 fits 0}
             sharing   {wn 0.84 wp 1.68 l 0.25 fits 0}
             rail      {wn 0.84 wp 1.68 l fits 0}

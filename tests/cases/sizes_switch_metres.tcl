@@ -1,4 +1,4 @@
-# Sizes of the reference with the sampling switch's nfet width written in metres
+# Sizes of the reference with the reference switch's nfet width written in metres
 
 set sizes {
     comparator {
@@ -21,8 +21,7 @@ set sizes {
         unit_half {w 3.88 l 3.88}
         inverter  {wn 0.42 wp 0.84 l 0.15}
         switches {
-            sampling  {wn 8.4e-7 wp 1.68 l 0.25 fits 0}
-            reference {wn 0.84 wp 1.68 l 0.25 fits 0}
+            reference {wn 8.4e-7 wp 1.68 l 0.25 fits 0}
             sharing   {wn 0.84 wp 1.68 l 0.25 fits 0}
             rail      {wn 0.84 wp 1.68 l 0.25 fits 0}
         }
