@@ -22,12 +22,35 @@ set sizes {
         unit_cap_ff 75
         unit_half   {w 4.18 l 4.18}
         vref        0.9
+        rail_ground_ff 185.3
         inverter    {wn 0.42 wp 0.84 l 0.15}
         switches {
-            sampling  {wn 0.84 wp 1.68 l 0.15 fits 0}
             reference {wn 0.84 wp 1.68 l 0.15 fits 0}
             sharing   {wn 0.84 wp 1.68 l 0.15 fits 0}
             rail      {wn 0.84 wp 1.68 l 0.15 fits 0}
+        }
+    }
+    sampler {
+        switch    {w 0.75 l 0.15}
+        boost_cap {w 2.72 l 2.72}
+        devices {
+            follow      {w 0.42 l 0.15}
+            join        {w 1.0 l 0.15}
+            keep        {w 0.42 l 0.15}
+            start       {w 0.42 l 0.15}
+            stop        {w 0.42 l 0.15}
+            charge      {w 0.42 l 0.15}
+            ground      {w 0.42 l 0.15}
+            cascode     {w 0.84 l 0.15}
+            release     {w 0.42 l 0.15}
+            doubler     {w 0.42 l 0.15}
+            prime       {w 0.42 l 0.15}
+            doubler_cap {w 1.4 l 1.4}
+            bottom_cap  {w 3.0 l 3.0}
+            load_cap    {w 1.4 l 1.4}
+            release_cap {w 3.0 l 3.0}
+            inverter    {wn 0.42 wp 0.42 l 0.15}
+            delay_stages 4
         }
     }
 }

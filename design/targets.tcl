@@ -18,6 +18,18 @@
 # 1.62 V figures, the VSS plane's increments at tt 27 C, and under check
 # the same bench on the extracted 75 fF unit with L = 0.15 um switches,
 # which the split is held against.
+#
+# sampler_devices holds the sampler's devices other than its main switch
+# and boost capacitor, which valdra size chooses. Its grounded MIM loads
+# slow the logic's edges, because a fast edge on a lightly loaded node
+# overshoots the rails and forward biases a junction. measured sampler
+# holds the stress bench's figures on the sampler's schematic at tt 27 C
+# with a 1 um switch: the gate node at the window's top, the boost's droop
+# from the window's bottom to its top, and the energy from VDD a
+# conversion less the recharge of the boost capacitors. The boost floor is
+# 1.25 V at the window's top, because the boost at ff 125 C and 1.62 V is
+# about 0.82 of the one at 1.8 V, and the stress and track benches demand
+# 1.0 V there.
 set targets {
     converter {
         bits 8
@@ -47,6 +59,9 @@ set targets {
         residual_dnl_lsb 0.35
         trim_range_sigma 3.5
         track_lsb 0.05
+        track_margin 2
+        boost_floor_v 1.25
+        stress_v 1.95
         reference_code_steps 0.1
         sharing_code_steps 0.1
         rail_lsb 0.1
@@ -85,6 +100,33 @@ set targets {
         step 0.025
     }
 
+    sampler {
+        widths {0.5 0.75 1.0 1.5 2.0}
+        l 0.15
+        boosts {1.0 1.1 1.2 1.25 1.3 1.4 1.5 1.6}
+        step 0.025
+    }
+
+    sampler_devices {
+        follow       {w 0.42 l 0.15}
+        join         {w 1.0 l 0.15}
+        keep         {w 0.42 l 0.15}
+        start        {w 0.42 l 0.15}
+        stop         {w 0.42 l 0.15}
+        charge       {w 0.42 l 0.15}
+        ground       {w 0.42 l 0.15}
+        cascode      {w 0.84 l 0.15}
+        release      {w 0.42 l 0.15}
+        doubler      {w 0.42 l 0.15}
+        prime        {w 0.42 l 0.15}
+        doubler_cap  {w 1.4 l 1.4}
+        bottom_cap   {w 3.0 l 3.0}
+        load_cap     {w 1.4 l 1.4}
+        release_cap  {w 3.0 l 3.0}
+        inverter     {wn 0.42 wp 0.42 l 0.15}
+        delay_stages 4
+    }
+
     comparator {
         clock_n    {w 1.0  l 0.15}
         clock_p    {w 4.0  l 0.15}
@@ -105,6 +147,7 @@ set targets {
         offset_sigma_mv 3.30
         pair_share 0.89
         energy_pj {tt_27 0.585 ss_125 0.654 ff_m40 0.540}
+        sampler {width 1.0 gate_node_ff 7.72 overhead_pj 0.45 boost_droop_v 0.058}
         trim_step_mv {-40 0.46 27 0.57 125 0.77}
         railcap {
             unit_ff 65

@@ -10,8 +10,9 @@ plan.
 
 Coverage is given as the project stands after build step 1 (the comparator)
 and its repair for the cold, after the DAC unit of step 2 with its switch
-benches, and after the sizing loop of the node window and full scale, which
-sets the unit, Vref, the full scale and the switches together. Steps are
+benches, after the sizing loop of the node window and full scale, which
+sets the unit, Vref, the full scale and the switches together, and after
+the sampler's sizing and schematic. Steps are
 numbered as in the plan's build order. A row that is not built yet stands in
 ``signoff/pending``, under ``valdra:`` or under its specification row, until
 its step lands, so you can read there what is still open.
@@ -326,17 +327,15 @@ hand estimates or come from a small charge model of the ideal loop.
      - high
      - The track time constant is Rs (Cg + 2 C0) + Rc Cg, with Rc the SCMP
        switch and Cg the whole core's capacitance from each rail to ground.
-     - Partly. Test ``size-7.4`` refuses a time constant 1 % over its
-       bound, and ``size-8.3`` checks the sum by hand. ``size-8.6`` runs C0
-       tracking through the gates onto the rails' Cg, whose slow time
-       constant lies within 1 % of the exact poles and 12 % under the sum,
-       so the 10 % agreement stands open as ``valdra:sizing:track_formula``.
-       ``budget_track``
-       measures C0 tracking through the drawn switches of the extracted
-       unit against 0.3125 mV. The FSM's own track window and the whole
-       core's Cg stand in ``signoff/pending`` as
-       ``valdra:crossing:fsm_windows``, ``valdra:cell:rail_plane`` and
-       ``valdra:cell:prs_core``.
+     - Replaced by R26's fix. The track now runs through the bootstrapped
+       sampler, and its time constant is Rs (Cg + 2 C0) with Cg from the
+       whole core at step 1 and the sampler's junctions added. Test
+       ``size-7.4`` refuses a time constant 1 % over its bound,
+       ``size-8.3`` checks it by hand, and ``size-8.6`` holds it against a
+       transient of C0 and the rails through the sampler's switch at
+       tt 27 C (0.747 ns against 0.745 ns). The track on the drawn sampler
+       comes with its layout and stands in ``signoff/pending`` as
+       ``valdra:build:sampler_layout``.
    * - R20
      - The 65 fF unit was set from the smallest switch's beta, and the full
        scale was found afterwards from the rails that the unit gives. A
@@ -427,6 +426,94 @@ hand estimates or come from a small charge model of the ideal loop.
      - Not built yet (steps 5 and 6). The cross-check needs the behavioural
        loop and the whole core, and stands in ``signoff/pending`` as
        ``valdra:review:device_capacitance``.
+
+Fourth turn
+-----------
+
+The sizing in the node window showed that no transmission gate tracks C0
+and the rails at ff -40 C. Finding R26 came from the sizing note and from
+short ngspice runs of the kit's devices, and R27 to R30 from a reading of
+the changed plan with runs of the switch note's bootstrapped study cell.
+Each was fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The track passed the input through a sampling gate onto C0 and an
+       SCMP gate onto the rails. With the 0.84/1.68 um gate in both places
+       and 177 fF a rail that is 11.8 ns at ff -40 C against 3.11 ns. A
+       wider gate raises Cg on every unit and costs full scale.
+     - high
+     - C0 is sampled by a bootstrapped ``nfet_01v8`` on each plate (the
+       ``sampler`` cell), and its plates are strapped to the rails, so the
+       track is Rs (Cg + 2 C0).
+     - ``valdra characterise`` sweeps the sampler's switch over the window
+       at every corner and boost, and test ``characterise-2.6`` holds its
+       on-resistance against a transient RC within 10 % (+0.8 %).
+       ``valdra size`` chooses a 0.75 um switch at a 1.25 V boost, with a
+       track time constant of 1.40 ns at ss 125 C against its bound of
+       1.56 ns with a margin of 2. Tests ``size-7.4`` and ``size-7.10``
+       refuse a track just past its bound and check the choice, and
+       ``size-8.6`` holds the formula against a transient. The track bench
+       on the drawn sampler comes with its layout
+       (``valdra:build:sampler_layout``).
+   * - R27
+     - The study cell's release cascode reached a VDS of 2.0 to 2.2 V at
+       turn-off, and its charging pfet a VBS of -0.4 V, at the window's
+       top.
+     - high
+     - The top plate is charged through an nfet driven by a clock doubler,
+       and the bottom plate is grounded before the gate is released.
+       ``valdra size`` takes the least boost that meets the track with
+       margin.
+     - The ``stress`` bench on the sampler's schematic, at the three locked
+       corners (``budget_stress`` and ``budget_stress_body``) and at both
+       crossings (``signoff/crossings.toml``), with the rails preset to the
+       window's middle and to the edges opposite the inputs: at most
+       1.883 V and at least 0.049 V of VBS margin. Tests ``stress-1.x`` to
+       ``stress-5.x`` run stand-ins just past and just inside 1.95 V and
+       the VBS range, with unequal worst devices in both orders, and a
+       missing or garbled netlist. The rows stand in ``signoff/pending``
+       until the sampler is drawn, because signoff judges them on the
+       extraction.
+   * - R28
+     - The first conversion after reset had almost no boost, so its sample
+       was off by 25 to 70 LSB and a stress bench over it passed with no
+       boost at all.
+     - high
+     - Every bench that holds the sampler measures the second conversion,
+       and ``stress`` fails when the gate-to-input voltage in the measured
+       track is under 1.0 V.
+     - The ``stress`` bench measures the second conversion. Its stand-ins
+       with a boost of 0.19 V (the reset case) and 0.99 V must fail the
+       run, and 1.01 V must pass. The sizing's boost floor of 1.25 V keeps
+       1.03 V at ff 125 C and 1.62 V. The datasheet's note on the first
+       conversion comes with the views (``valdra:build:views``).
+   * - R29
+     - The track budget was charged with the pedestal, which is linear in
+       the input and moves no transition.
+     - medium
+     - ``budget_track`` holds the residue at the end of SAMPLE, and
+       ``budget_pedestal`` the pedestal's deviation from its endpoint line.
+     - Not built yet. Both benches need the drawn sampler and stand in
+       ``signoff/pending`` as ``valdra:build:sampler_layout``.
+   * - R30
+     - The boost cross-check took Cp from the extraction, which keeps the
+       device capacitance inside the models, so it read 17 to 24 % high.
+     - medium
+     - Cp comes from a small-signal run of the extracted sampler with its
+       devices, and the boost is compared at both edges of the window.
+     - Not built yet. The sizing takes Cp from the stress bench on the
+       schematic (7.72 fF at a 1 um switch), and its boost agrees with the
+       bench's at tt 27 C (1.250 against 1.251 V). The cross-check on the
+       extraction comes with the layout (``valdra:build:sampler_layout``).
 
 Comparator
 ----------

@@ -82,8 +82,8 @@ test size-3.1 {the gate and inverter load of a switch, by hand} -body {
     # gates 8 x 0.42 x 0.15 + 0.5 x 0.42 and 8 x 0.84 x 0.15 + 0.5 x 0.84, the
     # inverter's gates alike and its junctions of 1 fF/um
     set load [expr {0.714 + 1.428 + 0.714 + 1.428 + 1.26}]
-    list [near [dict get $energy roles sampling load_ff] $load 1e-9] \
-        [near [dict get $energy total_uw] [expr {44 * $load * 1e-15 * 1.8 * 1.8 / 480e-9 * 1e6}] 1e-9]
+    list [near [dict get $energy roles reference load_ff] $load 1e-9] \
+        [near [dict get $energy total_uw] [expr {42 * $load * 1e-15 * 1.8 * 1.8 / 480e-9 * 1e6}] 1e-9]
 } -result {1 1}
 
 test size-3.2 {a unit of the drawn size adds its bench figure and the plane} -body {
@@ -141,38 +141,58 @@ test size-7.2 {a reference level or an input 1 mV outside the node window is ref
         [dict get $input met] [dict get $input message] [dict get $inside met]
 } -result {0 {node window: VREFP at 1.3510 V is outside the window of 0.45 to 1.35 V} 0 {node window: VIP at ss_125 at 1.3510 V is outside the window of 0.45 to 1.35 V} 1}
 
-# A design of the small candidate with one of its figures or limits set by the test
+# A design with the small candidate in every role and the narrow sampler
+# at 1.1 V, with one of its figures or limits set by the test
 proc small_design {change} {
     global context small
     set here $context
     set candidate $small
+    set width 0.5
+    set boost 1.1
     eval $change
-    valdra::size::design $here $candidate 80
+    set choice [dict create roles [dict create reference $candidate sharing $candidate rail $candidate] \
+        sampler [dict create width $width boost $boost]]
+    valdra::size::design $here $choice 80
 }
 
-test size-7.3 {leakage 1 % over the ceiling is refused, 1 % under it is met} -body {
+# Set the leakage of one sampler width at one corner
+proc sampler_leak {context width corner value} {
+    set widths {}
+    foreach entry [dict get $context sampler] {
+        if {abs([dict get $entry w] - $width) < 1e-9} {
+            dict set entry leakage $corner $value
+        }
+        lappend widths $entry
+    }
+    dict set context sampler $widths
+    return $context
+}
+
+test size-7.3 {leakage 1 % over the ceiling is refused, 1 % under it is met, from a switch or the sampler} -body {
     set design [small_design {}]
     # 0.1 code step of 0.9 V / 64 on 80 fF over a conversion, four switches a plate
     set ceiling [expr {1e12 * 0.1 * 0.9 / 64 * 80e-15 / (8 / 16.67e6) / 4}]
     set over [small_design "dict set candidate figures ff_125 leakage_pa [expr {1.01 * $ceiling}]"]
     set under [small_design "dict set candidate figures ss_125 leakage_pa [expr {0.99 * $ceiling}]"]
+    set sampler [small_design "set here \[sampler_leak \$here 0.5 ss_125 [expr {1.01 * $ceiling}]\]"]
     list [near [dict get $design ceiling_pa] $ceiling 1e-9] \
         [dict get [bound_of $over leakage] met] [dict get [bound_of $over leakage] where] \
         [string match "leakage: the open switch leaks * pA at ff_125 is over its bound of * pA" [dict get [bound_of $over leakage] message]] \
-        [dict get [bound_of $under leakage] met]
-} -result {1 0 ff_125 1 1}
+        [dict get [bound_of $under leakage] met] \
+        [dict get [bound_of $sampler leakage] met] [dict get [bound_of $sampler leakage] where]
+} -result {1 0 ff_125 1 1 0 ss_125}
 
 test size-7.4 {a track time constant 1 % over its bound is refused, 1 % under it is met} -body {
     set design [small_design {}]
-    set tau [dict get $design taus ff_m40]
-    set limit [dict get $design tau_limits ff_m40]
+    set tau [dict get $design taus ss_125]
+    set limit [dict get $design tau_limits ss_125]
     set track [dict get $context windows track]
     set over [small_design "dict set here windows track [expr {$track * $tau / $limit / 1.01}]"]
     set under [small_design "dict set here windows track [expr {$track * $tau / $limit / 0.99}]"]
     list [dict get [bound_of $over track] met] [dict get [bound_of $over track] where] \
-        [string match "track: the track time constant of * ns at ff_m40 is over its bound of * ns" [dict get [bound_of $over track] message]] \
+        [string match "track: the sampler's track time constant of * ns at ss_125 is over its bound of * ns" [dict get [bound_of $over track] message]] \
         [dict get [bound_of $under track] met]
-} -result {0 ff_m40 1 1}
+} -result {0 ss_125 1 1}
 
 test size-7.5 {a switch power 1 % over the 3 uW share is refused, 1 % under it is met} -body {
     set power [dict get [small_design {}] power total_uw]
@@ -184,25 +204,62 @@ test size-7.5 {a switch power 1 % over the 3 uW share is refused, 1 % under it i
         [dict get [valdra::size::power_bound 2.97 3] met]
 } -result {0 1 1 0 1}
 
-test size-7.6 {unequal candidates given in both orders pick the same size} -body {
+test size-7.6 {unequal candidates given in both orders pick the same sizes} -body {
     set reversed {}
     foreach {candidate figures} [lreverse [dict get $process switches]] {
         lappend reversed $figures $candidate
     }
+    set sampler_reversed {}
+    foreach {size figures} [lreverse [dict get $process sampler]] {
+        lappend sampler_reversed $figures $size
+    }
     set other $process
     dict set other switches $reversed
+    dict set other sampler $sampler_reversed
     set one [valdra::size::compute $targets $process $limits]
     set two [valdra::size::compute $targets $other $limits]
     list [expr {[dict get $one design candidate] eq [dict get $two design candidate]}] \
+        [expr {[dict get $one design roles] eq [dict get $two design roles]}] \
+        [expr {[dict get $one design sampler] eq [dict get $two design sampler]}] \
         [expr {[dict get $one design unit] == [dict get $two design unit]}] \
         [expr {[lindex [dict keys [dict get $process switches]] 0] ne [lindex [dict keys $reversed] 0]}]
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 test size-7.8 {the worst corner of the track is found in either order of the corners} -body {
     set one [valdra::size::ceiling_bound track {tt_27 2.0 ff_m40 3.5} {tt_27 3.0 ff_m40 3.0} ns "the track time constant"]
     set two [valdra::size::ceiling_bound track {ff_m40 3.5 tt_27 2.0} {ff_m40 3.0 tt_27 3.0} ns "the track time constant"]
     list [dict get $one where] [dict get $two where] [dict get $one met]
 } -result {ff_m40 ff_m40 0}
+
+test size-7.9 {a boost just over the device range or just under the floor is refused} -body {
+    set design [small_design {}]
+    set highest [dict get [bound_of $design stress] figure]
+    set over [small_design "dict set here budgets stress_v [expr {$highest - 0.001}]"]
+    set inside [small_design "dict set here budgets stress_v [expr {$highest + 0.001}]"]
+    set low [small_design "dict set here budgets boost_floor_v 1.101"]
+    list [dict get [bound_of $over stress] met] \
+        [string match "stress: a boost of * V at the window's bottom puts more than the * V of the kit's device range*" [dict get [bound_of $over stress] message]] \
+        [dict get [bound_of $inside stress] met] [dict get [bound_of $low boost] met] \
+        [string match "boost: 1.1 V at the window's top is under the 1.101 V floor" [dict get [bound_of $low boost] message]]
+} -result {0 1 1 0 1}
+
+test size-7.10 {the sampler takes the least boost that meets the track, then the least width} -body {
+    # At 80 fF the narrow switch misses the track with margin at every boost, the wide one meets it from 1.1 V
+    set choice [valdra::size::sampler_choice [dict set context budgets boost_floor_v 1.1] 80 0.42]
+    set floor [valdra::size::sampler_choice [dict set context budgets boost_floor_v 1.101] 80 0.42]
+    list $choice $floor
+} -result {{width 1 boost 1.1} {width 1 boost 1.4}}
+
+test size-7.11 {the beta bound is refused just past the DNL row, and alpha lowers the DNL} -body {
+    set design [small_design {}]
+    set rails [valdra::size::rails $context 80 0.42 [valdra::size::sampler_rail_ff $context 0.5]]
+    set bound [valdra::size::beta_bound $context 0.03 $rails 80]
+    set dnl [dict get $bound figure]
+    set over [valdra::size::beta_bound [dict set context dnl_limit [expr {$dnl - 0.001}]] 0.03 $rails 80]
+    set plain [valdra::prs::worst [valdra::prs::linearity [valdra::prs::transitions 8 -beta 0.03] 1.0] dnl]
+    list [dict get $bound met] [dict get $over met] [expr {$dnl < $plain}] \
+        [string match "beta: the rail switch's gate, 0.0300 of the unit, gives a DNL of * LSB at *, over the * LSB of the DNL row" [dict get $over message]]
+} -result {1 0 1 1}
 
 # Figures by hand
 
@@ -213,31 +270,41 @@ test size-8.1 {the DNL of code 128 from an offset, by hand} -body {
         [near [valdra::prs::offset_for_code_dnl 8 0.9 0.9 0 0] [expr {0.9 * 14.0625e-3 / 7}] 1e-12]
 } -result {0.498 1 1}
 
+# A design with one candidate in every role and the narrow sampler at 1.1 V
+proc role_design {context candidate unit} {
+    set choice [dict create roles [dict create reference $candidate sharing $candidate rail $candidate] \
+        sampler [dict create width 0.5 boost 1.1]]
+    valdra::size::design $context $choice $unit
+}
+
 test size-8.2 {the full scale at the drawn unit and switch, by hand} -body {
     set candidate [dict create wn 0.84 wp 1.68 l 0.15 gate_ff 4.284 figures [dict get $wide figures]]
-    set design [valdra::size::design $context $candidate 65]
+    set design [role_design $context $candidate 65]
     # VCM at tt 27 C: one connected unit 23.8 + 5.3, eight open 9.3 + 2.1, the
-    # comparator's 33 fF and 25 fF outside, over two units of 65 fF
-    set k1 [expr {(23.8 + 5.3 + 8 * (9.3 + 2.1) + 33 + 25) / 130.0}]
+    # comparator's 33 fF and 25 fF outside, the open sampler's 0.5 um of
+    # junction and overlap (1.0 + 0.5 fF/um), over two units of 65 fF
+    set k1 [expr {(23.8 + 5.3 + 8 * (9.3 + 2.1) + 33 + 25 + 0.75) / 130.0}]
     list [near [dict get $design figures tt_27 k1] $k1 1e-9] [dict get $design vref] \
         [near [dict get $design figures tt_27 full_scale] [expr {2 * 0.9 / (1 + $k1)}] 1e-9] \
         [format %.4f [dict get $design figures tt_27 full_scale]]
-} -result {1 0.9 1 0.7590}
+} -result {1 0.9 1 0.7572}
 
-test size-8.3 {the track time constant, by hand} -body {
+test size-8.3 {the sampler's track time constant, by hand} -body {
     set candidate [dict create wn 0.84 wp 1.68 l 0.15 gate_ff 4.284 figures [dict get $wide figures]]
-    set design [valdra::size::design $context $candidate 65]
-    set cg [expr {23.8 + 5.3 + 8 * (9.3 + 2.1) + 33 + 25}]
-    # 3 kOhm for both switches at tt 27 C, in ns
-    set tau [expr {3e3 * ($cg + 130) * 1e-15 * 1e9 + 3e3 * $cg * 1e-15 * 1e9}]
+    set design [role_design $context $candidate 65]
+    set cg [expr {23.8 + 5.3 + 8 * (9.3 + 2.1) + 33 + 25 + 0.75}]
+    # the 0.5 um switch at 1.1 V peaks at 1.0 x 2 x 1.4 / 1.1 kOhm at tt 27 C
+    set kohm [expr {1.0 * 2.0 * 1.4 / 1.1 * 2.0}]
+    set tau [expr {$kohm * 1e3 * ($cg + 130) * 1e-15 * 1e9}]
     set k1 [expr {$cg / 130.0}]
-    set limit [expr {24.4 / log((1.8 / (1 + $k1)) / (0.05 * 0.9 / 64 / (1 + $k1)))}]
-    list [near [dict get $design taus tt_27] $tau 1e-9] [near [dict get $design tau_limits tt_27] $limit 1e-9]
+    set limit [expr {24.4 / log((1.8 / (1 + $k1)) / (0.05 * 0.9 / 64 / (1 + $k1))) / 2}]
+    # the process file keeps six digits of each resistance
+    list [near [dict get $design taus tt_27] $tau [expr {1e-5 * $tau}]] [near [dict get $design tau_limits tt_27] $limit 1e-9]
 } -result {1 1}
 
 test size-8.4 {the noise unit and the rail settling bound, by hand} -body {
     set candidate [dict create wn 0.84 wp 1.68 l 0.15 gate_ff 4.284 figures [dict get $wide figures]]
-    set design [valdra::size::design $context $candidate 65]
+    set design [role_design $context $candidate 65]
     set figures [dict get $design figures ss_125]
     set k1 [dict get $figures k1]
     set k8 [dict get $figures k8]
@@ -259,49 +326,60 @@ test size-8.4 {the noise unit and the rail settling bound, by hand} -body {
         [near [dict get $rail_bound figure] [expr {2 * 4 * 65e-3}] 1e-9]
 } -result {1 1 ff_m40 1}
 
-# C0 tracks a small differential step through two gates a side, sampling
-# and SCMP, onto rails with the sizing's Cg to ground. The tail of the
-# response gives the slow time constant, which the two-capacitor network's
-# exact poles predict by hand, and which the sizing's sum of open-circuit
-# time constants bounds from above.
-test size-8.6 {the track's slow time constant against a transient of C0 and the rails} -body {
+# One step of equations 2.8 to 2.14 with the capacitors written out: at
+# step 3 the new unit C carries alpha C on each plate, the two units on the
+# rails 2 C with (i - 1) alpha C + (i - 2) beta C on each rail, and the
+# switch's gates beta C in all, the n and p halves each in series between
+# the rails
+test size-8.5 {the attenuation with alpha from the rails, against a charge model of one step} -body {
+    set alpha 1.2
+    set beta 0.05
+    set left [expr {1.0 + $alpha / 2}]
+    set rail [expr {2 * $alpha + $beta}]
+    set right [expr {2.0 + $rail / 2}]
+    set total [expr {$left + $right + $beta / 2}]
+    set hand [expr {$left / $total}]
+
+    # The sizing's alphas at step 3 give the same attenuation in the loop
+    set alphas [list 0 0 0 $alpha 0 0 0 0 0]
+    set factors [valdra::prs::attenuations 8 [valdra::prs::settings [list -alpha $alphas -beta $beta]]]
+    list [format %.6f $hand] [near [valdra::prs::h $alpha $beta 0 3] $hand 1e-12] \
+        [near [lindex $factors 3] $hand 1e-12]
+} -result {0.329897 1 1}
+
+# C0 tracks a full-scale step through the sampler's switch, with its gate
+# held at the input plus the boost as the bootstrap holds it, onto rails
+# with the sizing's Cg to ground. The network has one pole, so the tail of
+# the response gives Rs (Cg + 2 C0), with Rs the switch's on-resistance.
+test size-8.6 {the track time constant against a transient of C0 and the rails} -body {
     set committed [valdra::size::read_dict design/process.tcl process]
     set here [valdra::size::context $targets $committed $limits]
-    set candidate ""
-    foreach item [dict get $here candidates] {
-        if {[dict get $item wn] == 0.84 && [dict get $item l] == 0.15} {
-            set candidate $item
-        }
-    }
-    if {$candidate eq ""} {
-        return "no 0.84/1.68 um candidate at L = 0.15 um in the process"
-    }
-    set design [valdra::size::design $here $candidate 75]
-    lassign [dict get $design peaks tt_27] kohm volts
+    set design [dict get [valdra::size::compute $targets $committed $limits] design]
+    set sampler [dict get $design sampler]
+    set width [dict get $sampler width]
+    set boost [dict get $sampler boost]
+    set unit [dict get $design unit]
+    lassign [dict get $sampler peaks tt_27] kohm volts
     set cg [dict get $design figures tt_27 cg1]
     set bound [dict get $design taus tt_27]
 
-    # Poles of R (2 C0 + Cg) + R Cg and R R 2 C0 Cg, in ns
-    set first [expr {1e-3 * $kohm * (2 * 75 + 2 * $cg)}]
-    set second [expr {1e-6 * $kohm * $kohm * 2 * 75 * $cg}]
-    set slow [expr {$first / 2 * (1 + sqrt(1 - 4 * $second / ($first * $first)))}]
-
+    # Step both plates by 5 mV about the peak's voltage
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set narrow [valdra::characterise::diffusion 0.84]
-    set wide [valdra::characterise::diffusion 1.68]
-    set lines [list "* C0 tracking through the sampling and SCMP gates" \
+    set diffusion [valdra::characterise::diffusion $width]
+    set low [expr {$volts - 0.005}]
+    set lines [list "* C0 tracking through the sampler's switches" \
         ".lib \"$library\" tt" ".temp 27" ".option reltol=1e-6 abstol=1e-15 vntol=1e-12" \
-        "vdd vdd 0 1.8" "vgp gate_p 0 0" \
-        "vip inp 0 pwl(0 $volts 1n $volts 1.01n [expr {$volts + 0.005}])" \
-        "vim inm 0 pwl(0 $volts 1n $volts 1.01n [expr {$volts - 0.005}])"]
-    foreach {name from to} {sa inp pa sb inm pb ca pa vcp cb pb vcm} {
-        lappend lines "xn$name $from vdd $to 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $narrow" \
-            "xp$name $from gate_p $to vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $wide"
+        "vip inp 0 pwl(0 $low 1n $low 1.01n $volts)" \
+        "vim inm 0 pwl(0 $low 1n $low 1.01n [expr {$low - 0.005}])" \
+        "egp gate_p 0 inp 0 1" "vbp gate_p_boost gate_p $boost" \
+        "egm gate_m 0 inm 0 1" "vbm gate_m_boost gate_m $boost"]
+    foreach {name from gate to} {p inp gate_p_boost vcp m inm gate_m_boost vcm} {
+        lappend lines "xs$name $from $gate $to 0 sky130_fd_pr__nfet_01v8 w=$width l=0.15 $diffusion"
     }
-    lappend lines "c0 pa pb 75f" "cgp vcp 0 ${cg}f" "cgm vcm 0 ${cg}f" \
-        ".ic v(pa)=$volts v(pb)=$volts v(vcp)=$volts v(vcm)=$volts" \
-        ".control" "set num_threads=1" "tran 0.01n 150n 0 0.01n uic" \
-        "let difference = v(pa) - v(pb)" \
+    lappend lines "c0 vcp vcm ${unit}f" "cgp vcp 0 ${cg}f" "cgm vcm 0 ${cg}f" \
+        ".ic v(vcp)=$low v(vcm)=$low" \
+        ".control" "set num_threads=1" "tran 0.002n 30n 0 0.002n uic" \
+        "let difference = v(vcp) - v(vcm)" \
         "let settled = difference\[length(difference) - 1\]" \
         "let remaining = 1 - difference / settled" \
         "let early = vecmax(time * (remaining gt 0.1))" \
@@ -323,10 +401,10 @@ test size-8.6 {the track's slow time constant against a transient of C0 and the 
     if {![regexp -line {^tau_ns = (\S+)$} $log -> measured] || ![string is double -strict $measured]} {
         return "the transient printed no time constant:\n$log"
     }
-    puts [format "  track at tt 27 C: slow time constant %.3f ns from the transient, %.3f ns from the poles, %.3f ns the sizing's bound (%.2f kOhm at %g V, Cg %.1f fF)" \
-        $measured $slow $bound $kohm $volts $cg]
-    list [expr {abs($measured - $slow) <= 0.10 * $slow}] [expr {$measured <= $bound}] [near $first $bound 1e-9]
-} -result {1 1 1}
+    puts [format "  track at tt 27 C: time constant %.4f ns from the transient, %.4f ns from Rs (Cg + 2 C0) (%.3f kOhm at %g V, %g um at %g V, Cg %.1f fF)" \
+        $measured $bound $kohm $volts $width $boost $cg]
+    expr {abs($measured - $bound) <= 0.10 * $bound}
+} -result 1
 
 # The command
 

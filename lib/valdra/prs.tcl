@@ -167,17 +167,29 @@ proc valdra::prs::settings {arguments} {
         {-full_scale 3.6 -offset 0.0 -alpha 0.0 -beta 0.0 -gamma 0.0} $arguments]
     real full_scale [dict get $options -full_scale] positive
     real offset [dict get $options -offset]
-    foreach name {alpha beta gamma} {
+    foreach name {beta gamma} {
         real $name [dict get $options -$name] nonnegative
+    }
+    foreach alpha [dict get $options -alpha] {
+        real alpha $alpha nonnegative
+    }
+    if {[llength [dict get $options -alpha]] < 1} {
+        valdra::fail "alpha is empty"
     }
     return $options
 }
 
+# Alpha is one figure, or one for each step from 0 to B, because the rails'
+# capacitance to ground does not grow in proportion to the units on them
 proc valdra::prs::attenuations {bits options} {
+    set alphas [dict get $options -alpha]
+    if {[llength $alphas] != 1 && [llength $alphas] != $bits + 1} {
+        valdra::fail "alpha has [llength $alphas] figures, neither one nor one for each step from 0 to $bits"
+    }
     set factors [list {} {}]
     for {set i 2} {$i <= $bits} {incr i} {
-        lappend factors [h [dict get $options -alpha] [dict get $options -beta] \
-            [dict get $options -gamma] $i]
+        set alpha [lindex $alphas [expr {[llength $alphas] == 1 ? 0 : $i}]]
+        lappend factors [h $alpha [dict get $options -beta] [dict get $options -gamma] $i]
     }
     return $factors
 }
@@ -393,16 +405,16 @@ proc valdra::prs::offset_missing_code {bits full_scale} {
 
 # Step up from a small ratio before bisecting, so the result is the first
 # failure and never a later passing island.
-proc valdra::prs::max_ratio {which bits dnl_limit} {
+proc valdra::prs::max_ratio {which bits dnl_limit {alpha 0.0}} {
     if {$which ni {beta gamma}} {
         valdra::fail "ratio '$which' is neither beta nor gamma"
     }
     set bits [whole bits $bits 2 16]
     real dnl_limit $dnl_limit positive
-    set passes [list apply {{which bits limit ratio} {
-        set levels [valdra::prs::transitions $bits -$which $ratio]
+    set passes [list apply {{which bits limit alpha ratio} {
+        set levels [valdra::prs::transitions $bits -alpha $alpha -$which $ratio]
         expr {[valdra::prs::worst [valdra::prs::linearity $levels 1.0] dnl] <= $limit}
-    }} $which $bits $dnl_limit]
+    }} $which $bits $dnl_limit $alpha]
 
     set low 0.0
     set high 1e-4

@@ -10,7 +10,7 @@ namespace eval valdra::size {
 }
 
 # Load the loop, switch, comparator and note procs
-foreach part {size_loop size_switches size_comparator size_note} {
+foreach part {size_loop size_switches size_sampler size_comparator size_note} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 
@@ -141,36 +141,48 @@ proc valdra::size::compute {targets process limits} {
         minimum_ff $thesis_min quoted_ff [number $targets {thesis noise_min_ff} targets] \
         choice_ff $thesis_choice margin [expr {$thesis_choice / $thesis_min}]]
 
-    # Every candidate at every unit of the grid
+    # Every unit of the grid, each with its roles and sampler
     set designs {}
-    foreach candidate [dict get $context candidates] {
-        for {set unit [dict get $context unit_min]} {$unit <= [dict get $context unit_max] + 1e-9} \
-                {set unit [expr {$unit + [dict get $context unit_step]}]} {
-            lappend designs [design $context $candidate $unit]
-        }
+    for {set unit [dict get $context unit_min]} {$unit <= [dict get $context unit_max] + 1e-9} \
+            {set unit [expr {$unit + [dict get $context unit_step]}]} {
+        lappend designs [size_unit $context $unit]
     }
     set chosen [choose $designs]
     dict set result context $context
     dict set result design $chosen
     dict set result fits [dict get $chosen fits]
 
-    # What decides the unit and the switch: the next smaller of each
+    # What decides the unit, the roles and the boost: the next smaller of each
     dict set result deciding [deciding $context $chosen $designs]
-    dict set result candidates [candidate_table $context $designs]
-    dict set result roles [role_sizes $context $chosen]
+    dict set result candidates [candidate_table $context $chosen]
     dict set result misfits [lmap bound [dict get $chosen bounds] {
         if {[dict get $bound met]} continue
         dict get $bound message
     }]
 
-    # Unit as two equal square MIM halves with the area and perimeter terms
+    # Unit as two equal square MIM halves, the boost capacitor as one square
     set unit [dict get $chosen unit]
     set mim [need $process mim process]
     set area [number $mim area_ff_um2 process]
     set perimeter [number $mim perimeter_ff_um process]
-    set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter ** 2 + 2.0 * $area * $unit)) / (2.0 * $area)}]
-    set side [expr {0.01 * round(100.0 * $side)}]
-    dict set result half [dict create w $side l $side ff [expr {$area * $side ** 2 + 4.0 * $perimeter * $side}]]
+    dict set result half [mim_square $area $perimeter [expr {$unit / 2.0}]]
+    dict set result boost_cap [mim_square $area $perimeter [dict get $chosen sampler cap_ff]]
+    dict set result sampler_devices [dict get $context sampler_cell devices]
+
+    # Largest beta and gamma with the chosen design's rails, at the corner
+    # where they are least
+    set rails [rails $context $unit [dict get $chosen candidate wn] \
+        [sampler_rail_ff $context [dict get $chosen sampler width]]]
+    foreach which {beta gamma} {
+        set least 1e99
+        foreach corner [dict get $context locked] {
+            set ratio [valdra::prs::max_ratio $which $bits [dict get $context dnl_limit] \
+                [alphas $context $rails $unit $corner]]
+            set least [expr {min($least, $ratio)}]
+        }
+        dict set result ${which}_max $least
+    }
+    dict set result beta_plain [valdra::prs::max_ratio beta $bits [dict get $context dnl_limit]]
 
     # Comparator offset, noise and trim, and its roles as closed on the benches
     dict set result comparator [comparator_figures $targets $process $limits $context $chosen]
@@ -189,6 +201,13 @@ proc valdra::size::compute {targets process limits} {
     dict set power margin [list budget [number $targets {budgets power_uw margin} targets] figure ""]
     dict set result power $power
     return $result
+}
+
+# Side of a square MIM capacitor with the area and perimeter terms
+proc valdra::size::mim_square {area perimeter capacitance} {
+    set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter ** 2 + 4.0 * $area * $capacitance)) / (2.0 * $area)}]
+    set side [expr {0.01 * round(100.0 * $side)}]
+    dict create w $side l $side ff [expr {$area * $side ** 2 + 4.0 * $perimeter * $side}]
 }
 
 # Inputs of the loop, read and checked once
@@ -258,15 +277,15 @@ proc valdra::size::context {targets process limits} {
         railcap [read_railcap $targets [concat $locked $crossings]] \
         full_scale_min [dict get $limits full_scale min] sndr [dict get $limits sndr min] \
         dnl_limit $dnl_limit \
-        beta_max [valdra::prs::max_ratio beta $bits $dnl_limit] \
-        gamma_max [valdra::prs::max_ratio gamma $bits $dnl_limit] \
+        sampler [read_sampler $process [concat $locked $crossings] $hot] \
+        sampler_cell [read_sampler_cell $targets] \
         budgets [read_budgets $targets] \
         power_share [number $targets {budgets power_uw switches} targets]
 }
 
 proc valdra::size::read_budgets {targets} {
     set budgets {}
-    foreach key {track_lsb reference_code_steps sharing_code_steps rail_lsb droop_code_steps comparator_noise_mv} {
+    foreach key {track_lsb track_margin boost_floor_v stress_v reference_code_steps sharing_code_steps rail_lsb droop_code_steps comparator_noise_mv} {
         set value [number $targets [list budgets $key] targets]
         if {$value <= 0} {
             fail "targets: budgets $key is $value, not above zero"

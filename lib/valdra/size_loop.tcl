@@ -166,20 +166,16 @@ proc valdra::size::power_bound {figure share} {
         [format "power: the switches and their inverters draw %.3f uW, over their %g uW share" $figure $share]
 }
 
-# One design: a switch candidate for every role at one unit
-proc valdra::size::design {context candidate unit} {
-    variable plate_switches
+# Rails' capacitance, k at every step, Vref and the full scale of a unit
+# with the drawn switch and the sampler's junctions on the rails
+proc valdra::size::rails {context unit wn sampler_ff} {
     set bits [dict get $context bits]
     set railcap [dict get $context railcap]
-    set budgets [dict get $context budgets]
-    set wn [dict get $candidate wn]
     set corners [concat [dict get $context locked] [dict get $context crossings]]
-
-    # Rails' capacitance and k at steps 1, 2 and B
     set figures {}
     foreach corner $corners {
-        foreach step [list 1 2 $bits] {
-            set cg [rail_ground $railcap $corner $step $bits $unit $wn]
+        for {set step 1} {$step <= $bits} {incr step} {
+            set cg [expr {[rail_ground $railcap $corner $step $bits $unit $wn] + $sampler_ff}]
             dict set figures $corner cg$step $cg
             dict set figures $corner k$step [expr {$cg / (2.0 * $unit)}]
         }
@@ -196,79 +192,150 @@ proc valdra::size::design {context candidate unit} {
     set vref [expr {min($span, 0.01 * floor(100.0 * $span * (1 + $smallest_k) / 2.0 + 1e-9))}]
     set code_step [expr {$vref / pow(2, $bits - 2)}]
 
-    set full_scales {}
-    set reported {}
     foreach corner $corners {
         set volts [expr {2.0 * $vref / (1 + [dict get $figures $corner k1])}]
         dict set figures $corner full_scale $volts
         dict set figures $corner lsb [expr {2.0 * $volts / (1 << $bits)}]
-        if {$corner in [dict get $context locked]} {
-            dict set full_scales $corner $volts
-        }
     }
-    set bounds {}
-    lappend bounds [window_bound $window $vmid $vref $full_scales]
-    lappend bounds [full_scale_bound $full_scales [dict get $context full_scale_min]]
+    dict create figures $figures vref $vref code_step $code_step
+}
 
-    # Track, Rs (Cg + 2 C0) + Rc Cg with the sampling and SCMP switches, to
-    # 0.05 LSB of the input from a full-scale step
+# Settling of one role through its own switch, to its error in its window
+proc valdra::size::role_bound {context role candidate unit rails} {
+    set bits [dict get $context bits]
+    set budgets [dict get $context budgets]
     set windows [dict get $context windows]
-    set peaks {}
-    foreach corner $corners {
-        dict set peaks $corner [peak [dict get $candidate figures $corner] [dict get $window low] [dict get $window high]]
-    }
-    set taus {}
-    set tau_limits {}
+    set window [dict get $context window]
+    lassign [dict get {reference {track 2 reference_code_steps} sharing {sharing 1 sharing_code_steps}
+        rail {rail 2 rail_lsb}} $role] window_name load error_key
+    set values {}
+    set limits {}
     foreach corner [dict get $context locked] {
-        set kohm [lindex [dict get $peaks $corner] 0]
-        dict set figures $corner kohm $kohm
-        set cg [dict get $figures $corner cg1]
-        dict set taus $corner [expr {1e-3 * ($kohm * ($cg + 2 * $unit) + $kohm * $cg)}]
-        set error [expr {[dict get $budgets track_lsb] * $code_step / (1 + [dict get $figures $corner k1])}]
-        dict set tau_limits $corner [expr {1e9 * [dict get $windows track] / log([dict get $figures $corner full_scale] / $error)}]
-    }
-    lappend bounds [ceiling_bound track $taus $tau_limits ns "the track time constant"]
-
-    # Reference, sharing and rail settling, each to its error
-    foreach {role window_name load error_key} {reference track 2 reference_code_steps sharing sharing 1 sharing_code_steps rail rail 2 rail_lsb} {
-        set values {}
-        set limits {}
-        foreach corner [dict get $context locked] {
-            dict set values $corner [expr {1e-3 * $load * [dict get $figures $corner kohm] * $unit}]
-            set steps [expr {1.0 / [dict get $budgets $error_key]}]
-            if {$role eq "rail"} {
-                set steps [expr {$steps * (2 + [dict get $figures $corner k2])}]
-            }
-            dict set limits $corner [expr {1e9 * [dict get $windows $window_name] / log(pow(2, $bits - 2) * $steps)}]
+        set kohm [lindex [peak [dict get $candidate figures $corner] [dict get $window low] [dict get $window high]] 0]
+        dict set values $corner [expr {1e-3 * $load * $kohm * $unit}]
+        set steps [expr {1.0 / [dict get $budgets $error_key]}]
+        if {$role eq "rail"} {
+            set steps [expr {$steps * (2 + [dict get $rails figures $corner k2])}]
         }
-        lappend bounds [ceiling_bound $role $values $limits ns "the $role time constant"]
+        dict set limits $corner [expr {1e9 * [dict get $windows $window_name] / log(pow(2, $bits - 2) * $steps)}]
     }
+    ceiling_bound $role $values $limits ns "the $role time constant"
+}
 
-    # Leakage of an open switch at the window's edges, against 0.1 code
-    # step of droop across a floating unit over one conversion
-    set ceiling [expr {1e12 * [dict get $budgets droop_code_steps] * $code_step * 1e-15 * $unit / \
+# Leakage of the open switches at the window's edges, against 0.1 code
+# step of droop across a floating unit over one conversion
+proc valdra::size::leakage_bound {context unit code_step figures} {
+    variable plate_switches
+    set ceiling [expr {1e12 * [dict get $context budgets droop_code_steps] * $code_step * 1e-15 * $unit / \
         [dict get $context period] / $plate_switches}]
-    set leakages {}
     set ceilings {}
     foreach corner [dict get $context hot] {
-        dict set leakages $corner [number [dict get $candidate figures] [list $corner leakage_pa] "switch candidate"]
         dict set ceilings $corner $ceiling
     }
-    lappend bounds [ceiling_bound leakage $leakages $ceilings pA "the open switch leaks"]
+    list $ceiling [ceiling_bound leakage $figures $ceilings pA "the open switch leaks"]
+}
 
-    # Switch parasitic ratio
-    set beta [expr {[dict get $candidate gate_ff] / $unit}]
-    set ratio [ceiling_bound beta [dict create "every corner" $beta] [dict create "every corner" [dict get $context beta_max]] "" ""]
-    dict set ratio message [format "beta: the switch's gate is %.4f of the unit, over the %.4f that the DNL row allows" \
-        $beta [dict get $context beta_max]]
-    lappend bounds $ratio
+# Worst DNL that the rail switch's gate gives at any locked corner, with
+# alpha from the rails' capacitance to ground at every step (section 2.1.4)
+proc valdra::size::beta_bound {context beta rails unit} {
+    set bits [dict get $context bits]
+    set worst -1
+    foreach corner [dict get $context locked] {
+        set alphas [alphas $context $rails $unit $corner]
+        set levels [valdra::prs::transitions $bits -alpha $alphas -beta $beta]
+        set dnl [valdra::prs::worst [valdra::prs::linearity $levels 1.0] dnl]
+        if {$dnl > $worst} {
+            set worst $dnl
+            set where $corner
+        }
+    }
+    set limit [dict get $context dnl_limit]
+    bound beta [expr {$worst <= $limit * (1 + 1e-12)}] $worst $limit $where \
+        [format "beta: the rail switch's gate, %.4f of the unit, gives a DNL of %.3f LSB at %s, over the %g LSB of the DNL row" \
+            $beta $worst $where $limit]
+}
+
+# Alpha at each step from 0 to B: the rail's capacitance to ground over
+# the units on it, so that C (i + Cg/2C) matches equation 2.14
+proc valdra::size::alphas {context rails unit corner} {
+    set bits [dict get $context bits]
+    set figures [dict get $rails figures $corner]
+    set alphas [list [expr {[dict get $figures cg1] / $unit}]]
+    for {set step 1} {$step <= $bits} {incr step} {
+        lappend alphas [expr {[dict get $figures cg$step] / ($step * $unit)}]
+    }
+    return $alphas
+}
+
+# The drawn switch: the DAC unit has one tgate cell, so every role is
+# drawn at the largest of the roles' own sizes
+proc valdra::size::drawn_switch {roles} {
+    set drawn ""
+    dict for {role candidate} $roles {
+        if {$drawn eq "" || [compare_candidates $candidate $drawn] > 0} {
+            set drawn $candidate
+        }
+    }
+    return $drawn
+}
+
+# One design: the unit, each role's own switch and the sampler
+proc valdra::size::design {context choice unit} {
+    set bits [dict get $context bits]
+    set budgets [dict get $context budgets]
+    set roles [dict get $choice roles]
+    set drawn [drawn_switch $roles]
+    set width [dict get $choice sampler width]
+    set boost [dict get $choice sampler boost]
+    set entry [sampler_entry $context $width]
+
+    set rails [rails $context $unit [dict get $drawn wn] [sampler_rail_ff $context $width]]
+    set figures [dict get $rails figures]
+    set vref [dict get $rails vref]
+    set code_step [dict get $rails code_step]
+    set full_scales {}
+    foreach corner [dict get $context locked] {
+        dict set full_scales $corner [dict get $figures $corner full_scale]
+    }
+    set bounds {}
+    lappend bounds [window_bound [dict get $context window] [dict get $context vmid] $vref $full_scales]
+    lappend bounds [full_scale_bound $full_scales [dict get $context full_scale_min]]
+
+    # Track through the sampler, and the boost against the device range
+    set track [sampler_track $context $rails $unit $entry $boost]
+    lappend bounds [dict get $track bound]
+    set floor [dict get $budgets boost_floor_v]
+    lappend bounds [bound boost [expr {$boost >= $floor - 1e-12}] $boost $floor "window top" \
+        [format "boost: %g V at the window's top is under the %g V floor" $boost $floor]]
+    set cap [boost_cap $context $width [dict get $entry l] $boost]
+    set stress [dict get $budgets stress_v]
+    set highest [dict get $cap bottom_v]
+    lappend bounds [bound stress [expr {$highest <= $stress + 1e-12}] $highest $stress "window bottom" \
+        [format "stress: a boost of %g V at the window's bottom puts more than the %g V of the kit's device range across the switch's gate" $highest $stress]]
+
+    # Every role's settling through the drawn switch
+    foreach role {reference sharing rail} {
+        lappend bounds [role_bound $context $role $drawn $unit $rails]
+    }
+
+    # Leakage of the drawn switch and the open sampler
+    set leakages {}
+    foreach corner [dict get $context hot] {
+        dict set leakages $corner [expr {max([number [dict get $drawn figures] [list $corner leakage_pa] "switch candidate"], \
+            [dict get $entry leakage $corner])}]
+    }
+    lassign [leakage_bound $context $unit $code_step $leakages] ceiling leakage
+    lappend bounds $leakage
+
+    # Switch parasitic ratio of the rail switch
+    set beta [expr {[dict get $drawn gate_ff] / $unit}]
+    lappend bounds [beta_bound $context $beta $rails $unit]
 
     # Noise against the SNDR row at each locked corner
     set noise_minimum {}
     set units {}
     foreach corner [dict get $context locked] {
-        set minimum [noise_unit $context $figures $corner]
-        dict set noise_minimum $corner $minimum
+        dict set noise_minimum $corner [noise_unit $context $figures $corner]
         dict set units $corner $unit
     }
     set noise [ceiling_bound noise $noise_minimum $units fF ""]
@@ -276,8 +343,11 @@ proc valdra::size::design {context candidate unit} {
         [dict get $noise figure] [dict get $noise where]]
     lappend bounds $noise
 
-    # Switch power
-    set power [switch_energy [dict get $context capacitance] $candidate [dict get $context supply] [dict get $context period]]
+    # Switch power with the sampler's boost and control
+    set sampler_power [sampler_energy $context [dict get $cap cap_ff] $boost]
+    set power [switch_energy [dict get $context capacitance] $drawn [dict get $context supply] [dict get $context period]]
+    dict set power sampler $sampler_power
+    dict set power total_uw [expr {[dict get $power total_uw] + [dict get $sampler_power power_uw]}]
     lappend bounds [power_bound [dict get $power total_uw] [dict get $context power_share]]
 
     set fits 1
@@ -290,10 +360,70 @@ proc valdra::size::design {context candidate unit} {
         }
         set excess [expr {max($excess, [relative_excess $item])}]
     }
-    dict create candidate [dict remove $candidate figures] unit $unit vref $vref code_step $code_step \
+    set peaks {}
+    foreach corner [concat [dict get $context locked] [dict get $context crossings]] {
+        dict set peaks $corner [peak [dict get $drawn figures $corner] [dict get $context window low] [dict get $context window high]]
+    }
+    dict create candidate [dict remove $drawn figures] roles [dict map {role candidate} $roles {dict remove $candidate figures}] \
+        sampler [dict create width $width l [dict get $entry l] boost $boost node_ff [dict get $cap node_ff] \
+            cap_ff [dict get $cap cap_ff] peaks [dict get $track peaks]] \
+        unit $unit vref $vref code_step $code_step \
         figures $figures bounds $bounds fits $fits misses $misses excess $excess power $power \
-        ceiling_pa $ceiling leakage $leakages beta $beta peaks $peaks taus $taus tau_limits $tau_limits \
-        noise_minimum $noise_minimum
+        ceiling_pa $ceiling leakage $leakages beta $beta peaks $peaks taus [dict get $track taus] \
+        tau_limits [dict get $track limits] noise_minimum $noise_minimum
+}
+
+# Each role's least switch by its own settling and the leakage, and the
+# sampler, sized again until the rails' capacitance that they set stops
+# moving
+proc valdra::size::size_unit {context unit} {
+    set smallest [lindex [dict get $context candidates] 0]
+    set roles [dict create reference $smallest sharing $smallest rail $smallest]
+    set choice ""
+    for {set round 0} {$round < 6} {incr round} {
+        set drawn [drawn_switch $roles]
+        set sampler [sampler_choice $context $unit [dict get $drawn wn]]
+        set rails [rails $context $unit [dict get $drawn wn] \
+            [sampler_rail_ff $context [dict get $sampler width]]]
+        set next {}
+        foreach role {reference sharing rail} {
+            dict set next $role [role_choice $context $role $unit $rails]
+        }
+        set choice [dict create roles $next sampler $sampler]
+        if {[role_names $next] eq [role_names $roles]} {
+            break
+        }
+        set roles $next
+    }
+    design $context $choice $unit
+}
+
+proc valdra::size::role_names {roles} {
+    dict map {role candidate} $roles {size_name $candidate}
+}
+
+# A role's least candidate that settles and does not leak past the
+# ceiling; without one, the candidate that misses by the least
+proc valdra::size::role_choice {context role unit rails} {
+    set best ""
+    set best_excess 1e99
+    foreach candidate [dict get $context candidates] {
+        set settling [role_bound $context $role $candidate $unit $rails]
+        set leakages {}
+        foreach corner [dict get $context hot] {
+            dict set leakages $corner [number [dict get $candidate figures] [list $corner leakage_pa] "switch candidate"]
+        }
+        set leakage [lindex [leakage_bound $context $unit [dict get $rails code_step] $leakages] 1]
+        if {[dict get $settling met] && [dict get $leakage met]} {
+            return $candidate
+        }
+        set excess [expr {max([relative_excess $settling], [relative_excess $leakage])}]
+        if {$excess < $best_excess - 1e-12} {
+            set best_excess $excess
+            set best $candidate
+        }
+    }
+    return $best
 }
 
 # How far a bound is missed, as a fraction of its limit
@@ -304,11 +434,11 @@ proc valdra::size::relative_excess {bound} {
     set figure [dict get $bound figure]
     set limit [dict get $bound limit]
     switch [dict get $bound name] {
-        full_scale {
-            expr {($limit - $figure) / $limit}
-        }
         window {
             expr {$figure / 0.45}
+        }
+        full_scale - boost {
+            expr {($limit - $figure) / $limit}
         }
         default {
             expr {($figure - $limit) / $limit}
@@ -372,53 +502,104 @@ proc valdra::size::design_key {design key} {
     }
 }
 
-# The bound that stops the next smaller unit with the same switch, and the
-# next smaller switch at the same unit
+# What stops the next smaller unit, each role's next smaller switch and the
+# sampler's next lower boost
 proc valdra::size::deciding {context chosen designs} {
     set unit [dict get $chosen unit]
-    set candidate [dict get $chosen candidate]
-    set smaller_unit ""
-    set smaller_switch ""
+    set result {}
+
+    # Unit
+    set smaller ""
     foreach design $designs {
-        set same_switch [expr {[compare_candidates [dict get $design candidate] $candidate] == 0}]
-        if {$same_switch && abs([dict get $design unit] - ($unit - [dict get $context unit_step])) < 1e-9} {
-            set smaller_unit $design
-        }
-        if {abs([dict get $design unit] - $unit) < 1e-9 && [compare_candidates [dict get $design candidate] $candidate] < 0} {
-            set smaller_switch $design
+        if {abs([dict get $design unit] - ($unit - [dict get $context unit_step])) < 1e-9} {
+            set smaller $design
         }
     }
-    set result {}
-    foreach {name design} [list unit $smaller_unit switch $smaller_switch] {
-        if {$design eq ""} {
-            dict set result $name "the smallest of the grid"
-            continue
-        }
+    if {$smaller eq ""} {
+        dict set result unit "the smallest of the grid"
+    } else {
         set missed {}
-        foreach bound [dict get $design bounds] chosen_bound [dict get $chosen bounds] {
+        foreach bound [dict get $smaller bounds] chosen_bound [dict get $chosen bounds] {
             if {![dict get $bound met] && [dict get $chosen_bound met]} {
                 lappend missed [dict get $bound message]
             }
         }
-        dict set result $name [expr {[llength $missed] ? [join $missed "; "] : "no bound, the next smaller one misses nothing more"}]
+        dict set result unit [expr {[llength $missed] ? [join $missed "; "] : "no bound, the next smaller one misses nothing more"}]
+    }
+
+    # Roles at the chosen unit and rails
+    set rails [rails $context $unit [dict get $chosen candidate wn] \
+        [sampler_rail_ff $context [dict get $chosen sampler width]]]
+    dict for {role size} [dict get $chosen roles] {
+        set previous ""
+        foreach candidate [dict get $context candidates] {
+            if {[compare_candidates $candidate $size] < 0} {
+                set previous $candidate
+            }
+        }
+        if {$previous eq ""} {
+            dict set result $role "it is the smallest candidate"
+            continue
+        }
+        set settling [role_bound $context $role $previous $unit $rails]
+        set leakages {}
+        foreach corner [dict get $context hot] {
+            dict set leakages $corner [number [dict get $previous figures] [list $corner leakage_pa] "switch candidate"]
+        }
+        set leakage [lindex [leakage_bound $context $unit [dict get $rails code_step] $leakages] 1]
+        set missed [lmap bound [list $settling $leakage] {
+            if {[dict get $bound met]} continue
+            dict get $bound message
+        }]
+        dict set result $role [format "the next smaller, %s, misses %s" [size_name $previous] \
+            [expr {[llength $missed] ? [join $missed "; "] : "no bound"}]]
+    }
+
+    # Sampler's boost, the next lower one with the widest switch
+    set boost [dict get $chosen sampler boost]
+    set lower ""
+    set floor [dict get $context budgets boost_floor_v]
+    foreach candidate [lsort -real [dict keys [dict get [lindex [dict get $context sampler] 0] boosts]]] {
+        if {$candidate < $boost - 1e-9} {
+            set lower $candidate
+        }
+    }
+    if {$lower eq ""} {
+        dict set result boost "the lowest boost of the sweep"
+    } elseif {$lower < $floor - 1e-9} {
+        dict set result boost [format "%g V, under the floor of %g V" $lower $floor]
+    } else {
+        set widest [lindex [dict get $context sampler] end]
+        set wide_rails [rails $context $unit [dict get $chosen candidate wn] \
+            [sampler_rail_ff $context [dict get $widest w]]]
+        set track [sampler_track $context $wide_rails $unit $widest $lower]
+        dict set result boost [format "%g V with the widest switch, %g um: %s" $lower [dict get $widest w] \
+            [expr {[dict get $track bound met] ? "it meets the track, but a narrower switch does not at that boost" : [dict get $track bound message]}]]
     }
     return $result
 }
 
-# The least unit of each candidate and what it misses there
-proc valdra::size::candidate_table {context designs} {
+# Each candidate's own settling and leakage by role at the chosen unit
+proc valdra::size::candidate_table {context chosen} {
+    set unit [dict get $chosen unit]
+    set rails [rails $context $unit [dict get $chosen candidate wn] \
+        [sampler_rail_ff $context [dict get $chosen sampler width]]]
     set table {}
     foreach candidate [dict get $context candidates] {
-        set best ""
-        foreach design $designs {
-            if {[compare_candidates [dict get $design candidate] $candidate] != 0} {
-                continue
-            }
-            if {$best eq "" || [better $design $best]} {
-                set best $design
+        set leakages {}
+        foreach corner [dict get $context hot] {
+            dict set leakages $corner [number [dict get $candidate figures] [list $corner leakage_pa] "switch candidate"]
+        }
+        set missed {}
+        if {![dict get [lindex [leakage_bound $context $unit [dict get $rails code_step] $leakages] 1] met]} {
+            lappend missed leakage
+        }
+        foreach role {reference sharing rail} {
+            if {![dict get [role_bound $context $role $candidate $unit $rails] met]} {
+                lappend missed $role
             }
         }
-        lappend table $best
+        lappend table $missed
     }
     return $table
 }

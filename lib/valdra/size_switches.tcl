@@ -1,12 +1,12 @@
 # Switch roles and their power
 
 namespace eval valdra::size {
-    # Switch toggles a conversion, each an on and an off, by role: C0 samples
-    # on two plates, C1 to C8 take a reference or VMID on two plates, RS[5:0]
-    # joins six pairs on two plates, and one of SAD or SAC of C1 to C7
-    # connects seven units on two plates. SCMP stays high through the
-    # conversion, so C0's rail switches do not toggle.
-    variable toggles {sampling 2 reference 16 sharing 12 rail 14}
+    # Switch toggles a conversion, each an on and an off, by role: C1 to C8
+    # take a reference or VMID on two plates, RS[5:0] joins six pairs on two
+    # plates, and one of SAD or SAC of C1 to C7 connects seven units on two
+    # plates. C0 is sampled by the sampler, and its own switches stay open
+    # or strapped.
+    variable toggles {reference 16 sharing 12 rail 14}
 
     # Switches that hang on one plate of a unit
     variable plate_switches 4
@@ -24,29 +24,6 @@ proc valdra::size::compare_candidates {one other} {
         }
     }
     return 0
-}
-
-# Each role's least candidate at the chosen unit and rails, by its own
-# settling and the leakage, for a DAC unit with one tgate cell a role
-proc valdra::size::role_sizes {context chosen} {
-    set roles {}
-    foreach role {track reference sharing rail} {
-        dict set roles $role "none"
-        foreach candidate [dict get $context candidates] {
-            set design [design $context $candidate [dict get $chosen unit]]
-            set met 1
-            foreach bound [dict get $design bounds] {
-                if {[dict get $bound name] in [list $role leakage] && ![dict get $bound met]} {
-                    set met 0
-                }
-            }
-            if {$met} {
-                dict set roles $role [dict get $design candidate]
-                break
-            }
-        }
-    }
-    return $roles
 }
 
 # Largest on-resistance of a candidate over a voltage band at a corner

@@ -133,8 +133,8 @@ foreach control ld sad sac rs
 end
 
 * Count a conversion's toggles: the LD of C0 once and of C1 to C8 once,
-* RS[5:0] once, and one rail control of each of C1 to C7. SCMP holds the
-* SAD of C0 closed, so it never toggles.
+* RS[5:0] once, and one rail control of each of C1 to C7. C0's plates are
+* strapped to the rails, so its rail switches never toggle.
 let e_sampling_pj = 1e12 * energy[0]
 let e_reference_pj = 8e12 * energy[0]
 let e_sharing_pj = 6e12 * energy[3]

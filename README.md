@@ -56,10 +56,11 @@ While you work on one bench, `signoff sim signoff/prs_core.toml offset --samples
 | `area_ff_um2`, `perimeter_ff_um` | MIM capacitors of 20 x 20 um and 5 x 80 um, from .ac |
 | `gamma` | drain current noise density of the comparator's input pfet at 100 MHz over 4kT gm |
 | `kohm`, `leakage_pa` | each switch candidate at each corner with 1 mV across the closed gate, swept over the node window (`converter window`), and with the window's edges on the terminals of the open gate in both directions, the larger current at either terminal |
+| `sampler` | the sampler's main nfet at each width and boost of the targets' `sampler` block, with its gate held at the input plus the boost and 1 mV across it, swept over the node window at every corner, and its leakage with the gate at VSS and the window's edges on its terminals at the hottest corners |
 
 AVT and Abeta are quoted for one device, so they are the pair's spread over the square root of two. The kit models mismatch in threshold only, so Abeta comes out near zero. The capacitance and noise figures are taken at the tt 27 C corner. Because the diodes' drains follow their gates, DIBL takes about 8 % of each threshold shift, and with seed 1 the pfet's AVT reads 12 % below the kit's `sw_mm_vth0` parameter, the rest being the sampling error of 200 pairs. The tests hold AVT within 20 % of that parameter.
 
-`valdra size` reads those constants, the converter targets and design choices in `design/targets.tcl`, the railcap figures of the extracted DAC unit kept there, and the specification's limits. It sizes the unit capacitor, Vref and the switches as one loop over a grid of units and every switch candidate. Each design is held at the three locked corners to the node window, the `full_scale` row with the rails' capacitance to ground, the track time constant Rs (Cg + 2 C0) + Rc Cg in the FSM's 24.4 ns, the reference, sharing and rail settling, the leakage ceiling, beta, the SNDR row's noise and the 3 uW switch share. The command prints Vref, the code step, the unit, k1, k8, the full scale, the LSB and every bound with its figure, and writes the sizes that the schematics and layouts are drawn from, with the note `doc/sizing.md`. When no design meets every bound, the one that misses the fewest, by the least, is written with `fits 0`, so that the cells can be drawn and measured while the miss stays open in `signoff/pending`. After a change of targets run `make update`, which copies the fresh sizing and schematics over the committed ones.
+`valdra size` reads those constants, the converter targets and design choices in `design/targets.tcl`, the railcap figures of the extracted DAC unit kept there, the sampler's measured gate node and energy, and the specification's limits. For every unit of a grid it sizes the sampler and each switch role by its own bounds, and sizes them again until the rails' capacitance that they set stops moving. The sampler takes the least boost whose track time constant Rs (Cg + 2 C0) meets its bound in the FSM's 24.4 ns with a margin of 2, then the least width, and its boost capacitor follows from VDD Cb/(Cb + Cp). The reference, sharing and rail roles each take the least transmission gate that settles in its own window and leaks under the ceiling. Each design is held at the three locked corners to the node window, the `full_scale` row with the rails' capacitance to ground, the sampler's track, its boost floor and the kit's device range, the reference, sharing and rail settling, the leakage ceiling, beta (the thesis's h with alpha from the rails' capacitance at every step), the SNDR row's noise and the 3 uW switch share. The command prints the thesis's case beside the sky130 one, Vref, the code step, the unit, k1, k8, the full scale, the LSB, the sampler, each role's own switch and every bound with its figure, and writes the sizes that the schematics and layouts are drawn from, with the note `doc/sizing.md`. When no design meets every bound, the one that misses the fewest, by the least, is written with `fits 0`, so that the cells can be drawn and measured while the miss stays open in `signoff/pending`. The DAC unit has one `tgate` cell, so every role is drawn at the largest of the roles' own sizes. After a change of targets run `make update`, which copies the fresh sizing and schematics over the committed ones.
 
 ## Layout of the project
 

@@ -9,7 +9,7 @@ The PRS core carries no SAR logic, so its testbenches drive it from `prs_fsm`, t
 | CLK | input | master clock, 16.67 MHz |
 | OUTP, OUTM | input | comparator outputs, both high in reset |
 | SAMPLE | output | track phase in S0 (r in the thesis) |
-| SCMP | output | connects C0 to the rails (sw_cmp) |
+| SCMP | output | sw_cmp of the thesis, tied to 1 (the core has no SCMP pin) |
 | SAD[6:0], SAC[6:0] | output | direct and crossed connection of C1 to C7 |
 | RS[5:0] | output | RS[i] shares C(i+2) with C(i+3) |
 | CLKC | output | comparator clock, evaluate while high |
@@ -34,7 +34,7 @@ Every register starts at 0, which is S0 with every switch open and SAMPLE assert
 | S6 | 0 | 1 | SAD[5] or SAC[5] (C6) | RS[5] (C7 with C8) | B[2] | B[1] |
 | S7 | 0 | 1 | SAD[6] or SAC[6] (C7) | none | B[1] | B[0] |
 
-In state S(i+1) the decision of the previous high phase sets SAD[i] when it was high and SAC[i] when it was low, as in the pseudo code of section 3.4.1. A connection stays set until the next S0. Because a direct connection follows a high decision, it must subtract the unit's reference from the rails, so the DAC unit must charge C1 and C2 with VREFN on the plate that a direct connection puts on VCP. SCMP stays asserted in every state, the track phase included, so the rails are sampled with C0 and the MSB is decided from it. This differs from sw_cmp in the thesis's logic, which is cleared in S0. The code is complete in the low phase of the S0 that ends the conversion, and stays until S1 loads the next MSB.
+In state S(i+1) the decision of the previous high phase sets SAD[i] when it was high and SAC[i] when it was low, as in the pseudo code of section 3.4.1. A connection stays set until the next S0. Because a direct connection follows a high decision, it must subtract the unit's reference from the rails, so the DAC unit must charge C1 and C2 with VREFN on the plate that a direct connection puts on VCP. In the core C0's plates are strapped to VCP and VCM, so the rails are sampled with C0 and the MSB is decided from it. This differs from sw_cmp in the thesis's logic, which is cleared in S0. The FSM keeps its SCMP output, tied to 1, and `prs_core` has no SCMP pin. The code is complete in the low phase of the S0 that ends the conversion, and stays until S1 loads the next MSB.
 
 ## Registers
 
