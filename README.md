@@ -84,10 +84,14 @@ Each source is a Gaussian `trrandom` (type 2) held for a time step TS, with sigm
 
 `tclsh bin/valdra noise`, the `noise` bench's command, measures the comparator's input-referred noise. It takes the bias of the input pair and the latch at mid-integration from the `noise_model` bench's code, puts a current source across each of their devices into the comparator's subcircuit, and runs `benches/noise.sp`. That deck finds the trip point without noise, and then decides once every 7.5 ns with the input stepping through seven levels within +/-1.5 predicted sigmas of the trip point. Every cycle resamples the rails and resets the comparator. The counts of high decisions give sigma by a probit fit (`lib/valdra/probit.tcl`), printed as `vn_rms_mv` with its scatter `vn_scatter_mv`. The number of decisions is fixed in `signoff/prs_core.toml` from the measured time a decision takes, and never from the figure's distance to its limit.
 
+## Sampler stress
+
+`signoff` does not judge voltages across devices, so the `stress` bench (`benches/stress.sp`, written by `valdra bench` from the sampler's device table) holds every transistor of the sampler to the kit's model ranges: VGS, VGD and VDS within 1.95 V, and VBS from +0.3 to -1.95 V for the nfet and from -0.1 to +1.95 V for the pfet. It runs two conversions from reset and measures the second, with the inputs at the window's edges in both polarities and the rails preset to the window's middle and to the edges opposite the inputs. The run fails when the boost in the measured track is under 1.0 V, because the first track after reset has almost no boost and would pass every limit. `signoff/crossings.toml` runs the same bench at ss -40 C and at ff 125 C with 1.62 V.
+
 ## Status
 
 The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma, decision time, input-referred noise and the noise model's distance from .noise at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`.
 
-The transmission gate `tgate` and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn from the sizing and signed off for DRC, LVS and extraction. The sizing closes the full scale at about +/-0.81 V with a 75 fF unit and Vref = 0.9 V, but no transmission gate meets the track at ff -40 C with the whole core's rail capacitance, and the 0.84/1.68 um gate at L = 0.15 um that every role carries is over beta. The track, sharing, step and leakage budgets are met on the benches, whose rails and windows are still best cases. A bootstrapped switch is costed as a study in `signoff/bootstrap.toml` and is not chosen. The switch figures at every corner and crossing are in `doc/switches.md`.
+The transmission gate `tgate` and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn from the sizing and signed off for DRC, LVS and extraction. The sizing closes the full scale at about +/-0.81 V with a 75 fF unit and Vref = 0.9 V. C0 is sampled by the bootstrapped `sampler` (a 0.75 um nfet on each plate with a 1.25 V boost), which meets the track at every locked corner and at ss -40 C in the sizing. The sampler has a schematic only, and its `stress` bench keeps every device inside the kit's model ranges at the three locked corners and both crossings (at most 1.883 V against 1.95 V). Its rows stand in `signoff/pending` until it is drawn, because signoff judges them on the extraction. The sizing still misses beta, in the thesis's model, and the 3 uW switch share by 0.2 uW. The sharing, step and leakage budgets are met on the unit's benches, whose rails and windows are still best cases. The switch and sampler figures are in `doc/switches.md`.
 
 The sizing commands, the testbench writer and the FSM are built. The whole core, its layout rule script and the settling, power, carry, trimmed and linearity benches are not built yet. Each of them, and every figure that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.
