@@ -148,6 +148,9 @@ proc valdra::size::sampler_choice {context unit wn} {
             }
         }
     }
+    if {$best eq ""} {
+        fail "no boost of the sampler's sweep reaches the floor of [dict get $context budgets boost_floor_v] V"
+    }
     return $best
 }
 
