@@ -434,6 +434,23 @@ proc railcap_case {name from to} {
 }
 railcap_case railcap_missing "ss_125      {open {vcp 8.8 vcm 9.6}" "ss_125      {open {vcp 8.8}"
 railcap_case high_floor "boost_floor_v 1.25" "boost_floor_v 1.5"
+
+# Copy the small process with its sampler block dropped, or with one
+# width short of a boost
+proc process_case {name first last {past 0}} {
+    global work cases
+    set text [slurp $cases/process_small.tcl]
+    set from [string first $first $text]
+    set to [string first $last $text]
+    if {$from < 0 || $to < $from} {
+        error "process_small.tcl has no '$first' before '$last'"
+    }
+    set channel [open $work/process_$name.tcl w]
+    puts -nonewline $channel [string replace $text $from [expr {$to - 1 + $past}]]
+    close $channel
+}
+process_case no_sampler "    sampler \{" "\}\n\}\n" 2
+process_case uneven_sampler "        \{w 0.5 l 0.15 boost 1.1\}" "        \{w 0.5 l 0.15 boost 1.4\}"
 railcap_case railcap_garbled "connected {vcp 23.6 vcm 23.8}" "connected {vcp 23,6 vcm 23.8}"
 
 foreach {name arguments pattern} [list \
@@ -442,8 +459,8 @@ foreach {name arguments pattern} [list \
         limits [list --process $cases/process_small.tcl --limits $cases/limits_absent.toml] {*no such limits file*} \
         railcap_missing [list --process $cases/process_small.tcl --targets $work/targets_railcap_missing.tcl] {*measured railcap*no corners ss_125 open vcm*} \
         railcap_garbled [list --process $cases/process_small.tcl --targets $work/targets_railcap_garbled.tcl] {*measured railcap corners tt_27 connected vcp is 23,6, not a number*} \
-        no_sampler [list --process $cases/process_no_sampler.tcl] {*process has no sampler*} \
-        uneven_sampler [list --process $cases/process_uneven_sampler.tcl] {*process sampler: width * um has boosts *, not *} \
+        no_sampler [list --process $work/process_no_sampler.tcl] {*process has no sampler*} \
+        uneven_sampler [list --process $work/process_uneven_sampler.tcl] {*process sampler: width * um has boosts *, not *} \
         high_floor [list --process $cases/process_small.tcl --targets $work/targets_high_floor.tcl] {*no boost of the sampler's sweep reaches the floor of 1.5 V*} \
         option [list --colour red] {*unknown option --colour*}] {
     test size-5.$name "valdra size fails on a $name input and writes nothing" -body {
