@@ -130,7 +130,7 @@ proc symbol_variant {name pattern replacement} {
 
 test bench-4.1 {each DAC deck connects every pin of the unit} -body {
     list [regexp -line {^xdut vdd 0 vcp vcm ina inb na nb pa pb ld sad sac rs dac_unit$} [slurp $work/decks/switch.sp]] \
-        [regexp -line {^xc0 vdd 0 vcp vcm inp inm mid mid c0a c0b ld sad 0 0 dac_unit$} [slurp $work/decks/track.sp]] \
+        [regexp -line {^xc0 vdd 0 vcp vcm mid mid mid mid vcp vcm 0 0 0 0 dac_unit$} [slurp $work/decks/track.sp]] \
         [regexp -line {^xa vdd 0 mid mid mid mid ba bb aa ab 0 0 0 rs dac_unit$} [slurp $work/decks/sharing.sp]] \
         [regexp -line {^xc1 vdd 0 vcp vcm refn refp mid mid c1a c1b 0 0 sac 0 dac_unit$} [slurp $work/decks/step.sp]]
 } -result {1 1 1 1}
@@ -138,11 +138,11 @@ test bench-4.1 {each DAC deck connects every pin of the unit} -body {
 test bench-4.2 {a pin moved on the symbol moves its label and keeps the deck} -body {
     symbol_variant moved {^B 5 -102.5 -12.5 -97.5 -7.5 \{name=LD dir=in\}$} {B 5 -142.5 107.5 -137.5 112.5 {name=LD dir=in}}
     valdra bench --out $work/moved --decks $work/moved_decks
-    valdra netlist --schematic $work/moved/tb_track.sch --out $work/moved_decks
-    set schematic [slurp $work/moved/tb_track.sch]
-    list [regexp {C \{dac_unit.sym\} (\S+) (\S+) 0 0 \{name=xc0\}} $schematic -> x y] \
+    valdra netlist --schematic $work/moved/tb_switch.sch --out $work/moved_decks
+    set schematic [slurp $work/moved/tb_switch.sch]
+    list [regexp {C \{dac_unit.sym\} (\S+) (\S+) 0 0 \{name=xdut\}} $schematic -> x y] \
         [string match "*C {devices/lab_pin.sym} [expr {$x - 140}] [expr {$y + 110}] 0 0 {name=* lab=ld}*" $schematic] \
-        [expr {[body $work/moved_decks/track.sp] eq [body benches/track.sp]}]
+        [expr {[body $work/moved_decks/switch.sp] eq [body benches/switch.sp]}]
 } -result {1 1 1}
 
 test bench-4.3 {a missing DAC unit symbol fails and writes nothing} -body {

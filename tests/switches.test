@@ -1,4 +1,4 @@
-# DAC unit switch, track, sharing, step and leakage benches
+# DAC unit switch, sharing, step and leakage benches
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -179,35 +179,6 @@ test switches-2.1 {rail capacitance of an open and a connected unit} -body {
     }
 } -result {1 1 1 1 1 1 1 1}
 
-# Track: with SAD at 100 Ohm each side of C0 is one pole, LD against the
-# unit twice over, the plate and the rail, and the step is twice the input
-
-proc track_mv {resistance input} {
-    global cunit rail on
-    set capacitance [expr {2 * $cunit + 4e-15 + $rail + 2e-15}]
-    expr {1e3 * 2 * $input * exp(-$on / ($resistance * $capacitance))}
-}
-set track [list standin_r_ld 30k standin_r_sad 100 standin_cplate 4f standin_cvcp 2f standin_cvcm 2f]
-
-test switches-3.1 {track error against one time constant, 0.6 V the worst input} -body {
-    set result [simulate track [standin track {*}$track] track]
-    list [near [figure $result track] [track_mv 30e3 0.6] 0.02] [figure $result cgnd_track] \
-        [figure $result cinput_track]
-} -result {1 25.0 33.0}
-
-test switches-3.2 {track error with LD ten times slower at 0.1 V, the worst input} -body {
-    set result [simulate track_skew [standin track_skew {*}$track standin_skew 9 standin_skew_at 0.1] track]
-    near [figure $result track] [track_mv 300e3 0.1] 0.02
-} -result 1
-
-test switches-3.3 {track error just past 0.7 mV} -body {
-    set capacitance [expr {2 * $cunit + 4e-15 + $rail + 2e-15}]
-    set resistance [expr {$on / log(1.2 / 0.71e-3) / $capacitance}]
-    set result [simulate track_limit [standin track_limit {*}$track standin_r_ld $resistance] track]
-    set error [figure $result track]
-    expr {$error > 0.7 && $error < 0.75}
-} -result 1
-
 # Sharing: each plate of a unit is one node, twice the unit and its plate
 # capacitance, and the two units' charge balance sets the final voltage
 
@@ -320,9 +291,9 @@ test switches-6.3 {droop just past 0.1 LSB} -body {
 
 foreach {name netlist} [list missing $cases/dac_unit_absent.spice garbled $cases/dac_unit_garbled.spice] {
     test switches-7.$name "every bench of a $name DAC unit fails" -body {
-        set result [simulate $name $netlist {switch railcap track sharing step leakage}]
-        lmap row {ron_sampling leak e_switches vcp_off track sharing step droop} {no_figure $result $row}
-    } -result {1 1 1 1 1 1 1 1}
+        set result [simulate $name $netlist {switch railcap sharing step leakage}]
+        lmap row {ron_sampling leak e_switches vcp_off sharing step droop} {no_figure $result $row}
+    } -result {1 1 1 1 1 1 1}
 }
 
 # The schematic netlist of the transistor DAC unit

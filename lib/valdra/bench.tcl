@@ -32,7 +32,10 @@ namespace eval valdra::bench {
     variable benches {offset decision kickback energy noise}
 
     # Testbenches of the DAC unit, whose pins are read from its symbol
-    variable unit_benches {switch railcap track sharing step leakage}
+    variable unit_benches {switch railcap sharing step leakage}
+
+    # Testbenches of the sampler with C0 strapped to its rails
+    variable sampler_benches {track pedestal hold}
 
     # Nets of the stress testbench on the sampler's ports
     variable sampler_nets {VDD vdd VSS 0 VIP vip VIM vim VCP vcp VCM vcm SAMPLE sample}
@@ -48,6 +51,7 @@ proc valdra::bench::fail {message} {
 proc valdra::bench::main {arguments} {
     variable benches
     variable unit_benches
+    variable sampler_benches
     variable pins
     set options [valdra::options [dict create --sizes design/sizes.tcl --process design/process.tcl \
         --out build/xschem --decks build/benches] $arguments]
@@ -69,6 +73,9 @@ proc valdra::bench::main {arguments} {
     }
     dict set pins sampler.sym [symbol_pins [file join $out sampler.sym]]
     dict set files [file join $out tb_stress.sch] [stress_testbench_text $source $unit]
+    foreach bench $sampler_benches {
+        dict set files [file join $out tb_$bench.sch] [sampler_testbench_text $bench $source $unit]
+    }
     dict set files [file join $out tb_fsm.sch] [fsm_testbench_text $comparator $source]
     dict set files [file join $out prs_fsm.sym] [fsm_symbol_text]
     dict set files [file join $decks prs_fsm.sp] [valdra::fsm::subcircuit]
@@ -362,17 +369,6 @@ proc valdra::bench::unit_elements {bench} {
             dac_unit xdut [expr {2 * $grid}] [expr {3 * $grid}] {VDD vdd VSS 0 VCP vcp VCM vcm
                 INA other INB other NA other NB other PA pa PB pb LD ld SAD sad SAC sac RS rs}
         }
-        track {
-            # Input, controls and the rails' load
-            voltage vmid {{vmid}} $grid 0 mid 0
-            voltage vinp {{vmid+vin/2}} [expr {2 * $grid}] 0 inp 0
-            voltage vinm {{vmid-vin/2}} [expr {3 * $grid}] 0 inm 0
-            voltage vld {pulse(0 {vdd} {tstart} {tedge} {tedge} 1 2)} 0 $grid ld 0
-            voltage vsad {{vdd}} $grid $grid sad 0
-            rail_load [expr {2 * $grid}]
-            dac_unit xc0 [expr {2 * $grid}] [expr {4 * $grid}] {VDD vdd VSS 0 VCP vcp VCM vcm
-                INA inp INB inm NA mid NB mid PA c0a PB c0b LD ld SAD sad SAC 0 RS 0}
-        }
         sharing {
             # Unit A shares with unit B through its RS, both off the rails
             voltage vmid {{vmid}} $grid 0 mid 0
@@ -598,6 +594,107 @@ proc valdra::bench::stress_testbench_text {source unit} {
     place devices/switch_ngspice.sym 1400 200 "name=spresetm model=preset" {P vcm M railm CP preset CM 0}
     sampler_instance xdut 400 500
 
+    emit "C {devices/code_shown.sym} 1600 0 0 0 {name=control only_toplevel=false value=\"[escape [string trimright $control]]\"}"
+    emit "T {[escape $title], written by tclsh bin/valdra bench from $source} 0 -200 0 0 0.6 0.6 {}"
+    return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
+}
+
+# Read the reference voltage, whose code step reads the hold bench's droop
+proc valdra::bench::vref {path} {
+    set sizes [valdra::read_variable $path sizes "sizes file"]
+    if {![dict exists $sizes dac vref]} {
+        fail "$path: dac has no vref"
+    }
+    set value [dict get $sizes dac vref]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$path: dac vref is $value, not a positive number"
+    }
+    return $value
+}
+
+# Probe lines of each switch's gate and input, built from the device table
+proc valdra::bench::switch_probes {table} {
+    set lines {}
+    set switches {}
+    foreach entry $table {
+        if {![dict exists $entry role] || [dict get $entry role] ne "switch"} {
+            continue
+        }
+        set name [dict get $entry name]
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            fail "sampler device '$name' is no name that a deck can use"
+        }
+        set vector [string tolower $name]
+        set terminals [dict get $entry terminals]
+        set inputs {}
+        foreach key {d s} {
+            set net [dict get $terminals $key]
+            if {$net in {VIP VIM}} {
+                lappend inputs $net
+            }
+        }
+        if {[llength $inputs] != 1} {
+            fail "sampler switch $name has [llength $inputs] terminals on VIP or VIM, not one"
+        }
+        lappend lines "  let gate$vector = [probe [dict get $terminals g]]"
+        lappend lines "  let input$vector = [probe [lindex $inputs 0]]"
+        lappend switches $vector
+    }
+    if {![llength $switches]} {
+        fail "the sampler has no device of role switch"
+    }
+    dict create lines [join $lines \n] switches $switches
+}
+
+# Sampler and C0 on the rails, with the sources of one bench
+proc valdra::bench::sampler_elements {bench} {
+    voltage vsupply {{vdd}} 0 0 vdd 0
+    switch $bench {
+        track - pedestal {
+            # Both inputs at the middle until the first hold, then vin apart
+            voltage vinp {pulse({vmid} {vmid+vin/2} {tstep} {tedge} {tedge} 1 2)} 200 0 vip 0
+            voltage vinm {pulse({vmid} {vmid-vin/2} {tstep} {tedge} {tedge} 1 2)} 400 0 vim 0
+            voltage vsample {pulse({vdd} 0 {ttrack-tedge/2} {tedge} {tedge} {tperiod-ttrack-tedge} {tperiod})} \
+                600 0 sample 0
+            voltage vmid {{vmid}} 800 0 mid 0
+        }
+        hold {
+            # Inputs at the window's edges, SAMPLE low after the first track
+            voltage vinp {{vlow+(vhigh-vlow)*swap}} 200 0 vip 0
+            voltage vinm {{vhigh-(vhigh-vlow)*swap}} 400 0 vim 0
+            voltage vsample {pulse({vdd} 0 {ttrack-tedge/2} {tedge} {tedge} 1 2)} 600 0 sample 0
+            voltage vmid {{(vhigh+vlow)/2}} 800 0 mid 0
+
+            # Preset of each rail to the edge opposite its input during the first hold
+            voltage vrailp {{vhigh-(vhigh-vlow)*swap}} 600 200 railp 0
+            voltage vrailm {{vlow+(vhigh-vlow)*swap}} 800 200 railm 0
+            voltage vpreset {pulse(0 {vdd} {tpreset} {tedge} {tedge} {tpreset_width} 1)} 1000 200 preset 0
+            place devices/switch_ngspice.sym 1200 200 "name=spresetp model=preset" {P vcp M railp CP preset CM 0}
+            place devices/switch_ngspice.sym 1400 200 "name=spresetm model=preset" {P vcm M railm CP preset CM 0}
+        }
+        default {
+            fail "no sampler testbench $bench"
+        }
+    }
+
+    # Each rail's capacitance to ground, the sampler and C0 with every switch open
+    capacitor cgndp {{cgnd}} 0 200 vcp 0
+    capacitor cgndm {{cgnd}} 200 200 vcm 0
+    sampler_instance xdut 400 500
+    dac_unit xc0 800 500 {VDD vdd VSS 0 VCP vcp VCM vcm
+        INA mid INB mid NA mid NB mid PA vcp PB vcm LD 0 SAD 0 SAC 0 RS 0}
+}
+
+proc valdra::bench::sampler_testbench_text {bench source unit} {
+    variable records {}
+    variable labels 0
+    set probes [switch_probes [sampler_devices $source]]
+    set switches [dict get $probes switches]
+    lassign [read_control $bench] title control
+    set control [string map [list @unit_ff@ [format %g $unit] @rail_ground_ff@ [format %g [rail_ground_ff $source]] \
+        @vref@ [format %g [vref $source]] @gates@ [dict get $probes lines] @switches@ $switches \
+        @count@ [llength $switches]] $control]
+    sampler_elements $bench
     emit "C {devices/code_shown.sym} 1600 0 0 0 {name=control only_toplevel=false value=\"[escape [string trimright $control]]\"}"
     emit "T {[escape $title], written by tclsh bin/valdra bench from $source} 0 -200 0 0 0.6 0.6 {}"
     return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"

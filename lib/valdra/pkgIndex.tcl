@@ -13,3 +13,4 @@ package ifneeded valdra::subcircuit 0.1 [list source [file join $dir subcircuit.
 package ifneeded valdra::noise_model 0.1 [list source [file join $dir noise_model.tcl]]
 package ifneeded valdra::noise 0.1 [list source [file join $dir noise.tcl]]
 package ifneeded valdra::sampler 0.1 [list source [file join $dir sampler.tcl]]
+package ifneeded valdra::pedestal 0.1 [list source [file join $dir pedestal.tcl]]

@@ -21,6 +21,7 @@ set sizes {
     dac {
         unit_cap_ff 100
         unit_half   {w 5.1 l 4.7}
+        vref        0.9
         rail_ground_ff 185.6
         inverter    {wn 0.5 wp 1.1 l 0.18}
         switches {

@@ -51,11 +51,6 @@ as_printed = ["vcp_off_ff", "vcm_off_ff", "vcp_on_ff", "vcm_on_ff",
     "vcp_step1_ff", "vcm_step1_ff", "vcp_step8_ff", "vcm_step8_ff"]
 
 [[bench]]
-name = "track"
-deck = "benches/track.sp"
-as_printed = ["error_mv", "cgnd_ff", "cinput_ff"]
-
-[[bench]]
 name = "sharing"
 deck = "benches/sharing.sp"
 as_printed = ["error_mv"]
@@ -202,13 +197,6 @@ unit = "fF"
 cell = "dac_unit"
 
 [[spec]]
-name = "track"
-figure = "track.error_mv"
-max = 1e9
-unit = "mV"
-cell = "dac_unit"
-
-[[spec]]
 name = "sharing"
 figure = "sharing.error_mv"
 max = 1e9
@@ -241,18 +229,4 @@ name = "rc_peak"
 figure = "switch_rc.rc_peak_kohm"
 max = 1e9
 unit = "kOhm"
-cell = "dac_unit"
-
-[[spec]]
-name = "cgnd_track"
-figure = "track.cgnd_ff"
-max = 1e9
-unit = "fF"
-cell = "dac_unit"
-
-[[spec]]
-name = "cinput_track"
-figure = "track.cinput_ff"
-max = 1e9
-unit = "fF"
 cell = "dac_unit"

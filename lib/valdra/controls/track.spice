@@ -1,34 +1,109 @@
-DAC unit track phase
-* C0 is on the rails through SAD and tracks the input through LD for one low
-* phase. Each run starts with C0 and the rails holding the opposite input,
-* a larger step than the residue that a finished conversion leaves. The
-* rails carry cgnd outside the cells and the comparator's input, 32.5 fF
-* on each input as measured on its extracted netlist at tt 27 C in reset.
-* The error is read as LD starts to open, so charge injection is left out.
-.param vmid=0.9 vin=0.1 cgnd=25f cinput=33f
-.param tstart=1n tedge=0.2n tlow=30n
-.csparam tread={tstart+tlow}
+Sampler track of C0 on the rails
+* The first track after reset has almost no boost, so the input steps
+* during the first hold and only the second track is measured.
+* Each rail carries the whole core's capacitance to ground at step 1, which
+* already holds C0's own unit. The bench adds that unit again, so the track
+* reads slightly slow.
+* A run fails when the boost is under 1.0 V in the last 10 ns of the
+* measured track, because a sampler that never boosted could pass.
+.options method=gear reltol=1e-4
+.param vmid=0.9 vin=0.1 cgnd=@rail_ground_ff@f
+.param tperiod=480n ttrack=24.4n tedge=0.2n tstep=240n tboost=10n
+.csparam tstart={tperiod-tedge/2}
+.csparam tread={tperiod+ttrack-tedge/2}
+.csparam tboost_from={tperiod+ttrack-tedge/2-tboost}
 .csparam cgnd={cgnd}
-.csparam cinput={cinput}
-.ic v(c0a)={vmid-vin/2} v(c0b)={vmid+vin/2} v(vcp)={vmid-vin/2} v(vcm)={vmid+vin/2}
+.csparam boost_least=1.0
 
 .control
 set num_threads=1
 let cgnd_ff = 1e15 * cgnd
-let cinput_ff = 1e15 * cinput
-print cgnd_ff cinput_ff
-let error_mv = 0
-foreach input 0.1 0.28 0.4 0.6
+print cgnd_ff
+
+* Worst figures over the inputs
+let error_mv = -1
+let tau_ns = -1
+let boost_v = 1e3
+set error_input = none
+set tau_input = none
+set boost_input = none
+let measured = 0
+
+foreach input 0.1 0.4 0.8 -0.1 -0.4 -0.8
   alterparam vin = $input
   reset
-  tran 50p $&tread
+  tran 0.1n $&tread $&tstart
+
+  * Check that the transient reached the end of the track
+  let reached = vecmax(time)
+  if reached lt tread - 1p
+    echo "Error: the transient ended at $&reached s, before the track's end"
+    quit 1
+  end
   let last = length(time) - 1
-  let error = 1e3 * abs(v(c0a)[last] - v(c0b)[last] - $input)
-  echo "input $input V: C0 holds $&error mV off"
+  let index = vector(length(time))
+
+  * Error against the input as SAMPLE starts to fall
+  let held = v(vcp) - v(vcm)
+  let wanted = v(vip) - v(vim)
+  let error = 1e3 * abs(held[last] - wanted[last])
+  echo "input $input V: error $&error mV"
   if error gt error_mv
     let error_mv = error
+    set error_input = $input
+  end
+
+  * Time constant from 10 % to 0.1 % of the step left, interpolated on the
+  * logarithm of what is left
+  let left = abs(held - wanted[last]) / abs(held[0] - wanted[last])
+  foreach level 0.1 1e-3
+    let after = vecmin(index + (left gt $level) * length(time))
+    if after ge length(time) or after lt 1
+      echo "Error: at input $input V the track never came within $level of the step"
+      quit 1
+    end
+    let before = after - 1
+    let crossing = time[before] + (time[after] - time[before]) * (ln(left[before]) - ln($level)) / (ln(left[before]) - ln(left[after]))
+    if $level gt 0.01
+      let early = crossing
+    else
+      let late = crossing
+    end
+  end
+  let tau = 1e9 * (late - early) / ln(100)
+  echo "input $input V: time constant $&tau ns"
+  if tau gt tau_ns
+    let tau_ns = tau
+    set tau_input = $input
+  end
+
+  * Gate and input of each switch
+@gates@
+
+  * Least boost of each switch over the end of the track
+  let boosting = time ge tboost_from
+  foreach device @switches@
+    let boost = vecmin(gate$device - input$device + 1e3 * (1 - boosting))
+    echo "input $input V: $device boost $&boost V"
+    if boost lt boost_v
+      let boost_v = boost
+      set boost_input = $input
+    end
+    let measured = measured + 1
   end
   destroy all
 end
-print error_mv
+
+* Every switch is measured at all six inputs
+if measured ne 6 * @count@
+  echo "Error: $&measured switch runs measured, not 6 x @count@"
+  quit 1
+end
+
+print error_mv tau_ns boost_v
+echo "largest error at input $error_input V, longest time constant at input $tau_input V, least boost at input $boost_input V"
+if boost_v lt boost_least
+  echo "Error: the boost is $&boost_v V, under $&boost_least V, so the sampler did not boost"
+  quit 1
+end
 .endc
