@@ -6,10 +6,7 @@ SIGNOFF ?= signoff
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/prs_core.toml
 
-CELLS := comparator tgate dac_unit
-
-# Cells with a schematic but no layout yet
-SCHEMATIC_CELLS := $(CELLS) sampler
+CELLS := comparator tgate dac_unit sampler
 
 .PHONY: all test unit sizing views schematic netlist benches decks layout signoff update clean
 
@@ -50,7 +47,7 @@ schematic:
 
 netlist: schematic
 	@start=$$(date +%s); echo "== netlists"; \
-	for cell in $(SCHEMATIC_CELLS); do $(TCLSH) bin/valdra netlist --cell $$cell || exit 1; done; \
+	for cell in $(CELLS); do $(TCLSH) bin/valdra netlist --cell $$cell || exit 1; done; \
 	echo "== netlists took $$(( $$(date +%s) - start )) s"
 
 # Write the testbenches and netlist each into its deck

@@ -32,7 +32,7 @@ set sizes {
     }
     sampler {
         switch    {w 0.75 l 0.15}
-        boost_cap {w 2.72 l 2.72}
+        boost_cap {w 4.4 l 4.4}
         devices {
             follow      {w 0.42 l 0.15}
             join        {w 1.0 l 0.15}
@@ -45,8 +45,8 @@ set sizes {
             release     {w 0.42 l 0.15}
             doubler     {w 0.42 l 0.15}
             prime       {w 0.42 l 0.15}
-            doubler_cap {w 1.4 l 1.4}
-            bottom_cap  {w 3.0 l 3.0}
+            doubler_cap {w 3.2 l 3.2}
+            bottom_cap  {w 5.0 l 5.0}
             load_cap    {w 1.4 l 1.4}
             release_cap {w 3.0 l 3.0}
             inverter    {wn 0.42 wp 0.42 l 0.15}

@@ -22,11 +22,17 @@
 # sampler_devices holds the sampler's devices other than its main switch
 # and boost capacitor, which valdra size chooses. Its grounded MIM loads
 # slow the logic's edges, because a fast edge on a lightly loaded node
-# overshoots the rails and forward biases a junction. measured sampler
-# holds the stress bench's figures on the sampler's schematic at tt 27 C
-# with a 1 um switch: the gate node at the window's top, the boost's droop
-# from the window's bottom to its top, and the energy from VDD a
-# conversion less the recharge of the boost capacitors. The boost floor is
+# overshoots the rails and forward biases a junction. The doubler's
+# capacitors carry the 12 fF of wiring of its output, which spans the
+# cell, and must lift it by more than a threshold, or the doubler never
+# charges itself back to VDD. The bottom plate capacitors slow the gate's
+# rise enough for a rail at the window's far edge to follow a boost that
+# the schematic, without the layout's wiring, reads about 0.3 V higher.
+# measured sampler holds the stress bench's figures on the extracted
+# sampler at tt 27 C with a 0.75 um switch: the gate node Cb (VDD/boost - 1)
+# from the boost at the window's top, the boost's droop from the window's
+# bottom to its top, and the energy from VDD over the second conversion
+# less the recharge of the boost capacitors. The boost floor is
 # 1.25 V at the window's top, because the boost at ff 125 C and 1.62 V is
 # about 0.82 of the one at 1.8 V, and the stress and track benches demand
 # 1.0 V there.
@@ -119,8 +125,8 @@ set targets {
         release      {w 0.42 l 0.15}
         doubler      {w 0.42 l 0.15}
         prime        {w 0.42 l 0.15}
-        doubler_cap  {w 1.4 l 1.4}
-        bottom_cap   {w 3.0 l 3.0}
+        doubler_cap  {w 3.2 l 3.2}
+        bottom_cap   {w 5.0 l 5.0}
         load_cap     {w 1.4 l 1.4}
         release_cap  {w 3.0 l 3.0}
         inverter     {wn 0.42 wp 0.42 l 0.15}
@@ -147,7 +153,7 @@ set targets {
         offset_sigma_mv 3.30
         pair_share 0.89
         energy_pj {tt_27 0.585 ss_125 0.654 ff_m40 0.540}
-        sampler {width 1.0 gate_node_ff 7.72 overhead_pj 0.45 boost_droop_v 0.058}
+        sampler {width 0.75 gate_node_ff 18.22 overhead_pj 1.09 boost_droop_v 0.088}
         trim_step_mv {-40 0.46 27 0.57 125 0.77}
         railcap {
             unit_ff 65

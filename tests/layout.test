@@ -95,4 +95,47 @@ test layout-2.4 {a wider switch in a copy of the sizes is drawn} -body {
         [expr {$wide ne "" && $clean ne "" && $wide ne $clean}]
 } -result {0 {1 1} 1 1}
 
+# Run the sampler's layout script in a tree as the layout step runs each
+# cell, and return whether Magic's log holds an error, whether a GDS was
+# written, and the log
+proc sampler_layout {tree} {
+    global env
+    puts "  magic layout/sampler.tcl in [file tail $tree]"
+    file mkdir [file join $tree build layout]
+    set log [file join $tree build layout sampler.log]
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $tree
+    catch {exec magic -dnull -noconsole -rcfile $rc layout/sampler.tcl </dev/null >& $log}
+    cd $here
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    list [regexp -line {^Error} $output] [file exists [file join $tree build layout sampler.gds]] $output
+}
+
+test layout-3.1 {a garbled sampler block fails the sampler's layout script with a message and no GDS} -body {
+    set tree [scratch sampler_garbled]
+    file copy [file join $root lib] $tree
+    set path [file join $tree design sizes.tcl]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regsub {(\n\s+join\s+)\{[^\}]*\}} $text "\\1{w wide l 0.15}" text]} {
+        error "no sampler join role in design/sizes.tcl"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [sampler_layout $tree] error gds output
+    list $error $gds [string match "*sampler: design/sizes.tcl: sampler role join has w wide*" $output]
+} -result {1 0 1}
+
+test layout-3.2 {the sampler's layout script draws the committed sizes} -body {
+    set tree [scratch sampler_clean]
+    file copy [file join $root lib] $tree
+    lassign [sampler_layout $tree] error gds output
+    list $error $gds [regexp {sampler: cell is [0-9.]+ x [0-9.]+ um} $output]
+} -result {0 1 1}
+
 cleanupTests

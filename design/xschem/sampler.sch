@@ -227,8 +227,8 @@ N 2900 0 2980 0 {lab=VSS}
 C {devices/lab_pin.sym} 2980 0 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=CBOOST_P
 model=cap_mim_m3_1
-W=2.72
-L=2.72
+W=4.4
+L=4.4
 MF=1
 spiceprefix=X
 }
@@ -238,8 +238,8 @@ N 0 270 0 300 {lab=bottom_p}
 C {devices/lab_pin.sym} 0 300 0 1 {name=l42 lab=bottom_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 240 0 0 {name=CBOTTOM_P
 model=cap_mim_m3_1
-W=3.0
-L=3.0
+W=5.0
+L=5.0
 MF=1
 spiceprefix=X
 }
@@ -460,8 +460,8 @@ N 2900 680 2980 680 {lab=VSS}
 C {devices/lab_pin.sym} 2980 680 0 1 {name=l84 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 920 0 0 {name=CBOOST_M
 model=cap_mim_m3_1
-W=2.72
-L=2.72
+W=4.4
+L=4.4
 MF=1
 spiceprefix=X
 }
@@ -471,8 +471,8 @@ N 0 950 0 980 {lab=bottom_m}
 C {devices/lab_pin.sym} 0 980 0 1 {name=l86 lab=bottom_m}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 920 0 0 {name=CBOTTOM_M
 model=cap_mim_m3_1
-W=3.0
-L=3.0
+W=5.0
+L=5.0
 MF=1
 spiceprefix=X
 }
@@ -1182,8 +1182,8 @@ N 340 2520 420 2520 {lab=VSS}
 C {devices/lab_pin.sym} 420 2520 0 1 {name=l220 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 2520 0 0 {name=CDOUBLER_A
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=3.2
+L=3.2
 MF=1
 spiceprefix=X
 }
@@ -1193,8 +1193,8 @@ N 640 2550 640 2580 {lab=release_late}
 C {devices/lab_pin.sym} 640 2580 0 1 {name=l222 lab=release_late}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2520 0 0 {name=CDOUBLER_B
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=3.2
+L=3.2
 MF=1
 spiceprefix=X
 }
