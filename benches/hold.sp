@@ -110,7 +110,7 @@ XMCASCODE_P gate_p VDD middle_p VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 a
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMRELEASE_P middle_p release VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCBOOST_P top_p bottom_p sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1 m=1
+XCBOOST_P top_p bottom_p sky130_fd_pr__cap_mim_m3_1 W=4.16 L=4.16 MF=1 m=1
 XCBOTTOM_P bottom_p VSS sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1 m=1
 XMSWITCH_M VIM gate_m VCM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd='0.29 / W' nrs='0.29
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -132,7 +132,7 @@ XMCASCODE_M gate_m VDD middle_m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 a
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMRELEASE_M middle_m release VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCBOOST_M top_m bottom_m sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1 m=1
+XCBOOST_M top_m bottom_m sky130_fd_pr__cap_mim_m3_1 W=4.16 L=4.16 MF=1 m=1
 XCBOTTOM_M bottom_m VSS sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1 m=1
 XMDELAY1_P delay_1 SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29
 + / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -32,7 +32,7 @@ set sizes {
     }
     sampler {
         switch    {w 0.75 l 0.15}
-        boost_cap {w 4.4 l 4.4}
+        boost_cap {w 4.16 l 4.16}
         devices {
             follow      {w 0.42 l 0.15}
             join        {w 1.0 l 0.15}

@@ -153,7 +153,7 @@ set targets {
         offset_sigma_mv 3.30
         pair_share 0.89
         energy_pj {tt_27 0.585 ss_125 0.654 ff_m40 0.540}
-        sampler {width 0.75 gate_node_ff 18.22 overhead_pj 1.09 boost_droop_v 0.088}
+        sampler {width 0.75 gate_node_ff 16.35 overhead_pj 1.07 boost_droop_v 0.078}
         trim_step_mv {-40 0.46 27 0.57 125 0.77}
         railcap {
             unit_ff 65

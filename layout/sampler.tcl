@@ -89,31 +89,6 @@ proc gate_x {item x} {
     expr {$x + $E + 0.14 + [dict get $item l] / 2.0}
 }
 
-# Place the lower row: half p, the logic nfets, then half m mirrored
-say "placing the devices"
-set lower {}
-foreach role $lowerroles { lappend lower [fet_item [half_device $role p] 0] }
-foreach device $table {
-    if {[dict get $device role] in $logicroles && [dict get $device kind] eq "nfet"} {
-        lappend lower [fet_item $device 0]
-    }
-}
-foreach role [lreverse $lowerroles] { lappend lower [fet_item [half_device $role m] 1] }
-
-set blockleft [expr {$ringwidth + 1.2}]
-set x $blockleft
-set lowergates {}
-set placed {}
-foreach item $lower {
-    dict set item x $x
-    lappend placed $item
-    lappend lowergates [gate_x $item $x]
-    set x [expr {$x + [item_width $item] + $G}]
-}
-set lower $placed
-set lowerright [expr {$x - $G}]
-set centre [expr {($blockleft + $lowerright) / 2.0}]
-
 # Keep every upper gate clear of the lower gates, whose stubs share channel 1
 proc staggered {item x} {
     global lowergates stagger
@@ -143,9 +118,7 @@ proc place_run {items x previous} {
     return $placed
 }
 
-# Place the upper row. Each half has its join pfet in a well of its own,
-# tapped to its top plate, then its charge and cascode nfets, then its stop
-# pfet at the end of the VDD well.
+# List the upper items of one half
 proc upper_half {half mirrored} {
     set join [fet_item [half_device join $half] $mirrored]
     set tap [dict create kind ntap name TAP_[string toupper $half] w 0.42 l 0 \
@@ -154,53 +127,34 @@ proc upper_half {half mirrored} {
     foreach role {charge cascode stop} { lappend items [fet_item [half_device $role $half] $mirrored] }
     return $items
 }
-set leftpart [place_run [upper_half p 0] $blockleft {}]
-set logicupper {}
-foreach device $table {
-    if {[dict get $device role] in $logicroles && [dict get $device kind] eq "pfet"} {
-        lappend logicupper [fet_item $device 0]
+
+# Pair each net and device of half p with its twin in half m
+proc twin {name} {
+    foreach {a b} {VIP VIM VCP VCM} {
+        if {$name eq $a} { return $b }
+        if {$name eq $b} { return $a }
     }
+    if {[regexp {^(.*)_([pPmM])$} $name -> base half]} {
+        return ${base}_[string map {p m m p P M M P} $half]
+    }
+    return $name
 }
-set runwidth 0.0
-foreach item $logicupper { set runwidth [expr {$runwidth + [item_width $item] + $G}] }
-set start [expr {max($centre - ($runwidth - $G) / 2.0, [dict get [lindex $leftpart end] x] + 1.0)}]
-set logicupper [place_run $logicupper $start [lindex $leftpart end]]
 
-# Mirror the left part about the centre for half m
-set rightpart {}
-foreach item [upper_half m 1] reference $leftpart {
-    dict set item x [dev::snap [expr {2 * $centre - [dict get $reference x] - [item_width $reference]}]]
-    set rightpart [linsert $rightpart 0 $item]
+proc side {net} {
+    if {$net in {VIP VCP} || [string match *_p $net]} { return p }
+    if {$net in {VIM VCM} || [string match *_m $net]} { return m }
+    return {}
 }
-set last [lindex $logicupper end]
-set first [lindex $rightpart 0]
-if {[dict get $last x] + [item_width $last] + [item_gap $last $first] > [dict get $first x] + 1e-6} {
-    error "sampler: the upper row's logic runs into the mirrored half m"
-}
-set upper [concat $leftpart $logicupper $rightpart]
-set blockright [expr {max($lowerright, [dict get [lindex $upper end] x] + [item_width [lindex $upper end]])}]
 
-# Collect every pin: channel, net, x and the row it starts from
-set pins {}
+proc mirror {x} {
+    global centre
+    dev::snap [expr {2 * $centre - $x}]
+}
+
 proc add_pin {channel net x row kind item} {
     global pins
     set type [dict get {nfet n pfet p ntap n} [dict get $item kind]]
     lappend pins [dict create channel $channel net $net x $x row $row kind $kind type $type w [dict get $item w]]
-}
-foreach row {0 1} items [list $lower $upper] {
-    set sdchannel [expr {$row ? 2 : 0}]
-    foreach item $items {
-        set x [dict get $item x]
-        if {[dict get $item kind] eq "ntap"} {
-            add_pin $sdchannel [dict get $item left] [expr {$x + 0.205}] $row tap $item
-            continue
-        }
-        set left [expr {$x + $E}]
-        set right [expr {$left + [dev::pitch [dict get $item l]]}]
-        add_pin $sdchannel [dict get $item left] $left $row sd $item
-        add_pin $sdchannel [dict get $item right] $right $row sd $item
-        add_pin 1 [dict get $item gate] [gate_x $item $x] $row gate $item
-    }
 }
 
 # A lower VSS or upper VDD source goes straight to its rail
@@ -209,29 +163,10 @@ proc to_rail {pin} {
           ([dict get $pin channel] == 2 && [dict get $pin net] eq "VDD" && [dict get $pin kind] ne "gate")}
 }
 
-# Find the levels where each net has a track, and its rail
-array set levels {}
-array set pinxs {}
-foreach pin $pins {
-    set net [dict get $pin net]
-    lappend pinxs($net) [dict get $pin x]
-    if {[to_rail $pin]} continue
-    set l [dict get $channellevel [dict get $pin channel]]
-    if {![info exists levels($net)] || $l ni $levels($net)} { lappend levels($net) $l }
-}
-if {[info exists levels(VDD)]} { lappend levels(VDD) [dict get $level rail1] }
-if {[info exists levels(VSS)]} { lappend levels(VSS) [dict get $level rail0] }
-foreach net [array names levels] { set levels($net) [lsort -integer $levels($net)] }
-
 proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
-# Allocate vertical columns. Metal 4 columns keep a column pitch from
-# each other where their ranges overlap, and any two columns keep it
-# where both carry metal 3: a metal 3 column over its whole range, and a
-# metal 4 column at its landings.
-set columns {}
 proc metal3_levels {net layer lo hi} {
     global levels
     set result {}
@@ -240,25 +175,44 @@ proc metal3_levels {net layer lo hi} {
     }
     return $result
 }
-proc column {net layer lo hi ideal xmin xmax {tag {}}} {
+
+# Check a column's place. Metal 4 columns keep a column pitch from each
+# other where their ranges overlap, and any two columns keep it where both
+# carry metal 3: a metal 3 column over its whole range, and a metal 4
+# column at its landings.
+proc column_clear {layer lo hi own x} {
     global columns columnpitch
+    foreach other $columns {
+        if {abs([dict get $other x] - $x) >= $columnpitch - 1e-6} continue
+        set both [expr {$layer eq "metal4" && [dict get $other layer] eq "metal4"}]
+        if {$both && [dict get $other lo] <= $hi && [dict get $other hi] >= $lo} { return 0 }
+        foreach l $own {
+            if {$l in [dict get $other metal3]} { return 0 }
+        }
+    }
+    return 1
+}
+
+# Place a column of a half p net together with its twin in half m, and a
+# column of any other net inside the logic
+proc column {net layer lo hi ideal xmin xmax {tag {}}} {
+    global columns halfreach logicreach
+    set paired [expr {[side $net] eq "p"}]
+    if {[side $net] eq "m"} { error "sampler: a column of $net must come from its twin" }
+    lassign [expr {$paired ? $halfreach : $logicreach}] low high
+    set xmin [expr {max($xmin, $low)}]
+    set xmax [expr {min($xmax, $high)}]
     set own [metal3_levels $net $layer $lo $hi]
     set best {}
     for {set step 0} {$step < 4000} {incr step} {
         foreach sign {1 -1} {
             set x [dev::snap [expr {$ideal + $sign * $step * 0.005}]]
             if {$x < $xmin || $x > $xmax} continue
-            set clear 1
-            foreach other $columns {
-                if {abs([dict get $other x] - $x) >= $columnpitch - 1e-6} continue
-                set both [expr {$layer eq "metal4" && [dict get $other layer] eq "metal4"}]
-                if {$both && [dict get $other lo] <= $hi && [dict get $other hi] >= $lo} { set clear 0; break }
-                foreach l $own {
-                    if {$l in [dict get $other metal3]} { set clear 0; break }
-                }
-                if {!$clear} break
+            if {[column_clear $layer $lo $hi $own $x] &&
+                    (!$paired || [column_clear $layer $lo $hi $own [mirror $x]])} {
+                set best $x
+                break
             }
-            if {$clear} { set best $x; break }
         }
         if {$best ne {}} break
     }
@@ -266,63 +220,30 @@ proc column {net layer lo hi ideal xmin xmax {tag {}}} {
         error "sampler: no room for a column of $net between $xmin and $xmax um"
     }
     lappend columns [dict create net $net layer $layer lo $lo hi $hi x $best tag $tag metal3 $own]
+    if {$paired} {
+        set twintag [lmap word $tag {twin $word}]
+        lappend columns [dict create net [twin $net] layer $layer lo $lo hi $hi x [mirror $best] \
+            tag $twintag metal3 $own]
+    }
     return $best
 }
-
-# Run the input ports down and the rail ports up to the cell's edges
-say "allocating the port columns"
-set portedges {VIP bottom VIM bottom SAMPLE bottom VCP top VCM top}
-set keepouts {0 {} 1 {}}
-foreach {net edge} $portedges {
-    if {![info exists levels($net)]} { error "sampler: port $net reaches no channel" }
-    set ideal [expr {$net in {VIP VCP} ? [tcl::mathfunc::min {*}$pinxs($net)] :
-        $net in {VIM VCM} ? [tcl::mathfunc::max {*}$pinxs($net)] : [mean $pinxs($net)]}]
-    if {$edge eq "bottom"} {
-        set x [column $net metal3 0 [lindex $levels($net) end] $ideal $blockleft $blockright port]
-        dict lappend keepouts 0 $x
-    } else {
-        set x [column $net metal3 [lindex $levels($net) 0] 10 $ideal $blockleft $blockright port]
-        dict lappend keepouts 1 $x
-    }
-    set portx($net) $x
-}
-
-# Sort the MIMs into the rows, the boost and doubler capacitors above the
-# cell and the bottom plate capacitors below it. The loads fill the lower
-# row first.
-say "placing the MIM capacitors"
-set mims {}
-foreach device $table {
-    if {[dict get $device kind] ne "mim"} continue
-    set terminals [dict get $device terminals]
-    set nets [lsearch -all -inline -not -exact [list [dict get $terminals top] [dict get $terminals bottom]] VSS]
-    set xs {}
-    foreach net $nets { if {[info exists pinxs($net)]} { lappend xs {*}$pinxs($net) } }
-    if {![llength $xs]} { error "sampler: [dict get $device name] reaches no device" }
-    lappend mims [dict create name [dict get $device name] role [dict get $device role] \
-        w [dict get $device w] l [dict get $device l] top [dict get $terminals top] \
-        bottom [dict get $terminals bottom] ideal [mean $xs]]
-}
-set rowleft [expr {$ringwidth + 0.6}]
-set rowright [expr {$blockright + 0.8}]
 
 proc mim_gap {a b} {
     expr {[dict get $a bottom] eq "VSS" && [dict get $b bottom] eq "VSS" ? 0.9 : 1.8}
 }
 
-# Pack a row in order of ideal place, stepping over the port keepouts
-proc pack {row items useideal} {
-    global keepouts rowleft capclear
+# Pack a row from a start in order of ideal place, stepping over the port
+# keepouts
+proc pack {keep items useideal cursor {previous {}}} {
+    global capclear
     set placed {}
-    set cursor $rowleft
-    set previous {}
     foreach mim $items {
         set x [expr {$previous eq {} ? $cursor : $cursor + [mim_gap $previous $mim]}]
         if {$useideal} { set x [expr {max($x, [dict get $mim ideal] - [dict get $mim w] / 2.0)}] }
         set moved 1
         while {$moved} {
             set moved 0
-            foreach k [dict get $keepouts $row] {
+            foreach k $keep {
                 if {$x < $k + $capclear && $x + [dict get $mim w] > $k - $capclear} {
                     set x [expr {$k + $capclear}]
                     set moved 1
@@ -337,55 +258,256 @@ proc pack {row items useideal} {
     return $placed
 }
 
-proc row_end {row items} {
-    global rowleft
-    set packed [pack $row [by_ideal $items] 0]
-    if {![llength $packed]} { return $rowleft }
-    set last [lindex $packed end]
-    expr {[dict get $last x] + [dict get $last w] + 0.14}
-}
 proc by_ideal {items} {
     lsort -command {apply {{a b} {expr {[dict get $a ideal] < [dict get $b ideal] ? -1 : 1}}}} $items
 }
 
-set toprow {}
-set bottomrow {}
-set loads {}
-foreach mim $mims {
-    switch [dict get $mim role] {
-        boost_cap - doubler_cap { lappend toprow $mim }
-        bottom_cap { lappend bottomrow $mim }
-        default { lappend loads $mim }
-    }
+proc row_end {packed} {
+    set last [lindex $packed end]
+    expr {[dict get $last x] + [dict get $last w]}
 }
 
-# Give each load to the shorter row, and widen the cell when both rows
-# outgrow the devices
-foreach mim [by_ideal $loads] {
-    if {[row_end 0 [concat $bottomrow [list $mim]]] <= [row_end 1 [concat $toprow [list $mim]]]} {
-        lappend bottomrow $mim
-    } else {
-        lappend toprow $mim
+# Pack the logic's MIMs of one row between the halves, or give none
+proc fill {row items} {
+    global logicstart logicend keepouts
+    foreach useideal {1 0} {
+        set packed [pack [dict get $keepouts $row] [by_ideal $items] $useideal $logicstart($row)]
+        if {![llength $packed] || [row_end $packed] <= $logicend($row)} { return $packed }
     }
+    return {}
 }
-foreach row {0 1} items [list $bottomrow $toprow] {
-    set items [by_ideal $items]
-    set packed [pack $row $items 1]
-    set last [lindex $packed end]
-    if {[llength $packed] && [dict get $last x] + [dict get $last w] + 0.14 > $rowright} {
-        set packed [pack $row $items 0]
+
+# Place the devices, the port columns and the MIMs, and widen the space
+# between the halves and the logic until the logic's MIMs fit
+set halfspace 1.2
+while 1 {
+    # Place the lower row: half p, the logic nfets, then half m mirrored. The
+    # logic keeps a wider space from each half, so that no logic net runs
+    # beside the nets of one half only.
+    say "placing the devices"
+    set lower {}
+    foreach role $lowerroles { lappend lower [dict merge [fet_item [half_device $role p] 0] {group p}] }
+    foreach device $table {
+        if {[dict get $device role] in $logicroles && [dict get $device kind] eq "nfet"} {
+            lappend lower [dict merge [fet_item $device 0] {group logic}]
+        }
     }
-    set last [lindex $packed end]
-    set rowright [expr {max($rowright, [dict get $last x] + [dict get $last w] + 0.14)}]
-    set mimrow($row) $packed
+    foreach role [lreverse $lowerroles] { lappend lower [dict merge [fet_item [half_device $role m] 1] {group m}] }
+
+    set blockleft [expr {$ringwidth + 1.2}]
+    set x $blockleft
+    set lowergates {}
+    set placed {}
+    set previous {}
+    foreach item $lower {
+        if {$previous ne {} && [dict get $previous group] ne [dict get $item group]} {
+            set x [expr {$x + $halfspace - $G}]
+        }
+        dict set item x $x
+        lappend placed $item
+        lappend lowergates [gate_x $item $x]
+        set x [expr {$x + [item_width $item] + $G}]
+        set previous $item
+    }
+    set lower $placed
+    set lowerright [expr {$x - $G}]
+    set centre [expr {($blockleft + $lowerright) / 2.0}]
+
+    # Place the upper row. Each half has its join pfet in a well of its own,
+    # tapped to its top plate, then its charge and cascode nfets, then its
+    # stop pfet at the end of the VDD well.
+    set leftpart [place_run [upper_half p 0] $blockleft {}]
+    set logicupper {}
+    foreach device $table {
+        if {[dict get $device role] in $logicroles && [dict get $device kind] eq "pfet"} {
+            lappend logicupper [fet_item $device 0]
+        }
+    }
+    set runwidth 0.0
+    foreach item $logicupper { set runwidth [expr {$runwidth + [item_width $item] + $G}] }
+    set start [expr {max($centre - ($runwidth - $G) / 2.0, [dict get [lindex $leftpart end] x] + 1.0)}]
+    set logicupper [place_run $logicupper $start [lindex $leftpart end]]
+
+    # Mirror the left part about the centre for half m
+    set rightpart {}
+    foreach item [upper_half m 1] reference $leftpart {
+        dict set item x [dev::snap [expr {2 * $centre - [dict get $reference x] - [item_width $reference]}]]
+        set rightpart [linsert $rightpart 0 $item]
+    }
+    set last [lindex $logicupper end]
+    set first [lindex $rightpart 0]
+    if {[dict get $last x] + [item_width $last] + [item_gap $last $first] > [dict get $first x] + 1e-6} {
+        error "sampler: the upper row's logic runs into the mirrored half m"
+    }
+    set upper [concat $leftpart $logicupper $rightpart]
+    set blockright [expr {max($lowerright, [dict get [lindex $upper end] x] + [item_width [lindex $upper end]])}]
+
+    # Split the block into the halves and the logic between them
+    set halfright 0.0
+    set logicleft Inf
+    foreach item [concat $lower $leftpart $logicupper] {
+        set right [expr {[dict get $item x] + [item_width $item]}]
+        if {[dict exists $item group] && [dict get $item group] eq "m"} continue
+        if {$item in $logicupper || ([dict exists $item group] && [dict get $item group] eq "logic")} {
+            set logicleft [expr {min($logicleft, [dict get $item x])}]
+        } else {
+            set halfright [expr {max($halfright, $right)}]
+        }
+    }
+    set boundary [dev::snap [expr {($halfright + $logicleft) / 2.0}]]
+    set halfreach [list [expr {$ringwidth / 2.0}] [expr {$boundary - 0.35}]]
+    set logicreach [list [expr {$boundary + 0.35}] [expr {2 * $centre - $boundary - 0.35}]]
+
+    # Collect every pin: channel, net, x and the row it starts from
+    set pins {}
+    foreach row {0 1} items [list $lower $upper] {
+        set sdchannel [expr {$row ? 2 : 0}]
+        foreach item $items {
+            set x [dict get $item x]
+            if {[dict get $item kind] eq "ntap"} {
+                add_pin $sdchannel [dict get $item left] [expr {$x + 0.205}] $row tap $item
+                continue
+            }
+            set left [expr {$x + $E}]
+            set right [expr {$left + [dev::pitch [dict get $item l]]}]
+            add_pin $sdchannel [dict get $item left] $left $row sd $item
+            add_pin $sdchannel [dict get $item right] $right $row sd $item
+            add_pin 1 [dict get $item gate] [gate_x $item $x] $row gate $item
+        }
+    }
+
+    # Find the levels where each net has a track, and its rail
+    array unset levels
+    array unset pinxs
+    foreach pin $pins {
+        set net [dict get $pin net]
+        lappend pinxs($net) [dict get $pin x]
+        if {[to_rail $pin]} continue
+        set l [dict get $channellevel [dict get $pin channel]]
+        if {![info exists levels($net)] || $l ni $levels($net)} { lappend levels($net) $l }
+    }
+    if {[info exists levels(VDD)]} { lappend levels(VDD) [dict get $level rail1] }
+    if {[info exists levels(VSS)]} { lappend levels(VSS) [dict get $level rail0] }
+    foreach net [array names levels] { set levels($net) [lsort -integer $levels($net)] }
+
+    set columns {}
+
+    # Run the input ports down and the rail ports up to the cell's edges, the
+    # ports of half m at the mirror image of those of half p
+    say "allocating the port columns"
+    set portedges {VIP bottom SAMPLE bottom VCP top}
+    set keepouts {0 {} 1 {}}
+    foreach {net edge} $portedges {
+        if {![info exists levels($net)]} { error "sampler: port $net reaches no channel" }
+        set ideal [expr {$net in {VIP VCP} ? [tcl::mathfunc::min {*}$pinxs($net)] : [mean $pinxs($net)]}]
+        set row [expr {$edge eq "top"}]
+        if {$row} {
+            # Run the rail port up over the guard ring, away from the devices.
+            # Beside the gate's wiring it picks up the gate's fall, which
+            # leaves a pedestal that bends with the input.
+            set x [column $net metal3 [lindex $levels($net) 0] 10 0 [expr {$ringwidth / 2.0}] $blockleft port]
+        } else {
+            set x [column $net metal3 0 [lindex $levels($net) end] $ideal $blockleft $blockright port]
+        }
+        set portx($net) $x
+        dict lappend keepouts $row $x
+        if {$net eq "VCP"} {
+            set shieldx [expr {$x + 0.695}]
+            foreach side {0 1} { dict lappend keepouts $side $shieldx [mirror $shieldx] }
+        }
+        if {[twin $net] ne $net} {
+            set portx([twin $net]) [mirror $x]
+            dict lappend keepouts $row [mirror $x]
+        }
+    }
+
+    # Sort the MIMs into the rows, the boost and doubler capacitors above the
+    # cell and the bottom plate capacitors below it
+    say "placing the MIM capacitors"
+    set mims {}
+    foreach device $table {
+        if {[dict get $device kind] ne "mim"} continue
+        set terminals [dict get $device terminals]
+        set nets [lsearch -all -inline -not -exact [list [dict get $terminals top] [dict get $terminals bottom]] VSS]
+        set xs {}
+        foreach net $nets { if {[info exists pinxs($net)]} { lappend xs {*}$pinxs($net) } }
+        if {![llength $xs]} { error "sampler: [dict get $device name] reaches no device" }
+        lappend mims [dict create name [dict get $device name] role [dict get $device role] \
+            w [dict get $device w] l [dict get $device l] top [dict get $terminals top] \
+            bottom [dict get $terminals bottom] ideal [mean $xs]]
+    }
+    set rowleft [expr {$ringwidth + 0.6}]
+    set rowright [expr {2 * $centre - $rowleft}]
+
+    set halfrow {0 {} 1 {}}
+    set logicrow {0 {} 1 {}}
+    set loads {}
+    array set mimbyname {}
+    foreach mim $mims {
+        set mimbyname([dict get $mim name]) $mim
+        set row [expr {[dict get $mim role] in {boost_cap doubler_cap} ? 1 : 0}]
+        if {[side [string tolower [dict get $mim name]]] eq "p"} {
+            dict lappend halfrow $row $mim
+        } elseif {[side [string tolower [dict get $mim name]]] eq "m"} {
+            continue
+        } elseif {[dict get $mim role] in {bottom_cap boost_cap doubler_cap}} {
+            dict lappend logicrow $row $mim
+        } else {
+            lappend loads $mim
+        }
+    }
+
+    # Place the MIMs of half p at the outer ends of their rows, and their
+    # twins at the mirror image
+    foreach row {0 1} {
+        set keep [dict get $keepouts $row]
+        set packed [pack [concat $keep [lmap k $keep {mirror $k}]] [by_ideal [dict get $halfrow $row]] 1 $rowleft]
+        set twins {}
+        foreach mim $packed {
+            set other $mimbyname([twin [dict get $mim name]])
+            dict set other x [dev::snap [expr {2 * $centre - [dict get $mim x] - [dict get $mim w]}]]
+            foreach k [dict get $keepouts $row] {
+                if {[dict get $other x] < $k + $capclear - 1e-6 && [dict get $other x] + [dict get $other w] > $k - $capclear + 1e-6} {
+                    error "sampler: [dict get $other name] runs into the port column at $k um"
+                }
+            }
+            set twins [linsert $twins 0 $other]
+        }
+        set outer($row) $packed
+        set outertwins($row) $twins
+        set logicstart($row) [expr {max([llength $packed] ? [row_end $packed] + 1.8 : $rowleft, $boundary + 0.2)}]
+        set logicend($row) [expr {2 * $centre - $logicstart($row)}]
+    }
+
+    # Give each load to the row with the most room left
+    set fits 1
+    foreach mim [by_ideal $loads] {
+        set room {}
+        foreach row {0 1} {
+            set packed [fill $row [concat [dict get $logicrow $row] [list $mim]]]
+            lappend room [expr {[llength $packed] ? $logicend($row) - [row_end $packed] : -Inf}]
+        }
+        if {[lindex $room 0] == -Inf && [lindex $room 1] == -Inf} {
+            set fits 0
+            break
+        }
+        dict lappend logicrow [expr {[lindex $room 1] > [lindex $room 0]}] $mim
+    }
+    foreach row {0 1} {
+        set mimrow($row) [concat $outer($row) [fill $row [dict get $logicrow $row]] $outertwins($row)]
+    }
+    if {$fits} break
+    if {$halfspace > 20} { error "sampler: the logic's MIMs find no room between the halves" }
+    set halfspace [expr {$halfspace + 0.5}]
 }
 
 # Drop each MIM terminal to its net's nearest channel
 say "allocating the MIM drops"
 array set trunked {}
-foreach {net edge} $portedges { set trunked($net) 1 }
+foreach {net edge} $portedges { set trunked($net) 1; set trunked([twin $net]) 1 }
 foreach row {1 0} {
     foreach mim $mimrow($row) {
+        if {[side [string tolower [dict get $mim name]]] eq "m"} continue
         set x0 [dict get $mim x]
         set x1 [expr {$x0 + [dict get $mim w]}]
         set middle [expr {($x0 + $x1) / 2.0}]
@@ -419,6 +541,7 @@ foreach row {1 0} {
             if {![info exists trunked($net)] && $far != $near &&
                     ![catch {column $net metal4 {*}[lsort -integer [list $far [expr {$row ? 9 : 1}]]] $ideal $xmin $xmax $tag}]} {
                 set trunked($net) 1
+                set trunked([twin $net]) 1
             } else {
                 column $net metal4 {*}[lsort -integer [list $near [expr {$row ? 9 : 1}]]] $ideal $xmin $xmax $tag
             }
@@ -428,7 +551,7 @@ foreach row {1 0} {
 
 # Join the channels of every other net with a metal 3 trunk
 foreach net [lsort [array names levels]] {
-    if {[llength $levels($net)] < 2 || [info exists trunked($net)]} continue
+    if {[llength $levels($net)] < 2 || [info exists trunked($net)] || [side $net] eq "m"} continue
     set lo [lindex $levels($net) 0]
     set hi [lindex $levels($net) end]
     if {[catch {column $net metal3 $lo $hi [mean $pinxs($net)] $blockleft $blockright trunk}]} {
@@ -436,7 +559,9 @@ foreach net [lsort [array names levels]] {
     }
 }
 
-# Assign the tracks of each channel by the left-edge method
+# Assign the tracks of each channel from the left. A net of half p takes
+# the same track as its twin, and a net of one half keeps a wider space
+# along its track from a net of the logic.
 say "assigning the channel tracks"
 proc landings {net lvl} {
     global columns
@@ -448,9 +573,20 @@ proc landings {net lvl} {
     }
     return $xs
 }
+proc crowded {spans others} {
+    foreach span $spans {
+        lassign $span x0 x1 kind
+        foreach other $others {
+            lassign $other y0 y1 otherkind
+            set space [expr {$kind eq $otherkind ? 0.15 : 1.0}]
+            if {$x0 < $y1 + $space && $y0 < $x1 + $space} { return 1 }
+        }
+    }
+    return 0
+}
 foreach channel {0 1 2} {
     set lvl [dict get $channellevel $channel]
-    set spans {}
+    array unset extent
     foreach net [array names levels] {
         if {$lvl ni $levels($net)} continue
         set xs [landings $net $lvl]
@@ -459,17 +595,35 @@ foreach channel {0 1 2} {
                 lappend xs [dict get $pin x]
             }
         }
-        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+        set extent($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
     }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net x0 x1
+    set groups {}
+    foreach net [array names extent] {
+        lassign $extent($net) x0 x1
+        switch [side $net] {
+            m continue
+            p {
+                set other [twin $net]
+                if {![info exists extent($other)] ||
+                        abs([lindex $extent($other) 0] - [mirror $x1]) > 1e-6 ||
+                        abs([lindex $extent($other) 1] - [mirror $x0]) > 1e-6} {
+                    error "sampler: $net and $other are not mirrored in channel $channel"
+                }
+                lappend groups [list $x0 [list $net $other] [list [list $x0 $x1 half] [list [mirror $x1] [mirror $x0] half]]]
+            }
+            default { lappend groups [list $x0 [list $net] [list [list $x0 $x1 logic]]] }
+        }
+    }
+    set used {}
+    foreach group [lsort -real -index 0 [lsort -index 1 $groups]] {
+        lassign $group x0 nets spans
         set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] + 0.15 > $x0} { incr index }
-        if {$index == [llength $ends]} { lappend ends $x1 } else { lset ends $index $x1 }
-        set track($channel,$net) $index
+        while {$index < [llength $used] && [crowded $spans [lindex $used $index]]} { incr index }
+        if {$index == [llength $used]} { lappend used {} }
+        lset used $index [concat [lindex $used $index] $spans]
+        foreach net $nets { set track($channel,$net) $index }
     }
-    set count [llength $ends]
+    set count [llength $used]
 
     # Leave the tracks beside the doubler's output empty. Its neighbours
     # load the node that the doubler capacitor lifts, and the lift must
@@ -760,6 +914,17 @@ foreach row {1 0} {
 say "drawing the guard ring"
 dev::ring p 0 0 $width $height $ringwidth
 
+# Shield the rail ports from the devices with a metal 3 strip tied to the
+# ring at both ends. The rail port runs the cell's height, and every node of
+# its half that moves at turn-off would otherwise couple onto C0.
+foreach x [list $shieldx [mirror $shieldx]] {
+    dev::vwire metal3 $x 0.06 [expr {$height - 0.06}] 0.3
+    foreach yring [list [expr {$ringwidth / 2.0}] [expr {$height - $ringwidth / 2.0}]] {
+        dev::via1 $x $yring
+        dev::via2 $x $yring
+    }
+}
+
 # Label the ports on the cell's edges
 set index 3
 foreach net {VIP VIM VCP VCM SAMPLE} {
@@ -775,6 +940,10 @@ set yvdd [expr {$rail1 + $ringwidth / 2.0}]
 dev::via1 [expr {$inner0 + 0.5}] $yvdd
 dev::hwire metal2 $yvdd 0.13 [expr {$inner0 + 0.5}] $trackwidth
 dev::pin VDD metal2 0 [expr {$yvdd - 0.13}] 0.5 [expr {$yvdd + 0.13}] 1
+
+# Repeat the VDD stub at the right edge to keep the cell symmetric
+dev::via1 [mirror [expr {$inner0 + 0.5}]] $yvdd
+dev::hwire metal2 $yvdd [mirror [expr {$inner0 + 0.5}]] [expr {$width - 0.13}] $trackwidth
 dev::pin VSS metal1 [expr {$width / 2.0 - 0.5}] 0.06 [expr {$width / 2.0 + 0.5}] 0.35 2
 
 # Save the cell and write its GDS

@@ -15,7 +15,7 @@ proc scratch {name} {
     global root work
     set tree [file join $work $name]
     file mkdir $tree
-    foreach item {Makefile design layout} {
+    foreach item {Makefile design layout lib} {
         file copy [file join $root $item] $tree
     }
     return $tree
@@ -116,7 +116,6 @@ proc sampler_layout {tree} {
 
 test layout-3.1 {a garbled sampler block fails the sampler's layout script with a message and no GDS} -body {
     set tree [scratch sampler_garbled]
-    file copy [file join $root lib] $tree
     set path [file join $tree design sizes.tcl]
     set channel [open $path r]
     set text [read $channel]
@@ -133,7 +132,6 @@ test layout-3.1 {a garbled sampler block fails the sampler's layout script with 
 
 test layout-3.2 {the sampler's layout script draws the committed sizes} -body {
     set tree [scratch sampler_clean]
-    file copy [file join $root lib] $tree
     lassign [sampler_layout $tree] error gds output
     list $error $gds [regexp {sampler: cell is [0-9.]+ x [0-9.]+ um} $output]
 } -result {0 1 1}

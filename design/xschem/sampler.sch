@@ -227,8 +227,8 @@ N 2900 0 2980 0 {lab=VSS}
 C {devices/lab_pin.sym} 2980 0 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=CBOOST_P
 model=cap_mim_m3_1
-W=4.4
-L=4.4
+W=4.16
+L=4.16
 MF=1
 spiceprefix=X
 }
@@ -460,8 +460,8 @@ N 2900 680 2980 680 {lab=VSS}
 C {devices/lab_pin.sym} 2980 680 0 1 {name=l84 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 920 0 0 {name=CBOOST_M
 model=cap_mim_m3_1
-W=4.4
-L=4.4
+W=4.16
+L=4.16
 MF=1
 spiceprefix=X
 }

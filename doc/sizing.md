@@ -15,7 +15,7 @@ This note is written by `tclsh bin/valdra size` from the process constants that 
 | k1, k8 | 1.235 at ss_125, 2.141 at ss_125 | the rails' capacitance to ground over 2 Cunit |
 | Full scale | +/-0.8053 V at ss_125 | 2 Vref/(1 + k1) |
 | LSB | 6.2917 mV at ss_125 | the full scale's span over 2^8 |
-| Sampler | switch 0.75/0.15 um, boost 1.25 V, boost capacitor 41.41 fF (4.4 um square) | the least boost whose track meets its bound with the margin, then the least width; the next lower boost: 1.2 V, under the floor of 1.25 V |
+| Sampler | switch 0.75/0.15 um, boost 1.25 V, boost capacitor 37.16 fF (4.16 um square) | the least boost whose track meets its bound with the margin, then the least width; the next lower boost: 1.2 V, under the floor of 1.25 V |
 | Switch, reference | 0.84/1.68 um at L 0.15 um by its own bounds | the next smaller, 0.42/0.84 um at L 0.18 um, misses reference: the reference time constant of 10.23 ns at ff_m40 is over its bound of 3.776 ns |
 | Switch, sharing | 0.42/0.84 um at L 0.15 um by its own bounds | it is the smallest candidate |
 | Switch, rail | 0.84/1.68 um at L 0.15 um by its own bounds | the next smaller, 0.42/0.84 um at L 0.18 um, misses rail: the rail time constant of 10.23 ns at ff_m40 is over its bound of 3.618 ns |
@@ -24,7 +24,7 @@ This note is written by `tclsh bin/valdra size` from the process constants that 
 No design of the grid meets every bound. The one written to the sizes, with fits 0, misses its bounds by the least fraction of their limits, and these bounds are not met:
 
 - Beta: the rail switch's gate, 0.0638 of the unit, gives a DNL of 1.169 LSB at ff_m40, over the 0.9 LSB of the DNL row.
-- Power: the switches and their inverters draw 4.639 uW, over their 3 uW share.
+- Power: the switches and their inverters draw 4.579 uW, over their 3 uW share.
 
 ## Bounds
 
@@ -36,14 +36,14 @@ Every bound is taken at the three locked corners (tt 27 C, ss 125 C, ff -40 C), 
 | Full scale | 2 Vref/(1 + k1) against the full_scale row (V) | 0.8053 | 0.8 | ss_125 | yes |
 | Track | Rs (Cg + 2 C0) (ns) through the sampler, to 0.05 LSB of the input from a full-scale step in the 24.4 ns track, over a margin of 2 | 1.401 | 1.555 | ss_125 | yes |
 | Sampler boost | the sampler's boost at the window's top (V), the least gate-to-input voltage, against the floor of the targets | 1.25 | 1.25 | window top | yes |
-| Sampler stress | the sampler's boost at the window's bottom (V), the largest gate-to-channel voltage of its switch, against the kit's device range | 1.338 | 1.95 | window bottom | yes |
+| Sampler stress | the sampler's boost at the window's bottom (V), the largest gate-to-channel voltage of its switch, against the kit's device range | 1.328 | 1.95 | window bottom | yes |
 | Reference settling | 2 R C0 (ns) to 0.1 code step from Vref in the 24.4 ns that SAMPLE is high | 3.506 | 3.776 | ff_m40 | yes |
 | Sharing settling | R C0 (ns) to 0.1 code step from Vref in the 25.7 ns of RS | 1.753 | 3.977 | ff_m40 | yes |
 | Rail settling | 2 R C0 (ns) to 0.1 LSB of the input at step 2, e (2 + k2)/(Vref/64), in the rails' 27.7 ns | 3.506 | 3.618 | ff_m40 | yes |
 | Leakage | an open switch or the open sampler at the window's edges (pA) against 0.1 code step of droop over a conversion, four switches a plate | 10.55 | 54.94 | ff_125 | yes |
 | Switch parasitic ratio | the worst DNL (LSB) that the rail switch's gate gives, with alpha from the rails' capacitance to ground at every step (equation 2.16) | 1.169 | 0.9 | ff_m40 | no |
 | Noise | the least unit (fF) for the SNDR row with kT/C and the comparator's budget | 30.48 | 75 | ss_125 | yes |
-| Switch power | every switch with its inverter, and the sampler (uW), against the 3 uW share | 4.639 | 3 | every corner | no |
+| Switch power | every switch with its inverter, and the sampler (uW), against the 3 uW share | 4.579 | 3 | every corner | no |
 
 ## Rails and full scale
 
@@ -62,7 +62,7 @@ A unit's share comes from the `railcap` bench on the extracted unit of 65 fF wit
 
 ## Sampler
 
-C0 is sampled by a bootstrapped `nfet_01v8` on each plate (Abo and Gray), whose gate sits at the input plus the boost while SAMPLE is high. `valdra characterise` sweeps each width of the main switch over the window at every boost with its gate held at the input plus the boost. The track bound takes the peak over the window at each locked corner. The sizing takes the least boost whose track meets its bound with a margin of 2, then the least width at that boost. The boost capacitor follows from VDD Cb/(Cb + Cp), with Cp the gate node of the drawn sampler (18.2 fF at a 0.75 um switch, from the stress bench on its extraction) moved by the change of the switch's gate.
+C0 is sampled by a bootstrapped `nfet_01v8` on each plate (Abo and Gray), whose gate sits at the input plus the boost while SAMPLE is high. `valdra characterise` sweeps each width of the main switch over the window at every boost with its gate held at the input plus the boost. The track bound takes the peak over the window at each locked corner. The sizing takes the least boost whose track meets its bound with a margin of 2, then the least width at that boost. The boost capacitor follows from VDD Cb/(Cb + Cp), with Cp the gate node of the drawn sampler (16.4 fF at a 0.75 um switch, from the stress bench on its extraction) moved by the change of the switch's gate.
 
 | Boost (V) | Peak tt 27 C | Peak ss 125 C | Peak ff -40 C | Peak ss -40 C | Peak ff 125 C, 1.62 V |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ C0 is sampled by a bootstrapped `nfet_01v8` on each plate (Abo and Gray), whose 
 | 1.5 | 1.736 kOhm | 2.687 kOhm | 1.160 kOhm | 1.723 kOhm | 1.794 kOhm |
 | 1.6 | 1.552 kOhm | 2.404 kOhm | 1.047 kOhm | 1.509 kOhm | 1.634 kOhm |
 
-The table is the 0.75 um switch. Open, with its gate at VSS and the window's edges on its terminals, it leaks 10.5 pA at ss 125 C and 10.6 pA at ff 125 C. A conversion recharges both boost capacitors from the boost to VDD (0.082 pJ) and drives the control and the clock doubler (1.090 pJ), so the sampler draws 2.442 uW.
+The table is the 0.75 um switch. Open, with its gate at VSS and the window's edges on its terminals, it leaks 10.5 pA at ss 125 C and 10.6 pA at ff 125 C. A conversion recharges both boost capacitors from the boost to VDD (0.074 pJ) and drives the control and the clock doubler (1.070 pJ), so the sampler draws 2.383 uW.
 
 ## Switch candidates
 
@@ -105,7 +105,7 @@ The switch power counts each switch's gate and its inverter (2.96 fF) charged on
 | reference | 16 | 7.75 | 0.402 | 0.837 |
 | sharing | 12 | 7.75 | 0.301 | 0.628 |
 | rail | 14 | 7.75 | 0.351 | 0.732 |
-| sampler | 1 | | 1.172 | 2.442 |
+| sampler | 1 | | 1.144 | 2.383 |
 
 ## Thesis case
 
@@ -134,7 +134,7 @@ An offset Vos gives code 128 a DNL of (7 + k8 - k1) Vos/(Vref/64), because its l
 | Part | Budget | Figure |
 |---|---|---|
 | comparator | 8 uW | 10.90 uW |
-| switches | 3 uW | 4.64 uW |
+| switches | 3 uW | 4.58 uW |
 | references | 1 uW | 0.38 uW |
 | margin | 3 uW |  |
 
