@@ -13,8 +13,8 @@ CELLS := comparator tgate dac_unit sampler
 # Sign off the PRS core from freshly built sizing and views
 all: sizing views signoff
 
-# The unit tests simulate the fresh netlist, so it is built first
-test: sizing netlist benches unit layout signoff
+# The unit tests simulate the fresh netlists and extract the fresh layouts, so both are built first
+test: sizing netlist benches layout unit signoff
 
 # Characterise the kit and size the core into build/sizing. The views are
 # drawn from the committed design/sizes.tcl, which sign-off holds to the

@@ -12,7 +12,7 @@ Coverage is given as the project stands after build step 1 (the comparator)
 and its repair for the cold, after the DAC unit of step 2 with its switch
 benches, after the sizing loop of the node window and full scale, which
 sets the unit, Vref, the full scale and the switches together, and after
-the sampler's sizing and schematic. Steps are
+the sampler's sizing, schematic and layout. Steps are
 numbered as in the plan's build order. A row that is not built yet stands in
 ``signoff/pending``, under ``valdra:`` or under its specification row, until
 its step lands, so you can read there what is still open.
@@ -333,9 +333,9 @@ hand estimates or come from a small charge model of the ideal loop.
        ``size-7.4`` refuses a time constant 1 % over its bound,
        ``size-8.3`` checks it by hand, and ``size-8.6`` holds it against a
        transient of C0 and the rails through the sampler's switch at
-       tt 27 C (0.747 ns against 0.745 ns). The track on the drawn sampler
-       comes with its layout and stands in ``signoff/pending`` as
-       ``valdra:build:sampler_layout``.
+       tt 27 C (0.747 ns against 0.745 ns). ``budget_track`` reads the
+       drawn sampler's extraction with C0 and the whole core's Cg on the
+       rails.
    * - R20
      - The 65 fF unit was set from the smallest switch's beta, and the full
        scale was found afterwards from the rails that the unit gives. A
@@ -461,9 +461,11 @@ Each was fixed in the plan.
        track time constant of 1.40 ns at ss 125 C against its bound of
        1.56 ns with a margin of 2. Tests ``size-7.4`` and ``size-7.10``
        refuse a track just past its bound and check the choice, and
-       ``size-8.6`` holds the formula against a transient. The track bench
-       on the drawn sampler comes with its layout
-       (``valdra:build:sampler_layout``).
+       ``size-8.6`` holds the formula against a transient. On the
+       extraction ``budget_track`` leaves at most 0.16 uV at the end of
+       SAMPLE at the three locked corners, and ``sampler_layout-2.2``
+       holds the bench's time constant against the network's slow pole
+       (0.873 against 0.896 ns at tt 27 C).
    * - R27
      - The study cell's release cascode reached a VDS of 2.0 to 2.2 V at
        turn-off, and its charging pfet a VBS of -0.4 V, at the window's
@@ -473,16 +475,16 @@ Each was fixed in the plan.
        and the bottom plate is grounded before the gate is released.
        ``valdra size`` takes the least boost that meets the track with
        margin.
-     - The ``stress`` bench on the sampler's schematic, at the three locked
-       corners (``budget_stress`` and ``budget_stress_body``) and at both
-       crossings (``signoff/crossings.toml``), with the rails preset to the
-       window's middle and to the edges opposite the inputs: at most
-       1.883 V and at least 0.049 V of VBS margin. Tests ``stress-1.x`` to
+     - The ``stress`` bench on the sampler's extraction, at the three
+       locked corners (``budget_stress`` and ``budget_stress_body``) and at
+       both crossings (``signoff/crossings.toml``), with the rails preset
+       to the window's middle and to the edges opposite the inputs: at most
+       1.899 V and at least 0.001 V of VBS margin at the locked corners,
+       and the rows ``crossing_stress_cold`` and
+       ``crossing_stress_body_cold`` at -40 C at every process. Tests ``stress-1.x`` to
        ``stress-5.x`` run stand-ins just past and just inside 1.95 V and
        the VBS range, with unequal worst devices in both orders, and a
-       missing or garbled netlist. The rows stand in ``signoff/pending``
-       until the sampler is drawn, because signoff judges them on the
-       extraction.
+       missing or garbled netlist.
    * - R28
      - The first conversion after reset had almost no boost, so its sample
        was off by 25 to 70 LSB and a stress bench over it passed with no
@@ -502,18 +504,27 @@ Each was fixed in the plan.
      - medium
      - ``budget_track`` holds the residue at the end of SAMPLE, and
        ``budget_pedestal`` the pedestal's deviation from its endpoint line.
-     - Not built yet. Both benches need the drawn sampler and stand in
-       ``signoff/pending`` as ``valdra:build:sampler_layout``.
+     - The ``pedestal`` bench on the extraction bends by 0.180, 0.112 and
+       0.041 mV at the three locked corners against 0.3125 mV, with a gain
+       of about -0.1 % printed beside it. A layout mirrored in placement
+       only bent it by 0.50 mV, so the halves are mirrored in routing too.
+       Tests ``sampler_benches-*`` hold the fit against a hand-made set of
+       five pedestals with a known bend, in both orders, and a missing,
+       garbled, short or unspanned set fails.
    * - R30
      - The boost cross-check took Cp from the extraction, which keeps the
        device capacitance inside the models, so it read 17 to 24 % high.
      - medium
      - Cp comes from a small-signal run of the extracted sampler with its
        devices, and the boost is compared at both edges of the window.
-     - Not built yet. The sizing takes Cp from the stress bench on the
-       schematic (7.72 fF at a 1 um switch), and its boost agrees with the
-       bench's at tt 27 C (1.250 against 1.251 V). The cross-check on the
-       extraction comes with the layout (``valdra:build:sampler_layout``).
+     - Test ``sampler_layout-1.1`` takes Cp from a small-signal run of
+       the extraction and compares VDD Cb/(Cb + Cp) with the ``stress``
+       bench's boost at tt 27 C: +1.7 % at the window's bottom and +8.9 %
+       at its top, inside the 10 %. The small-signal run reads high at the
+       top, probably because the gate's rise also charges the cascode's
+       middle node and the switch's channel. The sizing takes Cp from the
+       stress bench on the extraction instead (16.4 fF), and its boost
+       agrees with the bench's at tt 27 C within 1 %.
 
 Comparator
 ----------

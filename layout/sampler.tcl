@@ -33,6 +33,7 @@ set ringwidth 0.41
 set level {ring0 0 mim0 1 rail0 2 ch0 3 row0 4 ch1 5 row1 6 ch2 7 rail1 8 mim1 9 ring1 10}
 set channellevel {0 3 1 5 2 7}
 set quietnets {boosted}
+set shieldednets {middle_p drive_p}
 
 # Split the table into the halves and the shared logic
 set logicroles {inverter doubler prime doubler_cap load_cap release_cap}
@@ -549,14 +550,60 @@ foreach row {1 0} {
     }
 }
 
+# Place a trunk of half p with a VSS column between it and the nearest
+# column of another net, and the same beside its twin. The VSS column runs
+# from the VSS rail up to the trunk's top landing.
+proc shielded_trunk {net from lo hi ideal} {
+    global columns columnpitch halfreach
+    lassign $halfreach low high
+    set others {}
+    foreach c $columns {
+        if {[dict get $c net] eq $from} { lappend others [dict get $c x] }
+    }
+    if {![llength $others]} { error "sampler: $from has no column to shield $net from" }
+    set own [metal3_levels $net metal3 $lo $hi]
+    set shieldlevels [metal3_levels VSS metal3 2 $hi]
+    for {set step 0} {$step < 4000} {incr step} {
+        foreach sign {1 -1} {
+            set x [dev::snap [expr {$ideal + $sign * $step * 0.005}]]
+            set nearest [lindex $others 0]
+            foreach other $others {
+                if {abs($other - $x) < abs($nearest - $x)} { set nearest $other }
+            }
+            set toward [expr {$nearest < $x ? -1 : 1}]
+            set shield [dev::snap [expr {$x + $toward * $columnpitch}]]
+            if {min($x, $shield) < $low || max($x, $shield) > $high} continue
+            if {![column_clear metal3 $lo $hi $own $x] || ![column_clear metal3 $lo $hi $own [mirror $x]] ||
+                    ![column_clear metal3 2 $hi $shieldlevels $shield] ||
+                    ![column_clear metal3 2 $hi $shieldlevels [mirror $shield]]} continue
+            column $net metal3 $lo $hi $x $x $x trunk
+            foreach at [list $shield [mirror $shield]] guarded [list $net [twin $net]] {
+                lappend columns [dict create net VSS layer metal3 lo 2 hi $hi x $at tag shield \
+                    metal3 $shieldlevels guarded $guarded]
+            }
+            return $x
+        }
+    }
+    error "sampler: no room for a shielded trunk of $net"
+}
+
 # Join the channels of every other net with a metal 3 trunk
 foreach net [lsort [array names levels]] {
     if {[llength $levels($net)] < 2 || [info exists trunked($net)] || [side $net] eq "m"} continue
+    if {[dict exists $shieldednets $net]} continue
     set lo [lindex $levels($net) 0]
     set hi [lindex $levels($net) end]
     if {[catch {column $net metal3 $lo $hi [mean $pinxs($net)] $blockleft $blockright trunk}]} {
         column $net metal4 $lo $hi [mean $pinxs($net)] $blockleft $blockright trunk
     }
+}
+
+# Shield the cascode's middle node from the join pfet's drive. The middle
+# node floats at turn-on while the drive falls by the supply, and the drive's
+# trunk beside it pulled it 0.17 V under VSS, a VGS of 1.98 V on the cascode
+# at ss -40 C.
+dict for {net from} $shieldednets {
+    shielded_trunk $net $from [lindex $levels($net) 0] [lindex $levels($net) end] [mean $pinxs($net)]
 }
 
 # Assign the tracks of each channel from the left. A net of half p takes
@@ -780,6 +827,7 @@ foreach pin $pins {
 # Land the columns on their tracks and rails, and draw them
 say "drawing [llength $columns] columns"
 foreach c $columns {
+    if {[dict get $c tag] eq "shield"} continue
     set net [dict get $c net]
     set x [dict get $c x]
     set layer [dict get $c layer]
@@ -840,8 +888,23 @@ proc draw_mim_row {row} {
     return $plane
 }
 
+# Draw the shields from the VSS rail to the top of their trunks. Each via 1
+# takes its metal 1 sideways to stay inside the rail's metal, because the
+# usual landing overhangs the rail beside the VSS drops and leaves a notch.
+foreach c $columns {
+    if {[dict get $c tag] ne "shield"} continue
+    set x [dict get $c x]
+    set yrail [level_y VSS 2]
+    dev::rect metal1 [expr {$x - 0.16}] [expr {$yrail - 0.13}] [expr {$x + 0.16}] [expr {$yrail + 0.13}]
+    dev::rect metal2 [expr {$x - 0.185}] [expr {$yrail - 0.16}] [expr {$x + 0.185}] [expr {$yrail + 0.16}]
+    dev::square via1 $x $yrail 0.26
+    dev::via2 $x $yrail
+    dev::vwire metal3 $x $yrail [expr {[level_y [dict get $c guarded] [dict get $c hi]] + 0.2}] 0.3
+}
+
 # Extend each metal 4 column from its landings to its MIM
 foreach c $columns {
+    if {[dict get $c tag] eq "shield"} continue
     if {[dict get $c layer] ne "metal4" && [dict get $c layer] ne "metal3"} continue
     set net [dict get $c net]
     set x [dict get $c x]

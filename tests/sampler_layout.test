@@ -134,12 +134,6 @@ proc boost_cap {netlist half} {
 
 # Boost against VDD Cb/(Cb + Cp)
 
-# The window's top misses the 10 % by a little (valdra:sampler:boost_small_signal
-# in signoff/pending). The likely cause, not probed, is that the gate's rise
-# also charges the cascode's middle node and the switch's channel, which a
-# small-signal run at the final bias does not see. The expected result
-# records that miss.
-
 set netlist [extracted]
 
 test sampler_layout-1.1 {the boost at both window edges against VDD Cb/(Cb + Cp), Cp from the extraction} -body {
@@ -157,7 +151,7 @@ test sampler_layout-1.1 {the boost at both window edges against VDD Cb/(Cb + Cp)
         lappend verdicts [expr {abs($error) <= 10}]
     }
     return $verdicts
-} -result {1 0}
+} -result {1 1}
 
 test sampler_layout-1.2 {the gate node of a netlist without the gate net fails} -body {
     set text [string map {gate_p gone_p} [slurp $netlist]]
