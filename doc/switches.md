@@ -57,11 +57,11 @@ The figures below come from the second command above (`signoff/crossings.toml`, 
 | Largest VGS, VGD or VDS (V) | 1.892 | 1.886 | 1.899 | 1.897 | 1.708 |
 | Least VBS margin (V) | 0.008 | 0.019 | 0.001 | 0.016 | 0.013 |
 | Boost at 1.35 V (V) | 1.258 | 1.306 | 1.155 | 1.151 | 1.036 |
-| Track error (uV) | 0.055 | 0.16 | 0.056 | | |
+| Track error (uV) | 0.055 | 0.16 | 0.056 | 4.9 | 1.5 |
 | Pedestal bend (mV) | 0.180 | 0.112 | 0.041 | 0.127 | 0.025 |
-| Hold droop at 125 C (code step) | 0.0011 | 0.0010 | 0.0027 | | |
+| Hold droop (code step) | 0.0011 at 125 C | 0.0010 at 125 C | 0.0027 at 125 C | 0.0010 | 0.125 |
 
-The cascode's source (`middle`) dips below VSS at turn-on, when `drive` falls and couples onto it. With the two nets side by side in metal 3 the cascode saw a VGS of 1.978 V at ss -40 C, so a grounded metal 3 column now runs between them, which cut their coupling from 1.08 to 0.18 fF. The cold case stays as the rows `crossing_stress_cold` and `crossing_stress_body_cold`, which repeat the stress rows at -40 C at every process (1.893, 1.897 and 1.899 V at tt, ss and ff). The least VBS margin is on the delay chain's pfets, whose drains still overshoot VDD by up to 0.099 V on SAMPLE's edges, so ff -40 C keeps only 0.8 mV of margin. The bench's 0.1 ns step reads the turn-on peak about 0.01 V low. The pedestal's offset is under 0.005 mV, and its gain of about -0.1 % moves no transition.
+The cascode's source (`middle`) dips below VSS at turn-on, when `drive` falls and couples onto it. With the two nets side by side in metal 3 the cascode saw a VGS of 1.978 V at ss -40 C, so a grounded metal 3 column now runs between them, which cut their coupling from 1.08 to 0.18 fF. The cold case stays as the rows `crossing_stress_cold` and `crossing_stress_body_cold`, which repeat the stress rows at -40 C at every process (1.893, 1.897 and 1.899 V at tt, ss and ff). At ff 125 C and 1.62 V the hold droop reaches 0.125 code step, past the 0.1 of its row, because C0's own transmission gates leak more when their pfet gates sit only 0.27 V above the window's top, and that crossing stands in `signoff/pending`. The least VBS margin is on the delay chain's pfets, whose drains still overshoot VDD by up to 0.099 V on SAMPLE's edges, so ff -40 C keeps only 0.8 mV of margin. The bench's 0.1 ns step reads the turn-on peak about 0.01 V low. The pedestal's offset is under 0.005 mV, and its gain of about -0.1 % moves no transition.
 
 Test `sampler_layout-1.1` holds the boost against VDD Cb/(Cb + Cp), with Cp from a small-signal run of the extraction at each edge of the window (design review R30): the formula reads 1.371 V against the bench's 1.258 V at the window's top (+8.9 %) and 1.368 against 1.345 V at its bottom (+1.7 %), at tt 27 C.
 
