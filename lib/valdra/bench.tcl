@@ -62,7 +62,7 @@ proc valdra::bench::main {arguments} {
 
     # Build every file before anything is written
     set comparator [valdra::schematic::read_sizes $source]
-    set unit [unit_ff $source]
+    set unit [dac_figure $source unit_cap_ff]
     set files {}
     foreach bench $benches {
         dict set files [file join $out tb_$bench.sch] [testbench_text $bench $comparator $unit $source]
@@ -91,17 +91,17 @@ proc valdra::bench::main {arguments} {
     }
 }
 
-# Read the DAC's unit capacitor, which sets the rails' capacitance between them
-proc valdra::bench::unit_ff {path} {
+# Read a positive figure of the DAC from the sizes
+proc valdra::bench::dac_figure {path key} {
     set sizes [valdra::read_variable $path sizes "sizes file"]
-    if {![dict exists $sizes dac unit_cap_ff]} {
-        fail "$path: dac has no unit_cap_ff"
+    if {![dict exists $sizes dac $key]} {
+        fail "$path: dac has no $key"
     }
-    set unit [dict get $sizes dac unit_cap_ff]
-    if {![string is double -strict $unit] || $unit <= 0} {
-        fail "$path: dac unit_cap_ff is $unit, not a positive number"
+    set value [dict get $sizes dac $key]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$path: dac $key is $value, not a positive number"
     }
-    return $unit
+    return $value
 }
 
 # Read the pin positions of a cell's symbol, written by valdra schematic
@@ -447,31 +447,7 @@ proc valdra::bench::noise_model_text {comparator sizes process} {
     return "* $title, written by tclsh bin/valdra bench from $process and $sizes. Do not edit.\n[string trimright $body]\n"
 }
 
-# Read the rails' capacitance to ground, which loads them in the stress testbench
-proc valdra::bench::rail_ground_ff {path} {
-    set sizes [valdra::read_variable $path sizes "sizes file"]
-    if {![dict exists $sizes dac rail_ground_ff]} {
-        fail "$path: dac has no rail_ground_ff, the rails' capacitance to ground that valdra size writes"
-    }
-    set value [dict get $sizes dac rail_ground_ff]
-    if {![string is double -strict $value] || $value <= 0} {
-        fail "$path: dac rail_ground_ff is $value, not a positive number"
-    }
-    return $value
-}
 
-# Read the sampler's device table
-proc valdra::bench::sampler_devices {path} {
-    set sizes [valdra::read_variable $path sizes "sizes file"]
-    if {![dict exists $sizes sampler]} {
-        fail "$path: sizes has no key sampler"
-    }
-    try {
-        return [valdra::sampler::devices [dict get $sizes sampler]]
-    } trap VALDRA message {
-        fail "$path: $message"
-    }
-}
 
 # Vector of a sampler net in the stress deck
 proc valdra::bench::probe {net} {
@@ -566,8 +542,8 @@ proc valdra::bench::sampler_instance {name x y} {
 proc valdra::bench::stress_testbench_text {source unit} {
     variable records {}
     variable labels 0
-    set measurements [stress_measurements [sampler_devices $source]]
-    set ground [rail_ground_ff $source]
+    set measurements [stress_measurements [valdra::schematic::read_sampler $source]]
+    set ground [dac_figure $source rail_ground_ff]
     lassign [read_control stress] title control
     set transistors [dict get $measurements transistors]
     set control [string map [list @unit_ff@ [format %g $unit] @rail_ground_ff@ [format %g $ground] \
@@ -599,18 +575,6 @@ proc valdra::bench::stress_testbench_text {source unit} {
     return "[header $source]G {}\nK {}\nV {}\nS {}\nE {}\n$records"
 }
 
-# Read the reference voltage, whose code step reads the hold bench's droop
-proc valdra::bench::vref {path} {
-    set sizes [valdra::read_variable $path sizes "sizes file"]
-    if {![dict exists $sizes dac vref]} {
-        fail "$path: dac has no vref"
-    }
-    set value [dict get $sizes dac vref]
-    if {![string is double -strict $value] || $value <= 0} {
-        fail "$path: dac vref is $value, not a positive number"
-    }
-    return $value
-}
 
 # Probe lines of each switch's gate and input, built from the device table
 proc valdra::bench::switch_probes {table} {
@@ -688,11 +652,11 @@ proc valdra::bench::sampler_elements {bench} {
 proc valdra::bench::sampler_testbench_text {bench source unit} {
     variable records {}
     variable labels 0
-    set probes [switch_probes [sampler_devices $source]]
+    set probes [switch_probes [valdra::schematic::read_sampler $source]]
     set switches [dict get $probes switches]
     lassign [read_control $bench] title control
-    set control [string map [list @unit_ff@ [format %g $unit] @rail_ground_ff@ [format %g [rail_ground_ff $source]] \
-        @vref@ [format %g [vref $source]] @gates@ [dict get $probes lines] @switches@ $switches \
+    set control [string map [list @unit_ff@ [format %g $unit] @rail_ground_ff@ [format %g [dac_figure $source rail_ground_ff]] \
+        @vref@ [format %g [dac_figure $source vref]] @gates@ [dict get $probes lines] @switches@ $switches \
         @count@ [llength $switches]] $control]
     sampler_elements $bench
     emit "C {devices/code_shown.sym} 1600 0 0 0 {name=control only_toplevel=false value=\"[escape [string trimright $control]]\"}"
