@@ -145,8 +145,8 @@ XMKEEP_P drive_p gate_p bottom_p VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMSTART_P drive_p sample_delayed bottom_p VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29
 + / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSTOP_P drive_p sample_delayed VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 /
-+ W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSTOP_P drive_p sample_delayed VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29
++ / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMCHARGE_P VDD boosted top_p VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMGROUND_P bottom_p sample_bar VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29
@@ -167,8 +167,8 @@ XMKEEP_M drive_m gate_m bottom_m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMSTART_M drive_m sample_delayed bottom_m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29
 + / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSTOP_M drive_m sample_delayed VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 /
-+ W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSTOP_M drive_m sample_delayed VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29
++ / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMCHARGE_M VDD boosted top_m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMGROUND_M bottom_m sample_bar VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29
@@ -231,15 +231,15 @@ XMPRIME_A VDD VDD boosted VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMPRIME_B VDD VDD boosted_bar VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29
 + / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCLOAD_DELAY_1 delay_1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
-XCLOAD_DELAY_2 delay_2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
-XCLOAD_DELAY_3 delay_3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
-XCLOAD_SAMPLE_DELAYED sample_delayed VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
-XCLOAD_DELAY_5 delay_5 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
-XCLOAD_SAMPLE_LATE sample_late VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
-XCLOAD_SAMPLE_BAR sample_bar VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
-XCLOAD_RELEASE_BAR release_bar VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
-XCLOAD_RELEASE_LATE release_late VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
+XCLOAD_DELAY_1 delay_1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+XCLOAD_DELAY_2 delay_2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+XCLOAD_DELAY_3 delay_3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+XCLOAD_SAMPLE_DELAYED sample_delayed VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+XCLOAD_DELAY_5 delay_5 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+XCLOAD_SAMPLE_LATE sample_late VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+XCLOAD_SAMPLE_BAR sample_bar VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+XCLOAD_RELEASE_BAR release_bar VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+XCLOAD_RELEASE_LATE release_late VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
 XCRELEASE release VSS sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1 m=1
 XMDOUBLER_A VDD boosted_bar boosted VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 /
 + W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

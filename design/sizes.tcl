@@ -38,7 +38,7 @@ set sizes {
             join        {w 1.0 l 0.15}
             keep        {w 0.42 l 0.15}
             start       {w 0.42 l 0.15}
-            stop        {w 0.42 l 0.15}
+            stop        {w 0.42 l 0.5}
             charge      {w 0.42 l 0.15}
             ground      {w 0.42 l 0.15}
             cascode     {w 0.84 l 0.15}
@@ -47,7 +47,7 @@ set sizes {
             prime       {w 0.42 l 0.15}
             doubler_cap {w 3.2 l 3.2}
             bottom_cap  {w 5.0 l 5.0}
-            load_cap    {w 1.4 l 1.4}
+            load_cap    {w 1.5 l 1.5}
             release_cap {w 3.0 l 3.0}
             inverter    {wn 0.42 wp 0.42 l 0.15}
             delay_stages 4

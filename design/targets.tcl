@@ -28,6 +28,8 @@
 # charges itself back to VDD. The bottom plate capacitors slow the gate's
 # rise enough for a rail at the window's far edge to follow a boost that
 # the schematic, without the layout's wiring, reads about 0.3 V higher.
+# The stop pfets are long to limit the current they draw through the
+# keep nfets after SAMPLE falls, until the gate is released.
 # measured sampler holds the stress bench's figures on the extracted
 # sampler at tt 27 C with a 0.75 um switch: the gate node Cb (VDD/boost - 1)
 # from the boost at the window's top, the boost's droop from the window's
@@ -118,7 +120,7 @@ set targets {
         join         {w 1.0 l 0.15}
         keep         {w 0.42 l 0.15}
         start        {w 0.42 l 0.15}
-        stop         {w 0.42 l 0.15}
+        stop         {w 0.42 l 0.5}
         charge       {w 0.42 l 0.15}
         ground       {w 0.42 l 0.15}
         cascode      {w 0.84 l 0.15}
@@ -127,7 +129,7 @@ set targets {
         prime        {w 0.42 l 0.15}
         doubler_cap  {w 3.2 l 3.2}
         bottom_cap   {w 5.0 l 5.0}
-        load_cap     {w 1.4 l 1.4}
+        load_cap     {w 1.5 l 1.5}
         release_cap  {w 3.0 l 3.0}
         inverter     {wn 0.42 wp 0.42 l 0.15}
         delay_stages 4
@@ -153,7 +155,7 @@ set targets {
         offset_sigma_mv 3.30
         pair_share 0.89
         energy_pj {tt_27 0.585 ss_125 0.654 ff_m40 0.540}
-        sampler {width 0.75 gate_node_ff 16.35 overhead_pj 1.07 boost_droop_v 0.078}
+        sampler {width 0.75 gate_node_ff 16.35 overhead_pj 0.92 boost_droop_v 0.078}
         trim_step_mv {-40 0.46 27 0.57 125 0.77}
         railcap {
             unit_ff 65

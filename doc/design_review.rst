@@ -465,7 +465,7 @@ Each was fixed in the plan.
        extraction ``budget_track`` leaves at most 0.16 uV at the end of
        SAMPLE at the three locked corners, and ``sampler_layout-2.2``
        holds the bench's time constant against the network's slow pole
-       (0.873 against 0.896 ns at tt 27 C).
+       (0.865 against 0.888 ns at tt 27 C).
    * - R27
      - The study cell's release cascode reached a VDS of 2.0 to 2.2 V at
        turn-off, and its charging pfet a VBS of -0.4 V, at the window's
@@ -479,7 +479,7 @@ Each was fixed in the plan.
        locked corners (``budget_stress`` and ``budget_stress_body``) and at
        both crossings (``signoff/crossings.toml``), with the rails preset
        to the window's middle and to the edges opposite the inputs: at most
-       1.899 V and at least 0.001 V of VBS margin at the locked corners,
+       1.898 V and at least 0.010 V of VBS margin at the locked corners,
        and the rows ``crossing_stress_cold`` and
        ``crossing_stress_body_cold`` at -40 C at every process. Tests ``stress-1.x`` to
        ``stress-5.x`` run stand-ins just past and just inside 1.95 V and
@@ -504,8 +504,8 @@ Each was fixed in the plan.
      - medium
      - ``budget_track`` holds the residue at the end of SAMPLE, and
        ``budget_pedestal`` the pedestal's deviation from its endpoint line.
-     - The ``pedestal`` bench on the extraction bends by 0.180, 0.112 and
-       0.041 mV at the three locked corners against 0.3125 mV, with a gain
+     - The ``pedestal`` bench on the extraction bends by 0.097, 0.154 and
+       0.094 mV at the three locked corners against 0.3125 mV, with a gain
        of about -0.1 % printed beside it. A layout mirrored in placement
        only bent it by 0.50 mV, so the halves are mirrored in routing too.
        Tests ``sampler_benches-*`` hold the fit against a hand-made set of
@@ -519,7 +519,7 @@ Each was fixed in the plan.
        devices, and the boost is compared at both edges of the window.
      - Test ``sampler_layout-1.1`` takes Cp from a small-signal run of
        the extraction and compares VDD Cb/(Cb + Cp) with the ``stress``
-       bench's boost at tt 27 C: +1.7 % at the window's bottom and +8.9 %
+       bench's boost at tt 27 C: +1.6 % at the window's bottom and +8.7 %
        at its top, inside the 10 %. The small-signal run reads high at the
        top, probably because the gate's rise also charges the cascode's
        middle node and the switch's channel. The sizing takes Cp from the

@@ -122,7 +122,7 @@ N 1300 0 1380 0 {lab=VSS}
 C {devices/lab_pin.sym} 1380 0 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MSTOP_P
 W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -355,7 +355,7 @@ N 1300 680 1380 680 {lab=VSS}
 C {devices/lab_pin.sym} 1380 680 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 680 0 0 {name=MSTOP_M
 W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -1029,8 +1029,8 @@ N 1620 1840 1700 1840 {lab=VSS}
 C {devices/lab_pin.sym} 1700 1840 0 1 {name=l192 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1840 0 0 {name=CLOAD_DELAY_1
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=1.5
+L=1.5
 MF=1
 spiceprefix=X
 }
@@ -1040,8 +1040,8 @@ N 1920 1870 1920 1900 {lab=VSS}
 C {devices/lab_pin.sym} 1920 1900 0 1 {name=l194 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1840 0 0 {name=CLOAD_DELAY_2
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=1.5
+L=1.5
 MF=1
 spiceprefix=X
 }
@@ -1051,8 +1051,8 @@ N 2240 1870 2240 1900 {lab=VSS}
 C {devices/lab_pin.sym} 2240 1900 0 1 {name=l196 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 1840 0 0 {name=CLOAD_DELAY_3
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=1.5
+L=1.5
 MF=1
 spiceprefix=X
 }
@@ -1062,8 +1062,8 @@ N 2560 1870 2560 1900 {lab=VSS}
 C {devices/lab_pin.sym} 2560 1900 0 1 {name=l198 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1840 0 0 {name=CLOAD_SAMPLE_DELAYED
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=1.5
+L=1.5
 MF=1
 spiceprefix=X
 }
@@ -1073,8 +1073,8 @@ N 2880 1870 2880 1900 {lab=VSS}
 C {devices/lab_pin.sym} 2880 1900 0 1 {name=l200 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CLOAD_DELAY_5
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=1.5
+L=1.5
 MF=1
 spiceprefix=X
 }
@@ -1084,8 +1084,8 @@ N 0 2110 0 2140 {lab=VSS}
 C {devices/lab_pin.sym} 0 2140 0 1 {name=l202 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 2080 0 0 {name=CLOAD_SAMPLE_LATE
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=1.5
+L=1.5
 MF=1
 spiceprefix=X
 }
@@ -1095,8 +1095,8 @@ N 320 2110 320 2140 {lab=VSS}
 C {devices/lab_pin.sym} 320 2140 0 1 {name=l204 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 2080 0 0 {name=CLOAD_SAMPLE_BAR
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=1.5
+L=1.5
 MF=1
 spiceprefix=X
 }
@@ -1106,8 +1106,8 @@ N 640 2110 640 2140 {lab=VSS}
 C {devices/lab_pin.sym} 640 2140 0 1 {name=l206 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2080 0 0 {name=CLOAD_RELEASE_BAR
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=1.5
+L=1.5
 MF=1
 spiceprefix=X
 }
@@ -1117,8 +1117,8 @@ N 960 2110 960 2140 {lab=VSS}
 C {devices/lab_pin.sym} 960 2140 0 1 {name=l208 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 2080 0 0 {name=CLOAD_RELEASE_LATE
 model=cap_mim_m3_1
-W=1.4
-L=1.4
+W=1.5
+L=1.5
 MF=1
 spiceprefix=X
 }

@@ -92,6 +92,6 @@ Each source is a Gaussian `trrandom` (type 2) held for a time step TS, with sigm
 
 The comparator is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma, decision time, input-referred noise and the noise model's distance from .noise at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`.
 
-The transmission gate `tgate` and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn from the sizing and signed off for DRC, LVS and extraction. The sizing closes the full scale at about +/-0.81 V with a 75 fF unit and Vref = 0.9 V. C0 is sampled by the bootstrapped `sampler` (a 0.75 um nfet on each plate with a 1.25 V boost), which is drawn with mirrored halves and signed off for DRC, LVS and extraction. On its extraction it meets its own rows at the three locked corners: the track leaves under 0.2 uV, the pedestal bends by at most 0.180 mV from its endpoint line, the hold droop is under 0.003 code step, and its `stress` bench keeps every device inside the kit's model ranges (at most 1.899 V against 1.95 V, also at -40 C at every process). The sizing still misses beta, in the thesis's model, and the 3 uW switch share, because the drawn sampler draws 2.4 uW. The sharing, step and leakage budgets are met on the unit's benches, whose rails and windows are still best cases. The switch and sampler figures are in `doc/switches.md`.
+The transmission gate `tgate` and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn from the sizing and signed off for DRC, LVS and extraction. The sizing closes the full scale at about +/-0.81 V with a 75 fF unit and Vref = 0.9 V. C0 is sampled by the bootstrapped `sampler` (a 0.75 um nfet on each plate with a 1.25 V boost), which is drawn with mirrored halves and signed off for DRC, LVS and extraction. On its extraction it meets its own rows at the three locked corners: the track leaves under 0.2 uV, the pedestal bends by at most 0.154 mV from its endpoint line, the hold droop is under 0.003 code step, and its `stress` bench keeps every device inside the kit's model ranges (at most 1.898 V against 1.95 V, also at -40 C at every process). The sizing still misses beta, in the thesis's model, and the 3 uW switch share, because the drawn sampler draws 2.1 uW. The sharing, step and leakage budgets are met on the unit's benches, whose rails and windows are still best cases. The switch and sampler figures are in `doc/switches.md`.
 
 The sizing commands, the testbench writer and the FSM are built. The whole core, its layout rule script and the settling, power, carry, trimmed and linearity benches are not built yet. Each of them, and every figure that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.

@@ -24,7 +24,7 @@ This note is written by `tclsh bin/valdra size` from the process constants that 
 No design of the grid meets every bound. The one written to the sizes, with fits 0, misses its bounds by the least fraction of their limits, and these bounds are not met:
 
 - Beta: the rail switch's gate, 0.0638 of the unit, gives a DNL of 1.169 LSB at ff_m40, over the 0.9 LSB of the DNL row.
-- Power: the switches and their inverters draw 4.579 uW, over their 3 uW share.
+- Power: the switches and their inverters draw 4.267 uW, over their 3 uW share.
 
 ## Bounds
 
@@ -43,7 +43,7 @@ Every bound is taken at the three locked corners (tt 27 C, ss 125 C, ff -40 C), 
 | Leakage | an open switch or the open sampler at the window's edges (pA) against 0.1 code step of droop over a conversion, four switches a plate | 10.55 | 54.94 | ff_125 | yes |
 | Switch parasitic ratio | the worst DNL (LSB) that the rail switch's gate gives, with alpha from the rails' capacitance to ground at every step (equation 2.16) | 1.169 | 0.9 | ff_m40 | no |
 | Noise | the least unit (fF) for the SNDR row with kT/C and the comparator's budget | 30.48 | 75 | ss_125 | yes |
-| Switch power | every switch with its inverter, and the sampler (uW), against the 3 uW share | 4.579 | 3 | every corner | no |
+| Switch power | every switch with its inverter, and the sampler (uW), against the 3 uW share | 4.267 | 3 | every corner | no |
 
 ## Rails and full scale
 
@@ -75,7 +75,7 @@ C0 is sampled by a bootstrapped `nfet_01v8` on each plate (Abo and Gray), whose 
 | 1.5 | 1.736 kOhm | 2.687 kOhm | 1.160 kOhm | 1.723 kOhm | 1.794 kOhm |
 | 1.6 | 1.552 kOhm | 2.404 kOhm | 1.047 kOhm | 1.509 kOhm | 1.634 kOhm |
 
-The table is the 0.75 um switch. Open, with its gate at VSS and the window's edges on its terminals, it leaks 10.5 pA at ss 125 C and 10.6 pA at ff 125 C. A conversion recharges both boost capacitors from the boost to VDD (0.074 pJ) and drives the control and the clock doubler (1.070 pJ), so the sampler draws 2.383 uW.
+The table is the 0.75 um switch. Open, with its gate at VSS and the window's edges on its terminals, it leaks 10.5 pA at ss 125 C and 10.6 pA at ff 125 C. A conversion recharges both boost capacitors from the boost to VDD (0.074 pJ) and drives the control and the clock doubler (0.920 pJ), so the sampler draws 2.070 uW.
 
 ## Switch candidates
 
@@ -105,7 +105,7 @@ The switch power counts each switch's gate and its inverter (2.96 fF) charged on
 | reference | 16 | 7.75 | 0.402 | 0.837 |
 | sharing | 12 | 7.75 | 0.301 | 0.628 |
 | rail | 14 | 7.75 | 0.351 | 0.732 |
-| sampler | 1 | | 1.144 | 2.383 |
+| sampler | 1 | | 0.994 | 2.070 |
 
 ## Thesis case
 
@@ -134,7 +134,7 @@ An offset Vos gives code 128 a DNL of (7 + k8 - k1) Vos/(Vref/64), because its l
 | Part | Budget | Figure |
 |---|---|---|
 | comparator | 8 uW | 10.90 uW |
-| switches | 3 uW | 4.58 uW |
+| switches | 3 uW | 4.27 uW |
 | references | 1 uW | 0.38 uW |
 | margin | 3 uW |  |
 

@@ -54,20 +54,130 @@ The figures below come from the second command above (`signoff/crossings.toml`, 
 
 | Figure | tt 27 C | ss 125 C | ff -40 C | ss -40 C | ff 125 C, 1.62 V |
 |---|---|---|---|---|---|
-| Largest VGS, VGD or VDS (V) | 1.892 | 1.886 | 1.899 | 1.897 | 1.708 |
-| Least VBS margin (V) | 0.008 | 0.019 | 0.001 | 0.016 | 0.013 |
-| Boost at 1.35 V (V) | 1.258 | 1.306 | 1.155 | 1.151 | 1.036 |
-| Track error (uV) | 0.055 | 0.16 | 0.056 | 4.9 | 1.5 |
-| Pedestal bend (mV) | 0.180 | 0.112 | 0.041 | 0.127 | 0.025 |
+| Peak on-resistance over 0.45 to 1.35 V, every role (kOhm) | 14.3 | 9.09 | 23.4 | 171.6 | 7.16 |
+| Plate current, supply across four open switches (pA) | 1557 | 30944 | 215 | 11.3 | 655651 |
+| Track error (mV) | 0.0154 | 0.0011 | 0.0585 | 68.1 | 0.00006 |
+| Sharing error (mV) | 0.0095 | 0.027 | 0.0059 | 2.24 | 0.0073 |
+| Step 2 error (LSB of 6.25 mV) | 0.0020 | 0.0016 | 0.0020 | 2.52 | 0.011 |
+| Droop at the corner's own temperature, window's edges (code step) | 0.0014 | 0.0013 | 0.0016 | 0.0012 | 0.383 |
+
+With the supply across them the short gates leak far past any ceiling, but the node window never puts it there. With the window's edges on its terminals one gate leaks 8.7 pA at ff 125 C and 1.8 V (`budget_leakage` reads 0.0064 code step) and 305 pA at 1.62 V, where the pfet's gate is only 0.27 V above the window's top. The droop of 0.383 code step at that crossing stands in `signoff/pending`. At ss -40 C every budget misses, as the plan expects for any transmission gate.
+
+### Gate energy
+
+Energy a conversion, in pJ, from the `switch` bench on the extracted unit.
+
+| Role | tt 27 C | ss 125 C | ff -40 C | ss -40 C | ff 125 C, 1.62 V |
+|---|---|---|---|---|---|
+| sampling | 0.055 | 0.056 | 0.055 | 0.053 | 0.049 |
+| reference | 0.439 | 0.450 | 0.436 | 0.427 | 0.394 |
+| sharing | 0.289 | 0.297 | 0.286 | 0.279 | 0.262 |
+| rail | 0.383 | 0.392 | 0.380 | 0.372 | 0.343 |
+| sum | 1.165 | 1.195 | 1.158 | 1.132 | 1.049 |
+
+At 2.0833 MS/s the worst sum is 2.49 uW, inside the switches' 3 uW share of the power row. The sizing estimates 2.30 uW from the gate capacitance, with the 14 rail toggles that the FSM makes.
+
+## Windows
+
+The benches give every connection the whole 30 ns low phase. The FSM asserts SAMPLE for 24.4 ns, holds RS closed for 25.7 ns and leaves the rails 27.7 ns between a change of SAD or SAC and the rise of CLKC (see the FSM note), so the settling figures above are the best that the core can reach.
+
+## Sampler
+
+C0's plates are strapped to VCP and VCM, and each is driven from its input by a bootstrapped `nfet_01v8` in the topology of Abo and Gray ("A 1.5-V, 10-bit, 14.3-MS/s CMOS Pipeline Analog-to-Digital Converter", 1999). While SAMPLE is low the boost capacitor is charged to VDD through an nfet whose gate comes from a small clock doubler, and the main gate is held at VSS through a cascode. While SAMPLE is high the capacitor is placed between the input and the gate, so the gate sits at the input plus the boost. The cell `sampler` is written by `valdra schematic` from the `sampler` block of `design/sizes.tcl`, from one device table (`valdra::sampler::devices`) that the stress bench reads too. `layout/sampler.tcl` draws it from the same table.
+
+| Port | Function |
+|---|---|
+| VDD, VSS | supply and ground |
+| VIP, VIM | inputs |
+| VCP, VCM | C0's top and bottom plates, strapped to the rails |
+| SAMPLE | track while high (the FSM's SAMPLE) |
+
+### Circuit
+
+Each half has its own devices (suffix `_p` for VIP to VCP, `_m` for VIM to VCM). The control and the clock doubler are shared. Every length is 0.15 um except MSTOP's.
+
+| Device | Type, W (um) | Connection | Function |
+|---|---|---|---|
+| MSWITCH | nfet, from the sizing | input to rail, gate `gate`, body VSS | the switch |
+| CBOOST | MIM, from the sizing | `top` over `bottom` | boost capacitor |
+| MFOLLOW | nfet 0.42 | input to `bottom`, gate `gate` | puts the input on the bottom plate while closed |
+| MJOIN | pfet 1.0, body `top` | `top` to `gate`, gate `drive` | places the charged capacitor on the gate |
+| MKEEP | nfet 0.42 | `drive` to `bottom`, gate `gate` | holds `drive` at the input while closed |
+| MSTART | nfet 0.42 | `drive` to `bottom`, gate `sample_delayed` | turns MJOIN on at the start |
+| MSTOP | pfet 0.42, L 0.5 | VDD to `drive`, gate `sample_delayed` | holds MJOIN off while open |
+| MCHARGE | nfet 0.42 | VDD to `top`, gate `boosted` | charges the top plate to VDD while open |
+| MGROUND | nfet 0.42 | `bottom` to VSS, gate `sample_bar` | grounds the bottom plate while open |
+| MCASCODE | nfet 0.84 | `gate` to `middle`, gate VDD | keeps the boosted gate off MRELEASE |
+| MRELEASE | nfet 0.42 | `middle` to VSS, gate `release` | releases the gate while open |
+| CBOTTOM | MIM 5 x 5 um | `bottom` to VSS | slows the bottom plate at turn-on |
+| MDOUBLER_A, _B, MPRIME_A, _B, CDOUBLER_A, _B | nfets 0.42, MIMs 3.2 x 3.2 um | VDD to `boosted` and `boosted_bar` | clock doubler, primed to VDD, that drives both MCHARGE gates |
+| inverters, NAND, NOR | nfet 0.42, pfet 0.42 | from SAMPLE | `sample_bar`, the delay chain to `sample_delayed` and `sample_late`, `release`, `release_bar` and `release_late` |
+| CLOAD, CRELEASE | MIMs 1.5 x 1.5 um, 3 x 3 um | logic nodes and `release` to VSS | slow every logic edge |
+
+The order of the edges is the point of the circuit (design review R27). At turn-off the bottom plate is grounded first (`sample_bar` is the NAND of SAMPLE and `sample_late`, so it rises one gate after SAMPLE falls), which brings the gate down from the input plus the boost to about the boost. Only then, after the delay chain, does `release` rise and pull the gate to VSS through MCASCODE, so the cascode never holds the boosted gate against a source at VSS. The doubler follows `release`, so MCHARGE cannot conduct while the top plate sits above VDD. At turn-on `release` falls at once, `sample_bar` falls after `sample_late`, and MSTART and MSTOP switch after the delay, so nothing fights the gate as it rises. The grounded MIM loads on the logic nodes slow each edge, because a fast edge on a lightly loaded node overshoots a rail by 0.1 to 0.16 V through the next device's gate overlap and forward biases its junction. The doubler's nodes are primed to VDD by two nfets, because at reset they start near 0 V and the first open phase would charge the top plate only to about 1 V.
+
+The main switch and the boost capacitor come from `valdra size`: a 0.75/0.15 um switch and a 37.2 fF boost capacitor (4.16 um square), for a boost of 1.25 V at the window's top (see the sizing note). The sizing takes the gate node Cp from the stress bench on the extraction (16.4 fF at tt 27 C), because the wiring on the gate, top and middle nets roughly doubles the schematic's 7.2 fF. The boost floor of 1.25 V keeps the boost above 1.0 V at ff 125 C and 1.62 V, where it is about 0.82 of its 1.8 V value. The doubler's capacitors are 3.2 um square, because `boosted` spans the cell and carries about 12 fF of wiring, and with 1.4 um capacitors it lifted by only 0.08 V on the extraction, so the boost capacitors never charged. The track time constant Rs (Cg + 2 C0) is 1.40 ns at ss 125 C against the 3.11 ns that 0.05 LSB in the 24.4 ns of SAMPLE allows, with 185 fF a rail at step 1. Test `size-8.6` holds that formula against a transient of C0 and the rails through the sampler's switch with its gate held at the input plus the boost (0.747 ns against 0.745 ns at tt 27 C), and test `sampler_layout-2.2` holds the `track` bench on the extraction against the network's slow pole with the characterised on-resistance (0.865 ns against 0.888 ns).
+
+### Layout
+
+The two halves are mirror images in devices and routing, with the shared control and the doubler between them, because the differential pedestal bends wherever the halves differ. A first draw, mirrored in placement only, left the gate and top nets of the two halves 9 and 18 % apart in wiring and bent the pedestal by 0.50 mV at tt 27 C. Each half's `join` pfet sits in its own n-well tied to its `top` net, apart from the VDD well, and a closed ring of substrate taps surrounds the cell. VCP and VCM leave at the top over the ring beside grounded metal 3 shields, and VIP and VIM at the bottom. A grounded metal 3 column runs between each half's `drive` and `middle` trunks. The cell is about 40 x 30 um.
+
+| Net, extracted wiring (fF) | Half p | Half m |
+|---|---|---|
+| gate | 3.67 | 3.67 |
+| top | 5.58 | 5.59 |
+| bottom | 12.08 | 11.90 |
+| drive | 5.99 | 5.99 |
+| middle | 3.18 | 3.17 |
+
+The table was read on the mirrored draw before the `middle` shield was added, which moved `middle` to 2.45 fF to VSS and cut its coupling to `drive` from 1.08 to 0.18 fF.
+
+### Benches
+
+Every bench holds the sampler with C0, an extracted `dac_unit` whose plates are strapped to VCP and VCM and whose own switches are open, and 185 fF from each rail to ground (the whole core's Cg at step 1, which counts C0's own unit twice and so errs on the slow side). Each runs two conversions from reset and measures the second.
+
+| Bench | Measures | Row |
+|---|---|---|
+| `stress` | the largest VGS, VGD and VDS of every device, and its VBS, with the inputs at the window's edges in both polarities and the rails preset to the window's middle and to the edges opposite the inputs | `budget_stress` (1.95 V), `budget_stress_body` (inside the range) |
+| `track` | C0's differential error at the end of SAMPLE after a step from 0 V to +/-0.1, 0.4 and 0.8 V, and the step's time constant | `budget_track` (0.3125 mV) |
+| `pedestal` | the differential left on C0 10 ns after SAMPLE falls, less the input, at five inputs from -FS to +FS, and its bend from the endpoint line (`tclsh bin/valdra pedestal`) | `budget_pedestal` (0.3125 mV) |
+| `hold` | the droop of C0 over an open conversion with the rails at the window's edges and the inputs at the opposite edges, at 125 C | `budget_hold` (0.1 code step) |
+
+`signoff` does not judge voltages across devices, so `stress` holds the sampler to the kit's model ranges (VGS, VGD and VDS within 1.95 V, and VBS from +0.3 to -1.95 V for the nfet and from -0.1 to +1.95 V for the pfet, from the SkyWater PDK's device details for the 1.8 V NMOS and PMOS FETs). It fails the run when the gate-to-input voltage in the last 10 ns of the measured track is under 1.0 V, because a sampler that never boosted passes every limit (design review R28), and `track` does the same. You run a corner with:
+
+    signoff sim signoff/prs_core.toml stress track pedestal hold --corner tt_27
+    signoff sim signoff/crossings.toml stress track pedestal hold --corner ss_m40
+
+The figures below come from those commands on the extracted sampler.
+
+| Figure | tt 27 C | ss 125 C | ff -40 C | ss -40 C | ff 125 C, 1.62 V |
+|---|---|---|---|---|---|
+| Largest VGS, VGD or VDS (V) | 1.892 | 1.890 | 1.898 | 1.898 | 1.702 |
+| Least VBS margin (V) | 0.017 | 0.010 | 0.025 | 0.013 | 0.027 |
+| Boost at 1.35 V (V) | 1.262 | 1.311 | 1.187 | 1.182 | 1.042 |
+| Track error (uV) | 0.059 | 0.16 | 0.052 | 0.50 | 1.4 |
+| Pedestal bend (mV) | 0.097 | 0.154 | 0.094 | 0.142 | 0.068 |
 | Hold droop (code step) | 0.0011 at 125 C | 0.0010 at 125 C | 0.0027 at 125 C | 0.0010 | 0.125 |
 
-The cascode's source (`middle`) dips below VSS at turn-on, when `drive` falls and couples onto it. With the two nets side by side in metal 3 the cascode saw a VGS of 1.978 V at ss -40 C, so a grounded metal 3 column now runs between them, which cut their coupling from 1.08 to 0.18 fF. The cold case stays as the rows `crossing_stress_cold` and `crossing_stress_body_cold`, which repeat the stress rows at -40 C at every process (1.893, 1.897 and 1.899 V at tt, ss and ff). At ff 125 C and 1.62 V the hold droop reaches 0.125 code step, past the 0.1 of its row, because C0's own transmission gates leak more when their pfet gates sit only 0.27 V above the window's top, and that crossing stands in `signoff/pending`. The least VBS margin is on the delay chain's pfets, whose drains still overshoot VDD by up to 0.099 V on SAMPLE's edges, so ff -40 C keeps only 0.8 mV of margin. The bench's 0.1 ns step reads the turn-on peak about 0.01 V low. The pedestal's offset is under 0.005 mV, and its gain of about -0.1 % moves no transition.
+The cascode's source (`middle`) dips below VSS at turn-on, when `drive` falls and couples onto it. With the two nets side by side in metal 3 the cascode saw a VGS of 1.978 V at ss -40 C, so a grounded metal 3 column now runs between them, which cut their coupling from 1.08 to 0.18 fF. The cold case stays as the rows `crossing_stress_cold` and `crossing_stress_body_cold`, which repeat the stress rows at -40 C at every process (1.898 V at tt, ss and ff). At ff 125 C and 1.62 V the hold droop reaches 0.125 code step, past the 0.1 of its row, because C0's own transmission gates leak more when their pfet gates sit only 0.27 V above the window's top, and that crossing stands in `signoff/pending`. The least VBS margin is on the delay chain's pfets, whose drains still overshoot VDD by up to 0.09 V on SAMPLE's edges, so ss 125 C keeps 10 mV of margin. The bench's 0.1 ns step reads the turn-on peak about 0.01 V low. The pedestal's offset is under 0.005 mV, and its gain of about -0.1 % moves no transition.
 
-Test `sampler_layout-1.1` holds the boost against VDD Cb/(Cb + Cp), with Cp from a small-signal run of the extraction at each edge of the window (design review R30): the formula reads 1.371 V against the bench's 1.258 V at the window's top (+8.9 %) and 1.368 against 1.345 V at its bottom (+1.7 %), at tt 27 C.
+Test `sampler_layout-1.1` holds the boost against VDD Cb/(Cb + Cp), with Cp from a small-signal run of the extraction at each edge of the window (design review R30): the formula reads 1.372 V against the bench's 1.262 V at the window's top (+8.7 %) and 1.370 against 1.348 V at its bottom (+1.6 %), at tt 27 C.
 
-The main switch's gate rises to the input plus the boost, up to 2.66 V against its body at VSS, while its channel holds the oxide at the boost. The device details do not bound that, so it is printed and gates nothing. An open sampler leaks 10.5 pA at ss 125 C (0.75 um, characterised with its gate at VSS and the window's edges on its terminals), almost all of it junction current.
+The main switch's gate rises to the input plus the boost, up to 2.67 V against its body at VSS, while its channel holds the oxide at the boost. The device details do not bound that, so it is printed and gates nothing. An open sampler leaks 10.5 pA at ss 125 C (0.75 um, characterised with its gate at VSS and the window's edges on its terminals), almost all of it junction current.
 
-A conversion takes about 1.1 pJ from VDD on the extraction at tt 27 C, 2.4 uW at 2.0833 MS/s in the sizing note, against 0.45 pJ on the schematic before the doubler grew. About 170 fF of wiring and the doubler's and the logic's MIM loads switch once a conversion, and the slow edges draw crowbar current in the next gate. The switches' 3 uW share is therefore missed (see the sizing note), and the figure is the first to cut when the core's power is measured.
+A conversion takes 0.99 pJ from VDD on the extraction at tt 27 C, 2.1 uW at 2.0833 MS/s in the sizing note. The table splits the charge of the second conversion by the supply pins of each group.
+
+| Group | Charge (fC) |
+|---|---|
+| delay chain, six stages | 206 |
+| `sample_bar` gate | 43 |
+| `release` gate | 75 |
+| doubler drive (`release_bar`, `release_late`) | 81 |
+| doubler and prime nfets | 13 |
+| boost capacitors' recharge | 47 |
+| stop pfets (`drive`) | 86 |
+
+The logic's edges draw almost no crowbar current, so their share is the charge of their MIM loads, gates and wiring. After SAMPLE falls, the stop pfet pulls `drive` up while the keep nfet still ties it to the grounded bottom plate, until `release` discharges the gate. The stop pfet is drawn at L = 0.5 um to limit that current, which cut the conversion from 1.13 pJ. Its longer gate lifted the delay chain's overshoot at ff -40 C past the VBS limit, so the logic's load capacitors were grown from 1.4 to 1.5 um to restore the margin. The switches' 3 uW share is still missed (see the sizing note).
 
 The sampler replaces the study cell below for C0. The study cell left 2.77 to 2.85 V between two terminals over the window and 2.45 V across its cascode, and its pedestal differed between the plates by 1.4 to 2.0 mV at the window's edges.
 
