@@ -177,6 +177,8 @@ A conversion takes 0.99 pJ from VDD on the extraction at tt 27 C, 2.1 uW at 2.08
 | boost capacitors' recharge | 47 |
 | stop pfets (`drive`) | 86 |
 
+Note that the schematic, which has none of the layout's wiring, boosts about 0.27 V more with the same boost capacitor, and with the long MSTOP it reads up to 1.994 V on MJOIN and a VBS of -0.159 V on MSTOP at turn-on. The drawn cell is the one that sign-off judges.
+
 The logic's edges draw almost no crowbar current, so their share is the charge of their MIM loads, gates and wiring. After SAMPLE falls, the stop pfet pulls `drive` up while the keep nfet still ties it to the grounded bottom plate, until `release` discharges the gate. The stop pfet is drawn at L = 0.5 um to limit that current, which cut the conversion from 1.13 pJ. Its longer gate lifted the delay chain's overshoot at ff -40 C past the VBS limit, so the logic's load capacitors were grown from 1.4 to 1.5 um to restore the margin. The switches' 3 uW share is still missed (see the sizing note).
 
 The sampler replaces the study cell below for C0. The study cell left 2.77 to 2.85 V between two terminals over the window and 2.45 V across its cascode, and its pedestal differed between the plates by 1.4 to 2.0 mV at the window's edges.
