@@ -45,4 +45,35 @@ proc valdra::read_variable {path name what} {
     }
 }
 
+proc valdra::is_dict {value} {
+    expr {[string is list $value] && [llength $value] % 2 == 0}
+}
+
+# Check that one device's keys are numbers of at least the kit's minimum,
+# naming it as WHAT in every message
+proc valdra::device_size {what parent key keys minimums} {
+    if {![dict exists $parent $key]} {
+        fail "$what is missing"
+    }
+    set device [dict get $parent $key]
+    if {![is_dict $device]} {
+        fail "$what is not a dict: $device"
+    }
+    set checked [dict create]
+    foreach name $keys minimum $minimums {
+        if {![dict exists $device $name]} {
+            fail "$what has no $name"
+        }
+        set value [dict get $device $name]
+        if {![string is double -strict $value]} {
+            fail "$what has $name $value, not a number"
+        }
+        if {$value < $minimum} {
+            fail "$what has $name $value, below the kit's $minimum um"
+        }
+        dict set checked $name $value
+    }
+    return $checked
+}
+
 package provide valdra::options 0.1

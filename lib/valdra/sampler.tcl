@@ -76,34 +76,12 @@ proc valdra::sampler::check {sizes} {
     return $checked
 }
 
-# Check one role's keys are numbers of at least the kit's minimum
 proc valdra::sampler::size {parent role keys minimums} {
-    if {![dict exists $parent $role]} {
-        fail "sampler role $role is missing"
-    }
-    set device [dict get $parent $role]
-    if {![is_dict $device]} {
-        fail "sampler role $role is not a dict: $device"
-    }
-    set checked [dict create]
-    foreach key $keys minimum $minimums {
-        if {![dict exists $device $key]} {
-            fail "sampler role $role has no $key"
-        }
-        set value [dict get $device $key]
-        if {![string is double -strict $value]} {
-            fail "sampler role $role has $key $value, not a number"
-        }
-        if {$value < $minimum} {
-            fail "sampler role $role has $key $value, below the kit's $minimum um"
-        }
-        dict set checked $key $value
-    }
-    return $checked
+    valdra::device_size "sampler role $role" $parent $role $keys $minimums
 }
 
 proc valdra::sampler::is_dict {value} {
-    expr {[string is list $value] && [llength $value] % 2 == 0}
+    valdra::is_dict $value
 }
 
 proc valdra::sampler::devices {sizes} {

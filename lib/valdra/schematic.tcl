@@ -165,32 +165,15 @@ proc valdra::schematic::read_sampler {path} {
 
 # Check one device's keys are numbers of at least the kit's minimum
 proc valdra::schematic::read_device {path what parent key keys minimums} {
-    if {![dict exists $parent $key]} {
-        fail "$path: $what is missing"
+    try {
+        valdra::device_size $what $parent $key $keys $minimums
+    } trap VALDRA message {
+        fail "$path: $message"
     }
-    set device [dict get $parent $key]
-    if {![is_dict $device]} {
-        fail "$path: $what is not a dict: $device"
-    }
-    set checked [dict create]
-    foreach name $keys minimum $minimums {
-        if {![dict exists $device $name]} {
-            fail "$path: $what has no $name"
-        }
-        set value [dict get $device $name]
-        if {![string is double -strict $value]} {
-            fail "$path: $what has $name $value, not a number"
-        }
-        if {$value < $minimum} {
-            fail "$path: $what has $name $value, below the kit's $minimum um"
-        }
-        dict set checked $name $value
-    }
-    return $checked
 }
 
 proc valdra::schematic::is_dict {value} {
-    expr {[string is list $value] && [llength $value] % 2 == 0}
+    valdra::is_dict $value
 }
 
 # Ports in the order of the subcircuit
