@@ -23,10 +23,13 @@ proc valdra::size::read_sampler {process corners hot} {
             }
             dict set entries $name boosts $boost $corner $curve
         }
+        # Keep the largest leakage that any boost of the width carries
         foreach corner $hot {
             set leakage [number $figures [list $corner leakage_pa] $what]
-            dict set entries $name leakage $corner [expr {max($leakage, \
-                [expr {[dict exists $entries $name leakage $corner] ? [dict get $entries $name leakage $corner] : 0}])}]
+            if {[dict exists $entries $name leakage $corner]} {
+                set leakage [expr {max($leakage, [dict get $entries $name leakage $corner])}]
+            }
+            dict set entries $name leakage $corner $leakage
         }
     }
     if {![dict size $entries]} {
@@ -47,7 +50,7 @@ proc valdra::size::read_sampler {process corners hot} {
 }
 
 # The drawn sampler's gate node and its energy beside the boost capacitor,
-# from the schematic's stress bench at one width
+# from the stress bench on its extraction at one width
 proc valdra::size::read_sampler_cell {targets} {
     set what "targets measured sampler"
     set cell [need $targets {measured sampler} targets]
