@@ -504,17 +504,7 @@ proc valdra::bench::stress_measurements {table} {
 
         # Take a switch's input from the terminal on VIP or VIM
         if {[dict get $entry role] eq "switch"} {
-            set inputs {}
-            foreach key {d s} {
-                set net [dict get $terminals $key]
-                if {$net in {VIP VIM}} {
-                    lappend inputs $net
-                }
-            }
-            if {[llength $inputs] != 1} {
-                fail "sampler switch $name has [llength $inputs] terminals on VIP or VIM, not one"
-            }
-            lappend lines "  let input$vector = [probe [lindex $inputs 0]]"
+            lappend lines "  let input$vector = [probe [switch_input $entry]]"
             lappend switches $vector
         }
     }
@@ -525,6 +515,21 @@ proc valdra::bench::stress_measurements {table} {
         fail "the sampler has no device of role switch"
     }
     dict create terminals [join $lines \n] transistors $transistors switches $switches
+}
+
+# The one terminal of a main switch that sits on VIP or VIM
+proc valdra::bench::switch_input {entry} {
+    set inputs {}
+    foreach key {d s} {
+        set net [dict get $entry terminals $key]
+        if {$net in {VIP VIM}} {
+            lappend inputs $net
+        }
+    }
+    if {[llength $inputs] != 1} {
+        fail "sampler switch [dict get $entry name] has [llength $inputs] terminals on VIP or VIM, not one"
+    }
+    return [lindex $inputs 0]
 }
 
 # Place the sampler with every pin of its symbol connected
@@ -589,19 +594,8 @@ proc valdra::bench::switch_probes {table} {
             fail "sampler device '$name' is no name that a deck can use"
         }
         set vector [string tolower $name]
-        set terminals [dict get $entry terminals]
-        set inputs {}
-        foreach key {d s} {
-            set net [dict get $terminals $key]
-            if {$net in {VIP VIM}} {
-                lappend inputs $net
-            }
-        }
-        if {[llength $inputs] != 1} {
-            fail "sampler switch $name has [llength $inputs] terminals on VIP or VIM, not one"
-        }
-        lappend lines "  let gate$vector = [probe [dict get $terminals g]]"
-        lappend lines "  let input$vector = [probe [lindex $inputs 0]]"
+        lappend lines "  let gate$vector = [probe [dict get $entry terminals g]]"
+        lappend lines "  let input$vector = [probe [switch_input $entry]]"
         lappend switches $vector
     }
     if {![llength $switches]} {
