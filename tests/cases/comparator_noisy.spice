@@ -11,8 +11,12 @@
 vnoise noise VSS dc 0 trrandom(2 {standin_hold} 0 {noise*standin_sigma} 0)
 
 * delay the clock for the outputs
+* The delay line is a lossless LTRA line, because with a T line ngspice 45
+* reads freed memory in the transient after one that a stop condition ended
+* at its first point, and has crashed there.
 eclock clock VSS CLKC VSS 1
-tdelay clock VSS clockdelayed VSS z0=50 td={standin_delay}
+odelay clock VSS clockdelayed VSS line
+.model line ltra r=0 g=0 l={50*standin_delay} c={standin_delay/50} len=1
 rdelay clockdelayed VSS 50
 
 * decide on the noisy input beyond the offset, held from the clock edge

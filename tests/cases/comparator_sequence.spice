@@ -27,8 +27,12 @@ bdecide decide VSS v = floor(standin_decisions / pow(10, 8 - floor(v(count, VSS)
 + - 10 * floor(standin_decisions / pow(10, 9 - floor(v(count, VSS) + 0.5)))
 
 * delay the clock for the decision, and reset with CLKC
+* The delay line is a lossless LTRA line, because with a T line ngspice 45
+* reads freed memory in the transient after one that a stop condition ended
+* at its first point, and has crashed there.
 eclock clock VSS CLKC VSS 1
-tdelay clock VSS delayed VSS z0=50 td={standin_delay}
+odelay clock VSS delayed VSS line
+.model line ltra r=0 g=0 l={50*standin_delay} c={standin_delay/50} len=1
 rdelay delayed VSS 50
 boutp OUTP VSS v = v(VDD, VSS) - (1 - v(decide, VSS)) * min(v(delayed, VSS), v(CLKC, VSS))
 boutm OUTM VSS v = v(VDD, VSS) - v(decide, VSS) * min(v(delayed, VSS), v(CLKC, VSS))

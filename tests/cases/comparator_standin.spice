@@ -9,10 +9,15 @@
 .param standin_offset=0 standin_delay_pos=2n standin_delay_neg=2n standin_kick_high=0 standin_kick_low=0 standin_charge=0 standin_window=30n standin_start=1
 
 * delay the clock once for each decision
+* The delay lines are lossless LTRA lines, because with a T line ngspice 45
+* reads freed memory in the transient after one that a stop condition ended
+* at its first point, and has crashed there.
 eclock clock VSS CLKC VSS 1
-tpos clock VSS clockpos VSS z0=50 td={standin_delay_pos}
+opos clock VSS clockpos VSS linepos
+.model linepos ltra r=0 g=0 l={50*standin_delay_pos} c={standin_delay_pos/50} len=1
 rpos clockpos VSS 50
-tneg clock VSS clockneg VSS z0=50 td={standin_delay_neg}
+oneg clock VSS clockneg VSS lineneg
+.model lineneg ltra r=0 g=0 l={50*standin_delay_neg} c={standin_delay_neg/50} len=1
 rneg clockneg VSS 50
 
 * decide on the input beyond the offset, held from the clock edge
