@@ -1,7 +1,7 @@
 * Written by xschem through tclsh bin/valdra netlist from build/xschem/tb_decision.sch. Do not edit.
 **.subckt tb_decision
 vsupply vdd 0 {vdd}
-vmid mid 0 {vdd/2}
+vmid mid 0 {vmid}
 vdiff diff 0 0
 esourcep sourcep mid diff 0 0.5
 esourcem sourcem mid diff 0 -0.5
@@ -24,7 +24,7 @@ cloadm outm 0 {cload} m=1
 * comparator, whose input capacitance is in its own netlist.
 * cdiff is eight unit capacitors, as in the eighth step. The window is the
 * converter's whole evaluate phase, so a slow decision is timed, not lost.
-.param cgnd=25f cdiff=600f qinj=0.5f
+.param vmid=0.9 cgnd=25f cdiff=600f qinj=0.5f
 .param overdrive=0.3906m
 .param tclock=2n tedge=0.2n twindow=30n tinject=0.1n cload=5f
 .csparam supply={vdd}

@@ -1,7 +1,7 @@
 * Written by xschem through tclsh bin/valdra netlist from build/xschem/tb_energy.sch. Do not edit.
 **.subckt tb_energy
 vsupply vdd 0 {vdd}
-vmid mid 0 {vdd/2}
+vmid mid 0 {vmid}
 vdiff diff 0 {input}
 esourcep sourcep mid diff 0 0.5
 esourcem sourcem mid diff 0 -0.5
@@ -25,7 +25,7 @@ cloadm outm 0 {cload} m=1
 * first edge, because sampling again before the second stopped the transient
 * on a too small time step, and the rails keep their input through a cycle
 * within the kickback residue, far below the 1 mV input.
-.param cgnd=25f cdiff=600f qinj=0.5f input=1m
+.param vmid=0.9 cgnd=25f cdiff=600f qinj=0.5f input=1m
 .param tclock=2n tedge=0.2n thigh=30n tperiod=60n tinject=0.1n cload=5f
 .csparam supply={vdd}
 .csparam tfrom={tclock+tperiod-tedge}

@@ -1,7 +1,7 @@
 * Written by xschem through tclsh bin/valdra netlist from build/xschem/tb_kickback.sch. Do not edit.
 **.subckt tb_kickback
 vsupply vdd 0 {vdd}
-vmid mid 0 {vdd/2}
+vmid mid 0 {vmid}
 vdiff diff 0 0
 esourcep sourcep mid diff 0 0.5
 esourcem sourcem mid diff 0 -0.5
@@ -24,7 +24,7 @@ cloadm outm 0 {cload} m=1
 * comparator, whose input capacitance is in its own netlist.
 * The rails float from 1 ns before the clock edge through one evaluate phase
 * and the reset phase that follows, as between two steps of a conversion.
-.param cgnd=25f cdiff=75f qinj=0.5f
+.param vmid=0.9 cgnd=25f cdiff=75f qinj=0.5f
 .param tclock=2n tedge=0.2n thigh=30n tlow=30n tinject=0.1n cload=5f
 .param lsb=6.25m
 .csparam supply={vdd}

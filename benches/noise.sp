@@ -1,7 +1,7 @@
 * Written by xschem through tclsh bin/valdra netlist from build/xschem/tb_noise.sch. Do not edit.
 **.subckt tb_noise
 vsupply vdd 0 {vdd}
-vmid mid 0 {vdd/2}
+vmid mid 0 {vmid}
 vdiff diff level 0
 esourcep sourcep mid diff 0 0.5
 esourcem sourcem mid diff 0 -0.5
@@ -28,7 +28,7 @@ cloadm outm 0 {cload} m=1
 * is read. The reset lasts 3.3 ns because at ss 125 C a 1.8 ns reset left
 * each decision biased by the one before by more than 0.2 mV, while 2.8 ns
 * left less than 7 uV. The sources are scaled by noise, 0 for the trip search.
-.param cgnd=25f cdiff=600f qinj=0.5f
+.param vmid=0.9 cgnd=25f cdiff=600f qinj=0.5f
 .param tclock=4n tperiod=9n tedge=0.2n tinject=0.1n cload=5f
 .param thigh={tperiod-tclock+0.5n-tedge} topen={tperiod-tclock+1.8n-5p}
 .param noise=0 tsnoise=80p tgrid=0.5n

@@ -83,7 +83,7 @@ test bench-2.1 {a changed size reaches the decks} -body {
     valdra netlist --schematic $work/distinct/tb_decision.sch --out $work/distinct_decks
     set text [slurp $work/distinct_decks/decision.sp]
     list [regexp -line {^xdut vdd 0 vcp vcm clkc outp outm 0 0 0 0 0 0 comparator$} $text] \
-        [regexp -line {^\.param cgnd=25f cdiff=800f } $text]
+        [regexp -line {^\.param vmid=0.9 cgnd=25f cdiff=800f } $text]
 } -result {1 1}
 
 # Bad inputs, which must fail with a message and write nothing

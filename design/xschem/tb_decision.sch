@@ -8,7 +8,7 @@ E {}
 C {devices/vsource.sym} 0 0 0 0 {name=vsupply value="\{vdd\}"}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=0}
-C {devices/vsource.sym} 200 0 0 0 {name=vmid value="\{vdd/2\}"}
+C {devices/vsource.sym} 200 0 0 0 {name=vmid value="\{vmid\}"}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=0}
 C {devices/vsource.sym} 400 0 0 0 {name=vdiff value="0"}
@@ -76,7 +76,7 @@ C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value="*
 * comparator, whose input capacitance is in its own netlist.
 * cdiff is eight unit capacitors, as in the eighth step. The window is the
 * converter's whole evaluate phase, so a slow decision is timed, not lost.
-.param cgnd=25f cdiff=600f qinj=0.5f
+.param vmid=0.9 cgnd=25f cdiff=600f qinj=0.5f
 .param overdrive=0.3906m
 .param tclock=2n tedge=0.2n twindow=30n tinject=0.1n cload=5f
 .csparam supply=\{vdd\}

@@ -8,7 +8,7 @@ E {}
 C {devices/vsource.sym} 0 0 0 0 {name=vsupply value="\{vdd\}"}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=0}
-C {devices/vsource.sym} 200 0 0 0 {name=vmid value="\{vdd/2\}"}
+C {devices/vsource.sym} 200 0 0 0 {name=vmid value="\{vmid\}"}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=0}
 C {devices/vsource.sym} 400 0 0 0 {name=vdiff value="\{input\}"}
@@ -77,7 +77,7 @@ C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value="*
 * first edge, because sampling again before the second stopped the transient
 * on a too small time step, and the rails keep their input through a cycle
 * within the kickback residue, far below the 1 mV input.
-.param cgnd=25f cdiff=600f qinj=0.5f input=1m
+.param vmid=0.9 cgnd=25f cdiff=600f qinj=0.5f input=1m
 .param tclock=2n tedge=0.2n thigh=30n tperiod=60n tinject=0.1n cload=5f
 .csparam supply=\{vdd\}
 .csparam tfrom=\{tclock+tperiod-tedge\}

@@ -8,7 +8,7 @@ E {}
 C {devices/vsource.sym} 0 0 0 0 {name=vsupply value="\{vdd\}"}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=0}
-C {devices/vsource.sym} 200 0 0 0 {name=vmid value="\{vdd/2\}"}
+C {devices/vsource.sym} 200 0 0 0 {name=vmid value="\{vmid\}"}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=0}
 C {devices/vsource.sym} 400 0 0 0 {name=vdiff value="0"}
@@ -76,7 +76,7 @@ C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value="*
 * comparator, whose input capacitance is in its own netlist.
 * The rails float from 1 ns before the clock edge through one evaluate phase
 * and the reset phase that follows, as between two steps of a conversion.
-.param cgnd=25f cdiff=75f qinj=0.5f
+.param vmid=0.9 cgnd=25f cdiff=75f qinj=0.5f
 .param tclock=2n tedge=0.2n thigh=30n tlow=30n tinject=0.1n cload=5f
 .param lsb=6.25m
 .csparam supply=\{vdd\}

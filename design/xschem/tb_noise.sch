@@ -8,7 +8,7 @@ E {}
 C {devices/vsource.sym} 0 0 0 0 {name=vsupply value="\{vdd\}"}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=0}
-C {devices/vsource.sym} 200 0 0 0 {name=vmid value="\{vdd/2\}"}
+C {devices/vsource.sym} 200 0 0 0 {name=vmid value="\{vmid\}"}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=0}
 C {devices/vsource.sym} 400 0 0 0 {name=vdiff value="0"}
@@ -80,7 +80,7 @@ C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value="*
 * is read. The reset lasts 3.3 ns because at ss 125 C a 1.8 ns reset left
 * each decision biased by the one before by more than 0.2 mV, while 2.8 ns
 * left less than 7 uV. The sources are scaled by noise, 0 for the trip search.
-.param cgnd=25f cdiff=600f qinj=0.5f
+.param vmid=0.9 cgnd=25f cdiff=600f qinj=0.5f
 .param tclock=4n tperiod=9n tedge=0.2n tinject=0.1n cload=5f
 .param thigh=\{tperiod-tclock+0.5n-tedge\} topen=\{tperiod-tclock+1.8n-5p\}
 .param noise=0 tsnoise=80p tgrid=0.5n

@@ -180,9 +180,10 @@ proc valdra::bench::capacitor {name value x y plus minus} {
 proc valdra::bench::rails {bench bits} {
     set grid 200
 
-    # Supply and differential input
+    # Supply and differential input. The input's common mode is VMID, which
+    # stays at 0.9 V in the core when the supply is lowered.
     voltage vsupply {{vdd}} 0 0 vdd 0
-    voltage vmid {{vdd/2}} $grid 0 mid 0
+    voltage vmid {{vmid}} $grid 0 mid 0
     set input [expr {$bench eq "energy" ? "{input}" : "0"}]
 
     # The noise bench adds the level of each decision below the input

@@ -4,7 +4,7 @@ Comparator decision time at half an LSB of step 8
 * comparator, whose input capacitance is in its own netlist.
 * cdiff is eight unit capacitors, as in the eighth step. The window is the
 * converter's whole evaluate phase, so a slow decision is timed, not lost.
-.param cgnd=25f cdiff=@unit8_ff@f qinj=0.5f
+.param vmid=0.9 cgnd=25f cdiff=@unit8_ff@f qinj=0.5f
 .param overdrive=0.3906m
 .param tclock=2n tedge=0.2n twindow=30n tinject=0.1n cload=5f
 .csparam supply={vdd}

@@ -5,7 +5,7 @@ Comparator energy a decision
 * first edge, because sampling again before the second stopped the transient
 * on a too small time step, and the rails keep their input through a cycle
 * within the kickback residue, far below the 1 mV input.
-.param cgnd=25f cdiff=@unit8_ff@f qinj=0.5f input=1m
+.param vmid=0.9 cgnd=25f cdiff=@unit8_ff@f qinj=0.5f input=1m
 .param tclock=2n tedge=0.2n thigh=30n tperiod=60n tinject=0.1n cload=5f
 .csparam supply={vdd}
 .csparam tfrom={tclock+tperiod-tedge}

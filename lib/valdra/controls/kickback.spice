@@ -4,7 +4,7 @@ Comparator kickback left on the floating rails
 * comparator, whose input capacitance is in its own netlist.
 * The rails float from 1 ns before the clock edge through one evaluate phase
 * and the reset phase that follows, as between two steps of a conversion.
-.param cgnd=25f cdiff=@unit_ff@f qinj=0.5f
+.param vmid=0.9 cgnd=25f cdiff=@unit_ff@f qinj=0.5f
 .param tclock=2n tedge=0.2n thigh=30n tlow=30n tinject=0.1n cload=5f
 .param lsb=6.25m
 .csparam supply={vdd}

@@ -8,7 +8,7 @@ Comparator input-referred noise from decision counts
 * is read. The reset lasts 3.3 ns because at ss 125 C a 1.8 ns reset left
 * each decision biased by the one before by more than 0.2 mV, while 2.8 ns
 * left less than 7 uV. The sources are scaled by noise, 0 for the trip search.
-.param cgnd=25f cdiff=@unit8_ff@f qinj=0.5f
+.param vmid=0.9 cgnd=25f cdiff=@unit8_ff@f qinj=0.5f
 .param tclock=4n tperiod=9n tedge=0.2n tinject=0.1n cload=5f
 .param thigh={tperiod-tclock+0.5n-tedge} topen={tperiod-tclock+1.8n-5p}
 .param noise=0 tsnoise=80p tgrid=0.5n

@@ -4,7 +4,7 @@ Comparator input-referred offset
 * comparator, whose input capacitance is in its own netlist.
 * cdiff is the input capacitor alone, as in the first step, where kickback
 * moves the rails most.
-.param cgnd=25f cdiff=@unit_ff@f qinj=0.5f
+.param vmid=0.9 cgnd=25f cdiff=@unit_ff@f qinj=0.5f
 .param tclock=2n tedge=0.2n twindow=30n tinject=0.1n cload=5f
 .csparam supply={vdd}
 .csparam tstop={tclock+twindow}
