@@ -1,13 +1,14 @@
 * Comparator noise at the mid-integration bias, written by tclsh bin/valdra bench from design/process.tcl and design/sizes.tcl. Do not edit.
 * The clock is held in evaluate and both integration nets at xbias, their
 * mean voltage at mid-integration in the decision transient, which
-* valdra noise-model sets. The differential current into the held nets is
-* i(vholdp) - i(vholdm), so .noise refers it to the input through the
-* pair's transconductance. noise_coefficient is the input pair's model
-* 2 x 4 k gamma (V^2 S / Hz K), to be multiplied by T / gm.
-.param noise_coefficient=1.222703e-22
+* valdra noise-model sets. The differential current through the holding
+* sources is i(vholdp) - i(vholdm), so .noise refers it to the input
+* through the pair's transconductance. valdra noise-model computes the
+* model from the channel noise factor of the run's corner, so this deck
+* carries no coefficient.
+* The frequency is the one at which valdra characterise measured gamma,
+* because the nfet's flicker noise still counts there.
 .param input_common=0.9 frequency=1e8
-.csparam noise_coefficient={noise_coefficient}
 .csparam frequency={frequency}
 
 vsupply vdd 0 {vdd}
@@ -32,6 +33,4 @@ print transfer
 noise v(out) vdiff lin 1 $&frequency $&frequency
 let density = inoise_spectrum * inoise_spectrum
 print density
-let coefficient = noise_coefficient
-print coefficient
 .endc

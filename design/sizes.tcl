@@ -4,11 +4,11 @@
 set sizes {
     comparator {
         clock_n    {w 1.0  l 0.15}
-        clock_p    {w 4.0  l 0.15}
-        tail       {w 8.0  l 0.15}
-        pair       {w 44.0 l 0.15 segments 4 fingers 2}
-        latch_p    {w 8.0  l 0.15}
-        latch_n    {w 2.0  l 0.15}
+        clock_p    {w 2.0  l 0.15}
+        tail       {w 2.0  l 0.15}
+        pair       {w 36.0 l 0.15 segments 4 fingers 2}
+        latch_p    {w 4.0  l 0.15}
+        latch_n    {w 2.0  l 0.3}
         reset      {w 0.42 l 0.15}
         out_p      {w 0.84 l 0.15}
         out_n      {w 0.42 l 0.15}

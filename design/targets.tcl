@@ -5,13 +5,17 @@
 # limits file, not from here. No comment may stand inside the braces, because
 # the file is one Tcl dict.
 #
-# noise_bias is one side of the input pair at mid-integration (tail 1.70 V,
-# integration nets 0.79 V), from the noise_model bench's transient on the
-# extracted comparator at tt 27 C. comparator holds the roles closed on the offset and
-# decision benches of the extracted cell (a pair width is the total of one
-# side, and the cancellation capacitor's W and L are the sides of its capm).
-# measured holds figures of the drawn comparator from the sign-off run of
-# make on its extracted netlist, and the trim step of one unit from
+# mismatch names the geometries whose AVT is measured: the input pair's
+# nfet and the latch's pfet. noise_bias is one nfet of the input pair at
+# mid-integration (tail 0.17 V, integration nets 0.94 V), from a decision
+# transient of the comparator's schematic at tt 27 C, where the extracted
+# cell gives 0.18 V and 0.94 V. comparator holds the
+# roles closed on the offset, decision and noise benches of the extracted
+# cell (a pair width is the total of one side, and the cancellation
+# capacitor's W and L are the sides of its capm). measured holds figures
+# of the drawn comparator from the sign-off run of make on its extracted
+# netlist, the pair's share of the offset variance from 160 samples with
+# and without the pair's mismatch, and the trim step of one unit from
 # exploratory runs on the first-cut comparator. Its railcap holds the
 # railcap bench on the extracted 65 fF unit with 0.84/1.68 um switches at
 # L = 0.25 um, split into shares at tt 27 C on VCP, with ff_125 taking the
@@ -87,13 +91,13 @@ set targets {
     }
 
     mismatch {
-        pfet {w 44.0 l 0.15}
-        nfet {w 2.0 l 0.15}
+        pfet {w 4.0 l 0.15}
+        nfet {w 36.0 l 0.15}
         samples 200
         seed 1
     }
 
-    noise_bias {w 44.0 l 0.15 vs 1.70 vg 0.9 vd 0.79 frequency 1e8}
+    noise_bias {kind nfet w 36.0 l 0.15 vs 0.17 vg 0.9 vd 0.94 frequency 1e8}
 
     switches {
         roles {
@@ -137,11 +141,11 @@ set targets {
 
     comparator {
         clock_n    {w 1.0  l 0.15}
-        clock_p    {w 4.0  l 0.15}
-        tail       {w 8.0  l 0.15}
-        pair       {w 44.0 l 0.15 segments 4 fingers 2}
-        latch_p    {w 8.0  l 0.15}
-        latch_n    {w 2.0  l 0.15}
+        clock_p    {w 2.0  l 0.15}
+        tail       {w 2.0  l 0.15}
+        pair       {w 36.0 l 0.15 segments 4 fingers 2}
+        latch_p    {w 4.0  l 0.15}
+        latch_n    {w 2.0  l 0.3}
         reset      {w 0.42 l 0.15}
         out_p      {w 0.84 l 0.15}
         out_n      {w 0.42 l 0.15}
@@ -152,9 +156,9 @@ set targets {
     }
 
     measured {
-        offset_sigma_mv 3.30
-        pair_share 0.89
-        energy_pj {tt_27 0.585 ss_125 0.654 ff_m40 0.540}
+        offset_sigma_mv 3.39
+        pair_share 0.87
+        energy_pj {tt_27 0.537 ss_125 0.589 ff_m40 0.500}
         sampler {width 0.75 gate_node_ff 16.35 overhead_pj 0.92 boost_droop_v 0.078}
         trim_step_mv {-40 0.46 27 0.57 125 0.77}
         railcap {

@@ -9,7 +9,7 @@ no limit was eased. A second review worked further cases through the fixed
 plan.
 
 Coverage is given as the project stands after build step 1 (the comparator)
-and its repair for the cold, after the DAC unit of step 2 with its switch
+and its repairs for the cold and the low supply, after the DAC unit of step 2 with its switch
 benches, after the sizing loop of the node window and full scale, which
 sets the unit, Vref, the full scale and the switches together, and after
 the sampler's sizing, schematic and layout. Steps are
@@ -69,18 +69,18 @@ Findings
      - The ``noise_model`` bench holds both integration nets at their
        mid-integration voltage from its own decision transient and fails
        when the static pair current lies more than 10 % from the
-       transient's (5.5 % to 6.4 % on the extracted comparator). Tests
+       transient's (1.4 % to 1.6 % on the extracted comparator). Tests
        ``noise_model-`` cover the gap on both sides of 10 %.
    * - R5
      - A doubled kT term moves the model by only 1.41 in V/sqrt(Hz), so a
        model at 0.85 of ``.noise`` still passes with the fault.
      - high
      - Compare in V^2/Hz at 100 MHz.
-     - The ``noise_model`` row in V^2/Hz at 100 MHz (-0.5 %, +1.7 % and
-       -10.9 % at tt 27 C, ss 125 C and ff -40 C), and the ``noise_kt``
+     - The ``noise_model`` row in V^2/Hz at 100 MHz (-0.2 %, +16.6 % and
+       -21.9 % at tt 27 C, ss 125 C and ff -40 C), and the ``noise_kt``
        fault, which doubles the model and fails the row at every corner.
-       The noise factor comes from ``valdra characterise`` with its own
-       Boltzmann constant, so the fault cannot cancel.
+       The noise factor comes from ``valdra characterise`` at every corner,
+       with its own Boltzmann constant, so the fault cannot cancel.
    * - R6
      - An error frozen when a switch opens is also in the reference value,
        so it reads zero.
@@ -171,6 +171,11 @@ Second review
      - The power bench also counts every control-pin source, against the
        unchanged 15 uW limit.
      - Not built yet (step 5).
+   * - C6
+     - At -40 C and 1.62 V, rails at 0.9 V, the PMOS pair had about 0.7 V
+       of source-gate voltage and gave no decision in 30 ns.
+     - NMOS input pair under the mirrored latch.
+     - ``crossing_decision_low_supply``, 1.93 ns at worst.
 
 Second turn
 -----------
@@ -237,8 +242,8 @@ measured comparator. These findings were fixed in the plan.
        converter's whole 30 ns evaluate phase as the window. The noise
        bench's decision count is fixed in advance.
      - Tests ``benches-2.1`` (a 29 ns decision is timed) and
-       ``benches-2.2`` (a 31 ns one gives no figure). The noise bench's 203
-       decisions a corner are set from the 0.87 s that a decision takes and
+       ``benches-2.2`` (a 31 ns one gives no figure). The noise bench's 161
+       decisions a corner are set from the 1.45 s that a decision takes and
        6 minutes of CI for its three corners, and it prints the scatter.
    * - R15
      - The comparator's input capacitance is already in its extracted
@@ -531,61 +536,30 @@ Comparator
 
 Each trim bit k is 2^k unit nfets (0.42/0.15 um), five bits on each side,
 used as MOS capacitors with the gate on the integration node and source and
-drain driven from the trim pin by an inverter. Driving the channel side keeps
-the channel off early in the integration, which lowers the step. Exploratory
-runs on the schematic netlist (tt models, no mismatch, outside CI) gave these
-offset shifts.
+drain driven from the trim pin by an inverter. On the nominal extracted
+cell, with the offset bench and only the trim pins changed (outside CI),
+one unit moves the trip point by 0.32 mV at -40 C, 0.38 mV at tt 27 C and
+0.41 to 0.44 mV at 125 C, inside the 1.25 mV step. Code 31 moves it by
+9.5 to 9.9 mV at -40 C, 11.4 mV at tt 27 C and 12.0 to 13.1 mV at 125 C,
+so the range falls short of the 11.9 mV that the sizing asks for below
+125 C, as case C2 predicts. The trim is sized again with the trimmed rows
+in step 6.
 
-.. list-table::
-   :header-rows: 1
+The input pair is an nfet of 36 um on each side at L = 0.15 um, with a
+2 um tail and latch nfets of 2/0.3 um. The sign-off run reads 3.39 mV over
+its 40 samples, 3.27 mV over 160, and the pair carries 87 % of the
+variance. The small tail keeps the pair's overdrive low, so the latch
+nfets' mismatch reaches the input weakly.
 
-   * - Temperature
-     - One unit
-     - All 31 units
-   * - -40 C
-     - 0.46 mV
-     - 12.5 mV
-   * - 27 C
-     - 0.57 mV
-     - 15.1 mV
-   * - 125 C
-     - 0.77 mV
-     - 19.2 mV
+The floating rails have 25 fF from each rail to ground, 0.5 fC of
+common-mode switch injection, and one unit capacitor between them in the
+offset bench (as at conversion step 1) or eight in the decision bench (as
+at conversion step 8). These values are estimates until the core is
+extracted. The rails' common mode is VMID, 0.9 V, at every supply.
 
-With the gate on the trim pin instead, one unit moved the offset by 1.86 mV
-at 27 C in an earlier exploratory run. The step is inside 1.4 mV at every
-temperature. These runs used the first-cut pair (32 um) and tail (4 um)
-and were not repeated with the final sizes. The range falls short of about
-14 mV at -40 C, as case C2 predicts, so the trim is sized again with the
-trimmed rows in step 6.
-
-The input pair is 44 um on each side at L = 0.15 um (6.6 um2), with an 8 um
-tail. It was closed on the offset bench over the 40 sign-off samples of the
-extracted comparator, where a 32 um pair read 4.05 mV. With 44 um the sign-off
-run of ``make`` reads 3.40 mV, and the halved-pair fault reads 4.68 mV. The
-40-sample figure moves by more than 10 % when the device count of the
-extracted netlist changes, because the draws then fall on other devices, so
-the margin to the 4 mV row is thin in both directions. An exploratory run on
-the first-cut schematic with the pair 12.5 times wider left 1.49 mV, which
-puts about 11 % of the variance outside the pair, mostly in the latch PMOS
-(widened to 8 um for this reason). L = 0.2 um was not used because the
-decision at ff -40 C then took 9 to 12 ns.
-
-The floating rails have 25 fF from each rail to ground, 0.5 fC of common-mode
-switch injection, and 100 fF between them in the offset bench (as at
-conversion step 1) or 800 fF in the decision bench (as at conversion step 8).
-These values are estimates until the core is extracted. Note that at the
-crossing ss -40 C, which is not a locked corner, an exploratory decision took
-about 16.5 ns, over the 10 ns row. The crossings are run in step 8 and stand
-in ``signoff/pending`` until then.
-
-The cold decision was mended at the pair, as R11 asks. Two MIM capacitors of
-1.5 x 1.5 um (about 6 fF with their wiring) join the inverted clock to each
-input, so the falling clkb removes the charge that the pair's forming
-channels lift the rails with. On the extracted cell the decision at
-0.8789 mV took 3.05 ns at tt -40 C and 3.92 ns at ss -40 C with 100 fF
-units between the rails, where the
-previous cell did not decide near its trip point within the 30 ns evaluate
-phase. The capacitors add about 0.028 to k, and 0.075 to 0.10 pJ to the
-energy a decision. The figures and the fixes that were rejected are in the
-comparator's design note, under Kickback cancellation and Results.
+The cold decision is mended at the pair, as R11 asks. Two MIM capacitors
+of 1.5 x 1.5 um (about 6 fF with their wiring) join clk to each input, so
+the rising clk lifts the rails that the pair's forming channels and falling
+drains pull down. The comparator's figures, the decision at every
+crossing of -40 to 125 C and 1.62 to 1.8 V, and its energy are in its
+design note.

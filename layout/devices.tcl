@@ -234,3 +234,18 @@ proc dev::ring {type x0 y0 x1 y1 width} {
     tap $type $x0 $y0 [expr {$x0 + $width}] $y1 -cut $inner
     tap $type [expr {$x1 - $width}] $y0 $x1 $y1 -cut $inner
 }
+
+# Draw a poly gate bar from x0 to x1 with one contact, centred on x. It
+# leaves out the bar's local interconnect, whose fringe would load the gate.
+proc dev::gatebar {type edge dir x0 x1 x} {
+    variable barstart
+    set start [dict get $barstart $type]
+    rect poly $x0 [expr {$edge - $dir * $start}] $x1 [expr {$edge - $dir * ($start + 0.27)}]
+    set y0 [expr {$edge - $dir * ($start + 0.05)}]
+    set y1 [expr {$edge - $dir * ($start + 0.22)}]
+    rect pc [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    rect locali [expr {$x - 0.165}] $y0 [expr {$x + 0.165}] $y1
+    rect viali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    rect metal1 [expr {$x - 0.145}] [expr {$y0 + $dir * 0.03}] [expr {$x + 0.145}] [expr {$y1 - $dir * 0.03}]
+    return [barcentre $type $edge $dir]
+}

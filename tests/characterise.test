@@ -141,7 +141,10 @@ test characterise-1.5 {every key is present and every figure is a finite number}
         {capacitance nfet} {l cox_ff_um2 gate_ff_um overlap_ff_um junction_ff_um}
         {capacitance pfet} {l cox_ff_um2 gate_ff_um overlap_ff_um junction_ff_um}
         mim {area_ff_um2 perimeter_ff_um}
-        {noise pfet} {w l vs vg vd temp frequency id_ua gm_us density_a2hz gamma}
+        {noise nfet} {w l vs vg vd frequency}
+    }
+    foreach name [dict keys [dict get $targets corners]] {
+        lappend wanted [list noise nfet corners $name] {temp id_ua gm_us density_a2hz gamma}
     }
     set faults {}
     foreach {path keys} $wanted {
@@ -250,6 +253,26 @@ test characterise-1.7 {every sampler width and boost has a curve over the node w
     puts "    $count of $expected sampler curves, [dict size [dict get $process sampler]] in the process file"
     list [expr {$count == $expected}] [expr {[dict size [dict get $process sampler]] == $expected}] $faults
 } -result {1 1 {}}
+
+test characterise-1.8 {every corner has its own noise figures, at its own temperature and in the targets' order} -body {
+    set process [read_variable $work/process.tcl process]
+    set corners [dict get $process noise nfet corners]
+    set faults {}
+    dict for {name corner} [dict get $targets corners] {
+        set figures [dict get $corners $name]
+        if {[dict get $figures temp] != [dict get $corner temp]} {
+            lappend faults "$name at [dict get $figures temp] C"
+        }
+        set kelvin [expr {[dict get $corner temp] + 273.15}]
+        set gamma [expr {[dict get $figures density_a2hz] / (4 * 1.380649e-23 * $kelvin * 1e-6 * [dict get $figures gm_us])}]
+        if {abs($gamma / [dict get $figures gamma] - 1) > 1e-3} {
+            lappend faults "$name gamma [dict get $figures gamma] against $gamma from its density"
+        }
+    }
+    set gammas [lmap {name figures} $corners {format "%s %.3g" $name [dict get $figures gamma]}]
+    puts "    gamma by corner: [join $gammas {, }]"
+    list [expr {[dict keys $corners] eq [dict keys [dict get $targets corners]]}] $faults
+} -result {1 {}}
 
 # Hand checks
 
@@ -537,6 +560,12 @@ test characterise-3.5 {a targets file without the switches key fails} -body {
     list $code [string match "*targets has no key switches*" $message] [leaves_nothing $work/keys.tcl]
 } -result {1 1 1}
 
+test characterise-3.11 {a noise bias of a device kind other than nfet or pfet fails} -body {
+    lassign [valdra characterise --targets $cases/targets_noise_kind.tcl --out $work/noise_kind.tcl] code message
+    list $code [string match "*noise_bias kind is 'mosfet', not nfet or pfet*" $message] \
+        [leaves_nothing $work/noise_kind.tcl]
+} -result {1 1 1}
+
 test characterise-3.6 {an ngspice that exits non-zero fails the command} -body {
     with_environment [list PATH [file normalize $cases/ngspice_fails]:$env(PATH)] {
         lassign [valdra characterise {*}$narrow --out $work/fails.tcl] code message
@@ -719,6 +748,35 @@ test characterise-4.12 {the hot corners are those at the highest temperature, in
         [valdra::characterise::hot_corners {a {temp 27} b {temp 125}}] \
         [valdra::characterise::hot_corners {a {temp -40}}]
 } -result {{a c} b a}
+
+test characterise-4.13 {every corner's deck holds the noise device, and only the reference's the capacitance testbenches} -body {
+    set parsed [valdra::characterise::read_targets design/targets.tcl]
+    set decks {}
+    foreach name {tt_27 ss_125 ff_m40} {
+        set deck [valdra::characterise::corner_deck /kit.lib [dict get $parsed corners $name] $parsed]
+        lappend decks $name [regexp -line {^xnoise noise_drain noise_gate noise_source 0 sky130_fd_pr__nfet_01v8 } $deck] \
+            [regexp -line {^noise v\(noise_out\) vnoise_gate lin 1 1e8 1e8$} $deck] [regexp -line {^xmim1 } $deck] \
+            [regexp -line "^\\.temp [dict get $parsed corners $name temp]\$" $deck]
+    }
+    return $decks
+} -result {tt_27 1 1 1 1 ss_125 1 1 0 1 ff_m40 1 1 0 1}
+
+# Noise figures of one corner from printed figures: 4 k T gm x 1.5 at 125 C
+test characterise-4.14 {gamma is taken against 4kT gm at the corner's own temperature} -body {
+    set gm 2e-3
+    set figures [dict create onoise_spectrum [expr {sqrt(4 * 1.380649e-23 * 398.15 * $gm * 1.5)}] \
+        [valdra::characterise::inner xnoise nfet id] 3e-4 [valdra::characterise::inner xnoise nfet gm] $gm]
+    set run [dict create name hot log probe.log figures $figures]
+    set result [valdra::characterise::noise_figures $run {name hot process ss temp 125 vdd 1.8} nfet]
+    list [dict get $result temp] [format %.6f [dict get $result gamma]] [format %.4g [dict get $result id_ua]] \
+        [format %.4g [dict get $result gm_us]]
+} -result {125 1.500000 300 2000}
+
+test characterise-4.15 {a corner whose noise run printed no gm fails, naming the run} -body {
+    set run [dict create name cold log probe.log figures [dict create onoise_spectrum 1e-11 \
+        [valdra::characterise::inner xnoise nfet id] 3e-4]]
+    list [catch {valdra::characterise::noise_figures $run {name cold process ff temp -40 vdd 1.8} nfet} message] $message
+} -result {1 {ngspice run cold printed no figure @m.xnoise.msky130_fd_pr__nfet_01v8[gm] (log in probe.log)}}
 
 # Node window
 

@@ -161,14 +161,75 @@ test noise-1.7 {a garbled or short decisions file fails} -body {
 test noise-1.8 {a source across each pair and latch device, none across a silent latch device} -body {
     set devices [list \
         {name XMIP role pair_p drain xp source tail gm 1e-3} \
-        {name x11 role latch_pp drain xp source lp gm 0.0} \
-        {name XMT role tail drain tail source VDD gm 2e-3} \
+        {name x11 role latch_pn drain xp source lp gm 0.0} \
+        {name XMT role tail drain tail source VSS gm 2e-3} \
         {name x41 role pair_m drain tail source xm gm 2e-3}]
     lassign [valdra::noise::device_sources $devices 1.2 300.0 80e-12] cards silent
     list [llength $cards] [lindex $cards 1] [lindex $silent 0 0] \
         [fails {valdra::noise::device_sources {{name x1 role pair_p drain a source b gm 0.0}} 1.2 300.0 80e-12} "*input pair device x1*"]
 } -result [list 2 [format "inoise_x41 tail xm dc 0 trrandom(2 {tsnoise} 0 {noise*%.6e} 0)" \
     [valdra::noise_sources::device_sigma 2e-3 1.2 300.0 80e-12]] x11 1]
+
+# Gamma of the run's corner for the sized sources. The model deck is
+# missing, so each run stops once it has chosen gamma, before any ngspice run.
+
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc process_file {name corners noise} {
+    global work
+    set process [dict create kit sky130A corners $corners \
+        noise [list nfet [list w 32.0 l 0.15 frequency 1e8 corners $noise]]]
+    write $work/process_$name.tcl "set process [list $process]\n"
+}
+
+proc sized {name process corner} {
+    global cases work
+    lassign $corner kind temp vdd
+    set header [write $work/$name/header.spice ".temp $temp\n"]
+    set code [catch {exec env SIGNOFF_PROCESS=$kind SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd \
+        [info nameofexecutable] bin/valdra noise --decisions 70 --netlist $cases/comparator_fingers.spice \
+        --header $header --work $work/$name --process $process --model-deck $work/absent.sp 2>@1} output]
+    set chosen none
+    regexp -line {^channel noise factor (\S+) of corner (\S+) in } $output -> gamma chosen
+    if {$chosen ne "none"} {
+        set chosen [list $chosen $gamma]
+    }
+    list $code $chosen [string match "*no such bench deck*" $output]
+}
+
+set warm {tt_27 {process tt temp 27 vdd 1.8}}
+set cold {ff_m40 {process ff temp -40 vdd 1.8}}
+process_file forward [concat $warm $cold] {tt_27 {temp 27 gamma 3.1} ff_m40 {temp -40 gamma 4.4}}
+process_file backward [concat $cold $warm] {ff_m40 {temp -40 gamma 4.4} tt_27 {temp 27 gamma 3.1}}
+
+test noise-1.9 {the sized sources take the gamma of the run's own corner, in either order of the corners} -body {
+    list [sized forward_warm $work/process_forward.tcl {tt 27 1.8}] \
+        [sized forward_cold $work/process_forward.tcl {ff -40 1.8}] \
+        [sized backward_warm $work/process_backward.tcl {tt 27 1.8}] \
+        [sized backward_cold $work/process_backward.tcl {ff -40 1.8}]
+} -result {{1 {tt_27 3.1} 1} {1 {ff_m40 4.4} 1} {1 {tt_27 3.1} 1} {1 {ff_m40 4.4} 1}}
+
+test noise-1.10 {a run at an uncharacterised corner, or one without its noise figures, fails before any run} -body {
+    process_file no_cold [concat $warm $cold] {tt_27 {temp 27 gamma 3.1}}
+    set messages {}
+    foreach {name process corner} [list unmatched $work/process_forward.tcl {ss 125 1.8} \
+            no_cold $work/process_no_cold.tcl {ff -40 1.8}] {
+        lassign $corner kind temp vdd
+        set header [write $work/$name/header.spice ".temp $temp\n"]
+        catch {exec env SIGNOFF_PROCESS=$kind SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd \
+            [info nameofexecutable] bin/valdra noise --decisions 70 --netlist $cases/comparator_fingers.spice \
+            --header $header --work $work/$name --process $process 2>@1} output
+        lappend messages [regexp {(no characterised corner is ss at 125 C and 1.8 V|has no figures for corner ff_m40)} \
+            $output] [file exists $work/$name/model]
+    }
+    return $messages
+} -result {1 0 1 0}
 
 # The stand-in's known input noise against the bench's figure
 

@@ -61,16 +61,16 @@ test noise_model-1.2 {fingers with swapped drains and sources, and the probed co
         [lrange $lines end-1 end]
 } -result [list {tail 2 pair_p 2 pair_m 2 latch_pp 1 latch_mp 1 latch_pn 1 latch_mn 1} \
     {.subckt comparator_probed VDD VSS VIP VIM CLKC OUTP OUTM TRIMP[0] TRIMN[0] xp xm} \
-    [list {X2 tail_sense clkb VDD VDD sky130_fd_pr__pfet_01v8 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=0.15} \
-        {X3 VDD clkb tail_sense VDD sky130_fd_pr__pfet_01v8 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=0.15} \
-        {vtail_sense tail_sense tail 0}] \
+    [list {X2 tail_sense clk VSS VSS sky130_fd_pr__nfet_01v8 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=0.15} \
+        {X3 VSS clk tail_sense VSS sky130_fd_pr__nfet_01v8 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=0.15} \
+        {vtail_sense tail tail_sense 0}] \
     4 {{* extra card} {.ends comparator_probed}}]
 
 test noise_model-1.3 {ngspice name of an inner device} -body {
     set subcircuit [valdra::subcircuit::read $cases/comparator_fingers.spice comparator]
     set device [lindex [dict get [valdra::subcircuit::comparator_roles $subcircuit] pair_m] 1]
     valdra::subcircuit::inner xdut $device gm
-} -result {@m.xdut.x7.msky130_fd_pr__pfet_01v8[gm]}
+} -result {@m.xdut.x7.msky130_fd_pr__nfet_01v8[gm]}
 
 test noise_model-1.4 {a missing netlist fails} -body {
     valdra::subcircuit::read $cases/comparator_absent.spice comparator
@@ -95,44 +95,67 @@ test noise_model-1.8 {a comparator without its tail device fails} -body {
     set text [slurp $cases/comparator_fingers.spice]
     set path [spit $work/no_tail.spice [regsub -all -line {^X[23] .*$} $text {}]]
     valdra::subcircuit::probed [valdra::subcircuit::read $path comparator] comparator_probed
-} -returnCodes error -match glob -result {*no pfet of role tail*}
+} -returnCodes error -match glob -result {*no nfet of role tail*}
 
 test noise_model-1.9 {a missing cell fails} -body {
     valdra::subcircuit::read $cases/comparator_fingers.spice latch
 } -returnCodes error -match glob -result {*no subcircuit latch}
 
-# Run valdra noise-model alone and return its exit code and message
-proc command {args} {
+# Run valdra noise-model alone with signoff's process, temperature and
+# supply set from a list (an empty item leaves its variable unset), and
+# return its exit code and message
+proc command {corner args} {
+    set environment [list env -u SIGNOFF_NETLIST -u SIGNOFF_HEADER -u SIGNOFF_DIR \
+        -u SIGNOFF_PROCESS -u SIGNOFF_TEMP -u SIGNOFF_VDD]
+    foreach name {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} value $corner {
+        if {$value ne ""} {
+            lappend environment $name=$value
+        }
+    }
     set code 0
-    if {[catch {exec env -u SIGNOFF_NETLIST -u SIGNOFF_HEADER -u SIGNOFF_DIR \
-            [info nameofexecutable] bin/valdra noise-model {*}$args} message details]} {
+    if {[catch {exec {*}$environment [info nameofexecutable] bin/valdra noise-model {*}$args} message details]} {
         set reason [dict get $details -errorcode]
         set code [expr {[lindex $reason 0] eq "CHILDSTATUS" ? [lindex $reason 2] : -1}]
     }
     list $code $message
 }
 
+set typical {tt 27 1.8}
+
 test noise_model-1.10 {the command fails on a missing netlist, header or deck, and without sign-off's settings} -body {
     set header [spit $work/header.spice ".temp 27\n"]
     set bare [spit $work/bare_header.spice "* no temperature\n"]
     set runs [list \
-        [command --netlist $cases/comparator_absent.spice --header $header --work $work/command] \
-        [command --netlist $cases/comparator_fingers.spice --header $work/absent.spice --work $work/command] \
-        [command --netlist $cases/comparator_fingers.spice --header $bare --work $work/command] \
-        [command --deck $work/absent.sp --netlist $cases/comparator_fingers.spice --header $header --work $work/command] \
-        [command]]
+        [command $typical --netlist $cases/comparator_absent.spice --header $header --work $work/command] \
+        [command $typical --netlist $cases/comparator_fingers.spice --header $work/absent.spice --work $work/command] \
+        [command $typical --netlist $cases/comparator_fingers.spice --header $bare --work $work/command] \
+        [command $typical --deck $work/absent.sp --netlist $cases/comparator_fingers.spice --header $header \
+            --work $work/command] \
+        [command $typical]]
     lmap run $runs {
         lassign $run code message
         list $code [lindex [regexp -inline {(no such \w+|sets no .temp|is not set)} $message] 1]
     }
 } -result {{1 {no such netlist}} {1 {no such header}} {1 {sets no .temp}} {1 {no such bench}} {1 {is not set}}}
 
+test noise_model-1.11 {the command fails before any run without signoff's corner, or at one that was not characterised} -body {
+    set header [spit $work/header.spice ".temp 27\n"]
+    set common [list --netlist $cases/comparator_fingers.spice --header $header --work $work/uncharacterised]
+    set runs [list [command {{} 27 1.8} {*}$common] [command {tt 27 {}} {*}$common] [command {tt 0 1.8} {*}$common]]
+    list {*}[lmap run $runs {
+        lassign $run code message
+        list $code [lindex [regexp -inline {(SIGNOFF_\w+ is not set|no characterised corner is tt at 0 C and 1.8 V)} $message] 1]
+    }] [string match "*(corners: tt_27 (tt 27 C 1.8 V), ss_125 (ss 125 C 1.8 V), ff_m40 (ff -40 C 1.8 V),*" \
+        [lindex $runs 2 1]] [file exists $work/uncharacterised/transient]
+} -result {{1 {SIGNOFF_PROCESS is not set}} {1 {SIGNOFF_VDD is not set}} {1 {no characterised corner is tt at 0 C and 1.8 V}} 1 0}
+
 # Mid-integration on waveforms drawn by hand. The clock rises through half
-# supply at 1.1 ns and the mean of xp and xm climbs 0.5 V/ns from there. The
-# first output falls through half supply at 3.1 ns, where the mean is 1.0 V,
-# so the midpoint is 0.5 V at 2.1 ns, with the current 100 uA + 10 uA/ns.
+# supply at 1.1 ns and the mean of xp and xm falls 0.5 V/ns from 1.8 V there.
+# The first output falls through half supply at 3.1 ns, where the mean is
+# 0.8 V, so the midpoint is 1.3 V at 2.1 ns, with the current 100 uA +
+# 10 uA/ns. With falls 0 the nets rise from VSS instead, as in a PMOS pair.
 proc table {args} {
-    set options [dict merge {first outp late 4.1 rises 1 reset 1 decides 1} $args]
+    set options [dict merge {first outp late 4.1 rises 1 reset 1 decides 1 falls 1} $args]
     set table [dict create time {} supply {} clock {} xp {} xm {} outp {} outm {} current {}]
     for {set step 0} {$step <= 1000} {incr step} {
         set t [expr {$step * 0.01}]
@@ -140,9 +163,14 @@ proc table {args} {
         dict lappend table supply 1.8
         set clock [expr {min(1.8, max(0.0, ($t - 1.0) * 9.0))}]
         dict lappend table clock [expr {[dict get $options rises] ? $clock : 0.0}]
-        set rise [expr {max(0.0, $t - 1.1)}]
-        dict lappend table xp [expr {0.6 * $rise}]
-        dict lappend table xm [expr {0.4 * $rise}]
+        set elapsed [expr {max(0.0, $t - 1.1)}]
+        if {[dict get $options falls]} {
+            dict lappend table xp [expr {1.8 - 0.6 * $elapsed}]
+            dict lappend table xm [expr {1.8 - 0.4 * $elapsed}]
+        } else {
+            dict lappend table xp [expr {0.6 * $elapsed}]
+            dict lappend table xm [expr {0.4 * $elapsed}]
+        }
         set early [expr {min(1.8, max(0.0, 1.8 - ($t - 3.0) * 9.0))}]
         set late [expr {min(1.8, max(0.0, 1.8 - ($t - [dict get $options late] + 0.1) * 9.0))}]
         if {![dict get $options decides]} {
@@ -172,11 +200,11 @@ proc rounded {bias} {
 
 test noise_model-2.1 {mid-integration when outp falls first} -body {
     rounded [valdra::noise_model::mid_integration [table first outp]]
-} -result {1.1 3.1 2.1 0.6 0.4 0.5 121}
+} -result {1.1 3.1 2.1 1.2 1.4 1.3 121}
 
 test noise_model-2.2 {mid-integration when outm falls first} -body {
     rounded [valdra::noise_model::mid_integration [table first outm]]
-} -result {1.1 3.1 2.1 0.6 0.4 0.5 121}
+} -result {1.1 3.1 2.1 1.2 1.4 1.3 121}
 
 test noise_model-2.3 {the earlier output sets the decision, in either order} -body {
     list [lindex [rounded [valdra::noise_model::mid_integration [table first outp late 3.5]]] 1] \
@@ -197,13 +225,13 @@ test noise_model-2.6 {a clock that never rises fails} -body {
 
 test noise_model-2.7 {a garbled transient table fails} -body {
     set text "time v(vdd) v(clkc) v(xp) v(xm) v(outp) v(outm) pair_current\n"
-    append text "0 1.8 0 0 0 1.8 1.8 0\n1e-12 1.8 0 nan 0 1.8 1.8 0\n"
+    append text "0 1.8 0 1.8 1.8 1.8 1.8 0\n1e-12 1.8 0 nan 1.8 1.8 1.8 0\n"
     valdra::noise_model::read_table [spit $work/garbled.txt $text]
 } -returnCodes error -match glob -result {*'nan' in column xp is not a finite number}
 
 test noise_model-2.8 {a short transient row fails} -body {
     set text "time v(vdd) v(clkc) v(xp) v(xm) v(outp) v(outm) pair_current\n"
-    append text "0 1.8 0 0 0 1.8 1.8 0\n1e-12 1.8 0 0 1.8 1.8 0\n"
+    append text "0 1.8 0 1.8 1.8 1.8 1.8 0\n1e-12 1.8 0 1.8 1.8 1.8 0\n"
     valdra::noise_model::read_table [spit $work/short.txt $text]
 } -returnCodes error -match glob -result {*holds 7 values, not 8}
 
@@ -231,64 +259,137 @@ test noise_model-2.10 {a model under .noise gives a negative signed error and a 
     lmap name {current_gap_pct error_signed_pct error_pct} {format %.6g [dict get $figures $name]}
 } -result {-5 -24.9625 24.9625}
 
-# Bench deck. Its coefficient is the pair's 2 x 4 k gamma, checked against
-# the product by hand, and a doubled kT must double it exactly.
+test noise_model-2.11 {integration nets that rise, as a PMOS pair's did, fail} -body {
+    valdra::noise_model::mid_integration [table falls 0]
+} -returnCodes error -match glob -result {*integration nets did not fall*}
 
-puts "  writing the decks of design/sizes.tcl, and of a copy with the noise_kt fault"
+# Bench deck and the model's coefficient, which is the pair's 2 x 4 k gamma
+# at the run's corner, checked against the product by hand. A doubled kT
+# must double it exactly.
+
+puts "  writing the decks of design/sizes.tcl, and copying the command with the noise_kt fault"
 exec [info nameofexecutable] bin/valdra schematic --out $work/xschem
 exec [info nameofexecutable] bin/valdra bench --out $work/xschem --decks $work/decks
 file mkdir $work/patched
 file copy bin lib $work/patched
 exec patch -s -d $work/patched -p1 < tests/faults/noise_kt.patch
-exec [info nameofexecutable] $work/patched/bin/valdra schematic --out $work/patched_xschem
-exec [info nameofexecutable] $work/patched/bin/valdra bench --out $work/patched_xschem --decks $work/patched_decks
 
-proc coefficient {deck} {
-    if {![regexp -line {^\.param noise_coefficient=(\S+)$} [slurp $deck] -> value]} {
-        error "$deck has no noise coefficient"
-    }
-    return $value
-}
+set characterised [dict get [valdra::read_variable design/process.tcl process "process file"] noise nfet]
+set gamma [dict get $characterised corners tt_27 gamma]
+set model_coefficient [expr {8 * $boltzmann * $gamma}]
 
-set gamma [dict get [valdra::read_variable design/process.tcl process "process file"] noise pfet gamma]
-set deck_coefficient [coefficient benches/noise_model.sp]
-
-test noise_model-3.1 {the deck names its generator, equals the committed one and holds 8 k gamma} -body {
+test noise_model-3.1 {the deck names its generator, equals the committed one and carries no coefficient} -body {
     set text [slurp $work/decks/noise_model.sp]
     list [string match "* Comparator noise at the mid-integration bias, written by tclsh bin/valdra bench from *. Do not edit.*" $text] \
-        [expr {$text eq [slurp benches/noise_model.sp]}] \
-        [near [expr {[coefficient $work/decks/noise_model.sp] / (8 * $boltzmann * $gamma)}] 1.0 1e-6]
-} -result {1 1 1}
+        [expr {$text eq [slurp benches/noise_model.sp]}] [regexp {noise_coefficient|coefficient =} $text]
+} -result {1 1 0}
 
-test noise_model-3.2 {the noise_kt fault doubles the deck's coefficient} -body {
-    format %.6f [expr {[coefficient $work/patched_decks/noise_model.sp] / [coefficient $work/decks/noise_model.sp]}]
+test noise_model-3.2 {the noise_kt fault doubles the model's coefficient} -body {
+    set script "lappend auto_path [list [file normalize $work/patched/lib]]\n"
+    append script "package require valdra::noise_model\nputs \[valdra::noise_model::coefficient $gamma\]\n"
+    set patched [exec [info nameofexecutable] << $script]
+    format %.6f [expr {$patched / [valdra::noise_model::coefficient $gamma]}]
 } -result 2.000000
 
 test noise_model-3.3 {the characterised gamma does not go through the model's kT} -setup {
     rename valdra::comparator::kt kept_kt
     proc valdra::comparator::kt {temperature} {expr {2 * [kept_kt $temperature]}}
 } -body {
-    # Every figure that the small-signal deck prints, with a drain current
-    # noise of 4 k T gm x 1.25 at 27 C
+    # The figures that a corner's deck prints for the noise device, with a
+    # drain current noise of 4 k T gm x 1.25 at 27 C
     set gm 2e-3
     set figures [dict create onoise_spectrum [expr {sqrt(4 * $boltzmann * $kelvin * $gm * 1.25)}] \
-        c_mim1 8.2e-13 c_mim2 8.1e-13 \
-        [valdra::characterise::inner xnoise pfet id] -3e-4 [valdra::characterise::inner xnoise pfet gm] $gm]
-    foreach t {n p} kind {nfet pfet} {
-        foreach part {oxide on off} value {7.8e-13 2.5e-15 1e-15} {
-            dict set figures cgg_$t$part $value
-        }
-        dict set figures [valdra::characterise::inner x${t}junction $kind capbd] 4e-16
-    }
-    set run [dict create name small_signal log none figures $figures]
-    set result [valdra::characterise::small_signal_figures $run {reference {temp 27}}]
-    format %.6f [dict get $result noise gamma]
+        [valdra::characterise::inner xnoise nfet id] 3e-4 [valdra::characterise::inner xnoise nfet gm] $gm]
+    set run [dict create name tt_27 log none figures $figures]
+    set result [valdra::characterise::noise_figures $run {name tt_27 process tt temp 27 vdd 1.8} nfet]
+    format %.6f [dict get $result gamma]
 } -cleanup {
     rename valdra::comparator::kt {}
     rename kept_kt valdra::comparator::kt
 } -result 1.250000
 
-# Bench runs through signoff sim at tt 27 C
+test noise_model-3.4 {the deck reads .noise at the frequency where gamma was characterised} -body {
+    if {![regexp -line {^\.param input_common=\S+ frequency=(\S+)$} [slurp $work/decks/noise_model.sp] -> frequency]} {
+        error "the deck sets no frequency"
+    }
+    expr {$frequency == [dict get $characterised frequency]}
+} -result 1
+
+test noise_model-3.5 {the coefficient is 8 k gamma} -body {
+    near [expr {[valdra::noise_model::coefficient 1.5] / (8 * $boltzmann * 1.5)}] 1.0 1e-12
+} -result 1
+
+# Choice of gamma by corner, from process files written here
+
+proc process_file {name corners noise} {
+    global work
+    set process [dict create kit sky130A corners $corners \
+        noise [list nfet [list w 32.0 l 0.15 frequency 1e8 corners $noise]]]
+    spit $work/process_$name.tcl "set process [list $process]\n"
+}
+
+proc gamma_at {name process temp vdd} {
+    global work
+    set picked [valdra::noise_model::corner_gamma $work/process_$name.tcl \
+        [dict create process $process temp $temp vdd $vdd]]
+    list [dict get $picked name] [dict get $picked gamma]
+}
+
+proc gamma_error {name process temp vdd} {
+    if {[catch {gamma_at $name $process $temp $vdd} message options]} {
+        return [list [lindex [dict get $options -errorcode] 0] $message]
+    }
+    return [list passed $message]
+}
+
+set warm {tt_27 {process tt temp 27 vdd 1.8}}
+set hot {ss_125 {process ss temp 125 vdd 1.8}}
+set figures {tt_27 {temp 27 gamma 1.5} ss_125 {temp 125 gamma 2.5}}
+process_file forward [concat $warm $hot] $figures
+process_file backward [concat $hot $warm] [dict create ss_125 [dict get $figures ss_125] tt_27 [dict get $figures tt_27]]
+process_file supplies {ff_125 {process ff temp 125 vdd 1.8} ff_125_1v62 {process ff temp 125 vdd 1.62}} \
+    {ff_125 {temp 125 gamma 3.8} ff_125_1v62 {temp 125 gamma 4.2}}
+
+test noise_model-3.6 {each corner takes its own gamma, in either order of the corners} -body {
+    list [gamma_at forward tt 27 1.8] [gamma_at forward ss 125 1.8] \
+        [gamma_at backward tt 27 1.8] [gamma_at backward ss 125 1.8] [gamma_at backward ss 125.0 1.80]
+} -result {{tt_27 1.5} {ss_125 2.5} {tt_27 1.5} {ss_125 2.5} {ss_125 2.5}}
+
+test noise_model-3.7 {corners that differ in supply alone take their own gamma} -body {
+    list [gamma_at supplies ff 125 1.62] [gamma_at supplies ff 125 1.8]
+} -result {{ff_125_1v62 4.2} {ff_125 3.8}}
+
+test noise_model-3.8 {a corner with no noise figures fails, naming it} -body {
+    process_file no_hot [concat $warm $hot] [dict create tt_27 [dict get $figures tt_27]]
+    gamma_error no_hot ss 125 1.8
+} -result [list VALDRA "$work/process_no_hot.tcl: noise nfet has no figures for corner ss_125, which the run's corner matches"]
+
+test noise_model-3.9 {a run at no characterised corner fails, naming the corners} -body {
+    gamma_error forward ss -40 1.8
+} -result [list VALDRA "$work/process_forward.tcl: no characterised corner is ss at -40 C and 1.8 V, so it has no channel noise factor (corners: tt_27 (tt 27 C 1.8 V), ss_125 (ss 125 C 1.8 V))"]
+
+test noise_model-3.10 {a garbled corner or noise record fails, naming the corner} -body {
+    process_file garbled_gamma [concat $warm $hot] {tt_27 {temp 27 gamma 1.5} ss_125 {temp 125 gamma 2,5}}
+    process_file odd_record [concat $warm $hot] {tt_27 {temp 27 gamma 1.5} ss_125 {temp 125 gamma}}
+    process_file negative [concat $warm $hot] {tt_27 {temp 27 gamma 1.5} ss_125 {temp 125 gamma -2.5}}
+    process_file garbled_corner {tt_27 {process tt temp 27 vdd 1.8} ss_125 {process ss temp hot vdd 1.8}} $figures
+    process_file short_corner {tt_27 {process tt temp 27 vdd 1.8} ss_125 {process ss temp 125}} $figures
+    lmap name {garbled_gamma odd_record negative garbled_corner short_corner} {
+        lindex [gamma_error $name ss 125 1.8] 1
+    }
+} -result [list \
+    "$work/process_garbled_gamma.tcl: noise nfet corners ss_125 gamma is '2,5', not a positive number" \
+    "$work/process_odd_record.tcl: noise nfet corners ss_125 is 'temp 125 gamma', with no gamma" \
+    "$work/process_negative.tcl: noise nfet corners ss_125 gamma is '-2.5', not a positive number" \
+    "$work/process_garbled_corner.tcl: corner ss_125 temp is 'hot', not a number" \
+    "$work/process_short_corner.tcl: corner ss_125 has no vdd"]
+
+test noise_model-3.11 {a process file with the single gamma of tt 27 C fails} -body {
+    spit $work/process_single.tcl "set process {corners {$warm} noise {nfet {w 32.0 l 0.15 temp 27 frequency 1e8 gamma 3.1}}}\n"
+    lindex [gamma_error single tt 27 1.8] 1
+} -result "$work/process_single.tcl: noise nfet has no corners, so it predates the noise runs at every corner"
+
+# Bench runs through signoff sim, at tt 27 C unless a test says otherwise
 
 # Write the noise stand-in with its parameters set
 proc standin {name args} {
@@ -308,19 +409,25 @@ proc standin {name args} {
 # The stand-in's input-referred density is 2 x 4kTR and the model's is
 # coefficient x T / gm, so R sets the model's error
 proc resistor {error} {
-    global deck_coefficient boltzmann
-    expr {$deck_coefficient / (8 * $boltzmann * 1e-3 * (1 + $error))}
+    global model_coefficient boltzmann
+    expr {$model_coefficient / (8 * $boltzmann * 1e-3 * (1 + $error))}
 }
 
 # Run the bench and return the exit code, the figures of values.csv by row,
-# signoff's output and every figure that the bench printed
-proc simulate {name netlist {deck benches/noise_model.sp}} {
+# signoff's output, every figure that the bench printed and the command's
+# log. The options are the corner, the command (bin/valdra or a patched
+# copy) and signoff's at list.
+proc simulate {name netlist args} {
     global cases work
+    set options [dict merge {corner tt_27 valdra bin/valdra at {}} $args]
+    set corner [dict get $options corner]
     set out $work/$name/out
-    puts "  $name: noise_model on $netlist with $deck"
+    set at [expr {[dict get $options at] eq "" ? {} : [list --at [dict get $options at]]}]
+    puts "  $name: noise_model on $netlist at $corner $at with [dict get $options valdra]"
     set code 0
-    if {[catch {exec signoff sim $cases/noise_model.toml noise_model --schematic --corner tt_27 --samples 0 \
-            --out $out -D comparator=$netlist -D deck=$deck >& $work/$name.txt} message details]} {
+    if {[catch {exec signoff sim $cases/noise_model.toml noise_model --schematic --corner $corner {*}$at \
+            --samples 0 --out $out -D comparator=$netlist -D valdra=[dict get $options valdra] \
+            >& $work/$name.txt} message details]} {
         set reason [dict get $details -errorcode]
         if {[lindex $reason 0] ne "CHILDSTATUS"} {
             error "signoff sim did not run: $message"
@@ -340,14 +447,26 @@ proc simulate {name netlist {deck benches/noise_model.sp}} {
     }
     set output [slurp $work/$name.txt]
     set printed {}
-    if {[regexp -line {^noise_model tt_27: (.*)$} $output -> line]} {
+    if {[regexp -line "^noise_model $corner\\M\[^:\]*: (.*)\$" $output -> line]} {
         foreach pair [split $line ,] {
             lassign [split [string trim $pair] =] key value
             dict set printed $key $value
         }
     }
+    set log ""
+    foreach path [glob -nocomplain $out/spec/noise_model/*/command.log] {
+        append log [slurp $path]
+    }
     puts "  $name: exit $code, $figures"
-    return [list $code $figures $output $printed]
+    return [list $code $figures $output $printed $log]
+}
+
+# Corner and gamma that the command says it took
+proc chosen {result} {
+    if {![regexp -line {^channel noise factor (\S+) of corner (\S+) in } [lindex $result 4] -> gamma corner]} {
+        return none
+    }
+    list $corner $gamma
 }
 
 proc figure {result name} {
@@ -370,7 +489,7 @@ test noise_model-4.1 {a stand-in 29 % under the model is met, and its figures ma
         [near [figure $result error] 29.0 0.05] \
         [near [figure $result error_signed] -29.0 0.05] \
         [near [figure $result noise] [expr {1e18 * 8 * $boltzmann * $kelvin * $ohms}] 0.01] \
-        [near [figure $result model] [expr {1e18 * $deck_coefficient * $kelvin / 1e-3}] 0.01] \
+        [near [figure $result model] [expr {1e18 * $model_coefficient * $kelvin / 1e-3}] 0.01] \
         [near [figure $result gm] 1.0 0.001] \
         [near [figure $result current_static] 200.0 0.1] \
         [near [figure $result current_transient] 200.0 0.1]
@@ -378,7 +497,7 @@ test noise_model-4.1 {a stand-in 29 % under the model is met, and its figures ma
 
 test noise_model-4.2 {the same stand-in with the doubled kT fails the row} -body {
     set result [simulate under29_kt [standin under29_kt standin_resistor [resistor -0.29]] \
-        $work/patched_decks/noise_model.sp]
+        valdra $work/patched/bin/valdra]
     list [lindex $result 0] [near [figure $result error_signed] 42.0 0.1] [expr {[figure $result error] > 30}]
 } -result {1 1 1}
 
@@ -423,8 +542,30 @@ test noise_model-5.1 {the transistor comparator meets the row, and its transfer 
 } -result {0 1 1 1}
 
 test noise_model-5.2 {the transistor comparator with the doubled kT reads at least 40 % high} -body {
-    set result [simulate transistor_kt $comparator $work/patched_decks/noise_model.sp]
+    set result [simulate transistor_kt $comparator valdra $work/patched/bin/valdra]
     list [lindex $result 0] [expr {[figure $result error_signed] >= 40}]
 } -result {1 1}
+
+# The row at the other locked corners, each with the gamma of its own corner
+set own [dict get $characterised corners]
+foreach corner {ss_125 ff_m40} {
+    test noise_model-5.3.$corner "the transistor comparator meets the row at $corner with its own gamma" -body {
+        set result [simulate transistor_$corner $comparator corner $corner]
+        list [lindex $result 0] [expr {[figure $result error] < 30}] [chosen $result]
+    } -result [list 0 1 [list $corner [dict get $own $corner gamma]]]
+}
+
+# signoff's at moves a run's temperature and keeps its corner's name, so the
+# corner is found by process, temperature and supply
+test noise_model-5.4 {a run moved to another characterised corner takes that corner's gamma} -body {
+    set result [simulate moved_ff_125 $comparator corner ff_m40 at temp=125]
+    list [chosen $result] [dict exists [lindex $result 3] error_pct]
+} -result [list [list ff_125 [dict get $own ff_125 gamma]] 1]
+
+test noise_model-5.5 {a run moved to an uncharacterised temperature fails, naming the corners} -body {
+    set result [simulate moved_tt_0 $comparator at temp=0]
+    list [no_figures $result] [string match "*no characterised corner is tt at 0 C and 1.8 V*(corners: tt_27 *" \
+        [lindex $result 2][lindex $result 4]] [chosen $result]
+} -result {1 1 none}
 
 cleanupTests

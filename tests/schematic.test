@@ -179,7 +179,7 @@ test schematic-2.3 {the netlist has the reference devices on the same nets} -bod
     set built [connections [read_netlist $work/netlist/comparator.spice]]
     set wanted [connections [read_netlist $cases/comparator_reference.spice]]
     list [llength $built] [expr {$built eq $wanted}]
-} -result {101 1}
+} -result {107 1}
 
 test schematic-2.4 {every device is a single kit transistor or MIM, with no m or nf above 1} -body {
     set odd {}
@@ -203,15 +203,15 @@ test schematic-2.5 {every role takes its own size, and trim_bits sets the ports 
     set netlist [read_netlist $work/distinct_netlist/comparator.spice]
     list [dict get $netlist ports] [size_counts $netlist]
 } -result [list [expected_ports 3] [lsort -stride 2 {
-    {sky130_fd_pr__nfet_01v8 w=1.01 l=0.15} 1
-    {sky130_fd_pr__pfet_01v8 w=2.02 l=0.15} 1
-    {sky130_fd_pr__pfet_01v8 w=4.04 l=0.5} 1
-    {sky130_fd_pr__pfet_01v8 w=30.3 l=0.15} 2
+    {sky130_fd_pr__nfet_01v8 w=1.01 l=0.15} 2
+    {sky130_fd_pr__pfet_01v8 w=2.02 l=0.15} 2
+    {sky130_fd_pr__nfet_01v8 w=4.04 l=0.5} 1
+    {sky130_fd_pr__nfet_01v8 w=30.3 l=0.15} 2
     {sky130_fd_pr__pfet_01v8 w=8.08 l=0.15} 2
     {sky130_fd_pr__nfet_01v8 w=2.22 l=0.15} 2
-    {sky130_fd_pr__nfet_01v8 w=0.5 l=0.15} 4
-    {sky130_fd_pr__pfet_01v8 w=0.9 l=0.15} 2
-    {sky130_fd_pr__nfet_01v8 w=0.6 l=0.15} 2
+    {sky130_fd_pr__pfet_01v8 w=0.5 l=0.15} 4
+    {sky130_fd_pr__pfet_01v8 w=0.9 l=0.15} 4
+    {sky130_fd_pr__nfet_01v8 w=0.6 l=0.15} 4
     {sky130_fd_pr__pfet_01v8 w=0.7 l=0.15} 6
     {sky130_fd_pr__nfet_01v8 w=0.55 l=0.15} 6
     {sky130_fd_pr__nfet_01v8 w=0.45 l=0.18} 14

@@ -419,7 +419,7 @@ test size-4.1 {valdra size writes the sizes and the note, and prints the thesis 
 test size-4.2 {the sizes keep the comparator roles of the targets} -body {
     set sizes [valdra::size::read_dict $work/sizes.tcl sizes]
     dict get $sizes comparator pair
-} -result {w 44.0 l 0.15 segments 4 fingers 2}
+} -result {w 36.0 l 0.15 segments 4 fingers 2}
 
 # Copy the design targets with one railcap figure dropped or garbled
 proc railcap_case {name from to} {
@@ -451,6 +451,7 @@ proc process_case {name first last {past 0}} {
 }
 process_case no_sampler "    sampler \{" "\}\n\}\n" 2
 process_case uneven_sampler "        \{w 0.5 l 0.15 boost 1.1\}" "        \{w 0.5 l 0.15 boost 1.4\}"
+process_case no_typical_noise "                tt_27  \{temp 27" "                ss_125 \{temp 125"
 railcap_case railcap_garbled "connected {vcp 23.6 vcm 23.8}" "connected {vcp 23,6 vcm 23.8}"
 
 foreach {name arguments pattern} [list \
@@ -461,6 +462,7 @@ foreach {name arguments pattern} [list \
         railcap_garbled [list --process $cases/process_small.tcl --targets $work/targets_railcap_garbled.tcl] {*measured railcap corners tt_27 connected vcp is 23,6, not a number*} \
         no_sampler [list --process $work/process_no_sampler.tcl] {*process has no sampler*} \
         uneven_sampler [list --process $work/process_uneven_sampler.tcl] {*process sampler: width * um has boosts *, not *} \
+        no_typical_noise [list --process $work/process_no_typical_noise.tcl] {*process has no noise nfet corners tt_27} \
         high_floor [list --process $cases/process_small.tcl --targets $work/targets_high_floor.tcl] {*no boost of the sampler's sweep reaches the floor of 1.5 V*} \
         option [list --colour red] {*unknown option --colour*}] {
     test size-5.$name "valdra size fails on a $name input and writes nothing" -body {
@@ -470,6 +472,25 @@ foreach {name arguments pattern} [list \
         list $code [string match $pattern $message] [file exists $work/$name]
     } -result {1 1 0}
 }
+
+# The noise figures of the note are those of tt 27 C
+
+test size-7.1 {the note's gamma and gm are those of the tt 27 C corner, wherever it stands} -body {
+    set noise {nfet {w 32.0 l 0.15 frequency 1e8 corners {ss_125 {temp 125 gm_us 900 gamma 0.9} typical {temp 27 gm_us 1000 gamma 1.0}}}}
+    set first [dict create corners {ss_125 {process ss temp 125 vdd 1.8} typical {process tt temp 27 vdd 1.8}} noise $noise]
+    set second [dict create corners {typical {process tt temp 27.0 vdd 1.8} ss_125 {process ss temp 125 vdd 1.8}} noise $noise]
+    lmap record [list $first $second $process] {
+        set figures [valdra::size::reference_noise $record]
+        list [dict get $figures gamma] [dict get $figures gm_us]
+    }
+} -result {{1.0 1000} {1.0 1000} {1.0 1000}}
+
+test size-7.2 {a process without a tt 27 C corner, or with a garbled entry for it, fails} -body {
+    set noise {nfet {corners {tt_27 {temp 27 gm_us}}}}
+    list [catch {valdra::size::reference_noise {corners {ss_125 {process ss temp 125 vdd 1.8}}}} message] $message \
+        [catch {valdra::size::reference_noise [dict create corners {tt_27 {process tt temp 27 vdd 1.8}} noise $noise]} message] \
+        $message
+} -result {1 {process has no tt corner at 27 C for the comparator's noise} 1 {process noise nfet corners tt_27 is 'temp 27 gm_us', not a list of names and figures}}
 
 # The offset model against the offset bench
 

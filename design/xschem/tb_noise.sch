@@ -77,13 +77,15 @@ C {devices/code_shown.sym} 1400 0 0 0 {name=control only_toplevel=false value="*
 * levels once a cycle while the rails track.
 * Every cycle starts with CLKC low, when the rails are sampled again and the
 * comparator resets, and ends 5 ns into the evaluation, where the decision
-* is read. The reset lasts 3.3 ns because at ss 125 C a 1.8 ns reset left
-* each decision biased by the one before by more than 0.2 mV, while 2.8 ns
-* left less than 7 uV. The sources are scaled by noise, 0 for the trip search.
+* is read. The reset lasts 5.8 ns because at ss 125 C the extracted cell
+* kept 27 uV of the decision before after 4.8 ns and 3 uV after 5.8 ns.
+* The sources are scaled by noise, 0 for the trip search. Their hold of
+* 60 ps is under a tenth of the extracted cell's 0.71 ns integration at
+* ff -40 C, which valdra noise checks.
 .param vmid=0.9 cgnd=25f cdiff=600f qinj=0.5f
-.param tclock=4n tperiod=9n tedge=0.2n tinject=0.1n cload=5f
+.param tclock=6.5n tperiod=11.5n tedge=0.2n tinject=0.1n cload=5f
 .param thigh=\{tperiod-tclock+0.5n-tedge\} topen=\{tperiod-tclock+1.8n-5p\}
-.param noise=0 tsnoise=80p tgrid=0.5n
+.param noise=0 tsnoise=60p tgrid=0.5n
 .csparam supply=\{vdd\}
 .csparam tperiod=\{tperiod\}
 .csparam tsnoise=\{tsnoise\}

@@ -4,7 +4,6 @@ package require Tcl 8.6
 package require valdra::options
 package require valdra::schematic
 package require valdra::fsm
-package require valdra::comparator
 package require valdra::sampler
 
 namespace eval valdra::bench {
@@ -428,23 +427,22 @@ proc valdra::bench::unit_testbench_text {bench source} {
 }
 
 # Deck of the static noise bench, written directly because it probes the
-# integration nets, which the comparator's symbol has no pins for
+# integration nets, which the comparator's symbol has no pins for. gamma
+# differs by corner, so valdra noise-model reads it at run time and the deck
+# takes only the frequency of the characterisation.
 proc valdra::bench::noise_model_text {comparator sizes process} {
     set constants [valdra::read_variable $process process "process file"]
-    if {![dict exists $constants noise pfet gamma]} {
-        fail "$process: noise pfet has no gamma"
+    if {![dict exists $constants noise nfet frequency]} {
+        fail "$process: noise nfet has no frequency"
     }
-    set gamma [dict get $constants noise pfet gamma]
-    if {![string is double -strict $gamma] || $gamma <= 0} {
-        fail "$process: noise pfet gamma is $gamma, not a positive number"
+    set frequency [dict get $constants noise nfet frequency]
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        fail "$process: noise nfet frequency is $frequency, not a positive number"
     }
-
-    # Evaluate the model at 1 S and 1 K, so that the run scales it by T / gm
-    set coefficient [valdra::comparator::noise_density 1.0 $gamma 1.0]
 
     lassign [read_control noise_model] title body
     set trims [join [lrepeat [expr {2 * [dict get $comparator trim_bits]}] 0]]
-    set body [string map [list @noise_coefficient@ [format %.6e $coefficient] @trims@ $trims] $body]
+    set body [string map [list @frequency@ $frequency @trims@ $trims] $body]
     return "* $title, written by tclsh bin/valdra bench from $process and $sizes. Do not edit.\n[string trimright $body]\n"
 }
 

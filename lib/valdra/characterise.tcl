@@ -93,6 +93,7 @@ proc valdra::characterise::main {arguments} {
     set process [dict create \
         mismatch [mismatch_figures [dict get $printed mismatch] $targets] \
         small_signal [small_signal_figures [dict get $printed [dict get $targets reference name]] $targets] \
+        noise [noise_corners $printed $targets] \
         switches [switch_figures $printed $targets] \
         sampler [sampler_figures $printed $targets]]
     set text [process_text $source $kit $targets $process]
@@ -141,7 +142,7 @@ proc valdra::characterise::read_targets {path} {
         }
     }
     if {$reference eq ""} {
-        fail "$path: corners has no tt corner at 27 C, which the mismatch, capacitance and noise runs use"
+        fail "$path: corners has no tt corner at 27 C, which the mismatch and capacitance runs use"
     }
 
     # Mismatch pairs
@@ -153,9 +154,14 @@ proc valdra::characterise::read_targets {path} {
         dict set mismatch $kind [device $path [key $path $record mismatch $kind] "mismatch $kind"]
     }
 
-    # Noise bias of the input pfet
+    # Noise bias of one device of the input pair
     set record [key $path $targets targets noise_bias]
     set noise [device $path $record noise_bias]
+    set kind [key $path $record noise_bias kind]
+    if {$kind ni {nfet pfet}} {
+        fail "$path: noise_bias kind is '$kind', not nfet or pfet"
+    }
+    dict set noise kind $kind
     foreach name {vs vg vd} {
         dict set noise $name [number $path "noise_bias $name" [key $path $record noise_bias $name]]
     }
@@ -390,18 +396,20 @@ proc valdra::characterise::mismatch_deck {library targets} {
     return $deck
 }
 
-# One deck a corner. The reference corner's deck also holds the capacitance and
-# noise testbenches, which saves a load of the models.
+# One deck a corner, holding the noise device beside the switches, which saves
+# a load of the models. The reference corner's deck also holds the capacitance
+# testbenches.
 proc valdra::characterise::corner_deck {library corner targets} {
     set vdd [dict get $corner vdd]
-    set title "Transmission gates at [dict get $corner name]"
-    lassign [switch_parts $corner [dict get $targets switches]] netlist control
-    if {[dict get $corner name] eq [dict get $targets reference name]} {
-        append title ", device capacitance and channel noise"
-        lassign [small_signal_parts $targets] more_netlist more_control
-        append netlist $more_netlist
-        set control $more_control$control
+    set capacitance [expr {[dict get $corner name] eq [dict get $targets reference name]}]
+    set title "Transmission gates and channel noise at [dict get $corner name]"
+    if {$capacitance} {
+        set title "Transmission gates, device capacitance and channel noise at [dict get $corner name]"
     }
+    lassign [switch_parts $corner [dict get $targets switches]] netlist control
+    lassign [small_signal_parts $targets $capacitance] more_netlist more_control
+    append netlist $more_netlist
+    set control $more_control$control
 
     set deck [header $title $library [dict get $corner process] [dict get $corner temp]]
 
@@ -426,18 +434,58 @@ proc valdra::characterise::sampler_deck {library corner targets} {
     return $deck
 }
 
+# Channel noise of the pair device at every corner, and at the reference
+# corner the capacitance testbenches too. The control keeps one .op for both.
+proc valdra::characterise::small_signal_parts {targets capacitance} {
+    variable models
+    variable ac_frequency
+    set noise [dict get $targets noise]
+    set kind [dict get $noise kind]
+    set netlist ""
+    set capacitances {}
+    if {$capacitance} {
+        lassign [capacitance_parts [dict get $targets reference vdd]] netlist capacitances
+    }
+
+    # Drain current noise read as the voltage on a 1 Ohm CCVS
+    set size "w=[dict get $noise w] l=[dict get $noise l]"
+    append netlist "vnoise_source noise_source 0 [dict get $noise vs]\n"
+    append netlist "vnoise_gate noise_gate 0 dc [dict get $noise vg] ac 1\n"
+    set body [expr {$kind eq "nfet" ? 0 : "vdd"}]
+    append netlist "xnoise noise_drain noise_gate noise_source $body [dict get $models $kind] $size\n"
+    append netlist "vnoise_sense noise_drain noise_sink 0\n"
+    append netlist "vnoise_drain noise_sink 0 [dict get $noise vd]\n"
+    append netlist "hnoise noise_out 0 vnoise_sense 1\n"
+
+    set frequency [dict get $noise frequency]
+    set control "op\n"
+    if {$capacitance} {
+        append control "print [inner xnjunction nfet capbd] [inner xpjunction pfet capbd]\n"
+    }
+    append control "print [inner xnoise $kind id] [inner xnoise $kind gm]\n"
+    if {$capacitance} {
+        append control "ac lin 1 $ac_frequency $ac_frequency\n"
+        append control "let omega = 2*pi*$ac_frequency\n"
+        dict for {name source} $capacitances {
+            append control "let $name = -imag(i($source))/omega\n"
+        }
+        append control "print [dict keys $capacitances]\n"
+    }
+    append control "noise v(noise_out) vnoise_gate lin 1 $frequency $frequency\n"
+    append control "print onoise_spectrum\n"
+    return [list $netlist $control]
+}
+
 # Gate capacitance from .ac, since the cgg of .op leaves out overlap and fringe.
-# Junction capacitance is capbd from .op.
-proc valdra::characterise::small_signal_parts {targets} {
+# Junction capacitance is capbd from .op. Returns the netlist and the source
+# that reads each capacitance.
+proc valdra::characterise::capacitance_parts {vdd} {
     variable models
     variable mim_model
     variable oxide_device
     variable switch_device
     variable junction_bias
     variable mim_sizes
-    variable ac_frequency
-    set vdd [dict get $targets reference vdd]
-    set noise [dict get $targets noise]
 
     set netlist ""
     set w [dict get $switch_device w]
@@ -473,29 +521,7 @@ proc valdra::characterise::small_signal_parts {targets} {
         append netlist "vmim$index mim$index 0 dc 0 ac 1\n"
         dict set capacitances c_mim$index vmim$index
     }
-
-    # Drain current noise read as the voltage on a 1 Ohm CCVS
-    set size "w=[dict get $noise w] l=[dict get $noise l]"
-    append netlist "vnoise_source noise_source 0 [dict get $noise vs]\n"
-    append netlist "vnoise_gate noise_gate 0 dc [dict get $noise vg] ac 1\n"
-    append netlist "xnoise noise_drain noise_gate noise_source vdd [dict get $models pfet] $size\n"
-    append netlist "vnoise_sense noise_drain noise_sink 0\n"
-    append netlist "vnoise_drain noise_sink 0 [dict get $noise vd]\n"
-    append netlist "hnoise noise_out 0 vnoise_sense 1\n"
-
-    set frequency [dict get $noise frequency]
-    set control "op\n"
-    append control "print [inner xnjunction nfet capbd] [inner xpjunction pfet capbd]\n"
-    append control "print [inner xnoise pfet id] [inner xnoise pfet gm]\n"
-    append control "ac lin 1 $ac_frequency $ac_frequency\n"
-    append control "let omega = 2*pi*$ac_frequency\n"
-    dict for {name source} $capacitances {
-        append control "let $name = -imag(i($source))/omega\n"
-    }
-    append control "print [dict keys $capacitances]\n"
-    append control "noise v(noise_out) vnoise_gate lin 1 $frequency $frequency\n"
-    append control "print onoise_spectrum\n"
-    return [list $netlist $control]
+    return [list $netlist $capacitances]
 }
 
 # Every candidate of one corner in one deck, swept over the node window. The
@@ -915,7 +941,6 @@ proc valdra::characterise::small_signal_figures {run targets} {
     variable oxide_device
     variable switch_device
     variable mim_sizes
-    variable boltzmann
     set w [dict get $switch_device w]
     set area [expr {[dict get $oxide_device w] * [dict get $oxide_device l]}]
     set figures [dict create]
@@ -948,14 +973,28 @@ proc valdra::characterise::small_signal_figures {run targets} {
         area_ff_um2 [above_zero "MIM area capacitance" [expr {($c1 * $p2 - $c2 * $p1) / $determinant * 1e15}]] \
         perimeter_ff_um [expr {($a1 * $c2 - $a2 * $c1) / $determinant * 1e15}]]
 
-    # Channel noise factor against 4kT gm
-    set temperature [expr {[dict get $targets reference temp] + 273.15}]
-    set id [expr {abs([scalar $run [inner xnoise pfet id]])}]
-    set gm [above_zero "noise pfet gm" [scalar $run [inner xnoise pfet gm]]]
-    set density [above_zero "noise density" [expr {[scalar $run onoise_spectrum] ** 2}]]
-    dict set figures noise [dict create id_ua [expr {$id * 1e6}] gm_us [expr {$gm * 1e6}] \
-        density_a2hz $density gamma [expr {$density / (4 * $boltzmann * $temperature * $gm)}]]
     return $figures
+}
+
+# Channel noise factor against 4kT gm, at each corner's own temperature
+proc valdra::characterise::noise_corners {printed targets} {
+    set kind [dict get $targets noise kind]
+    set figures [dict create]
+    dict for {name corner} [dict get $targets corners] {
+        dict set figures $name [noise_figures [dict get $printed $name] $corner $kind]
+    }
+    return $figures
+}
+
+proc valdra::characterise::noise_figures {run corner kind} {
+    variable boltzmann
+    set temperature [expr {[dict get $corner temp] + 273.15}]
+    set where "noise $kind at [dict get $run name]"
+    set id [expr {abs([scalar $run [inner xnoise $kind id]])}]
+    set gm [above_zero "$where gm" [scalar $run [inner xnoise $kind gm]]]
+    set density [above_zero "$where density" [expr {[scalar $run onoise_spectrum] ** 2}]]
+    dict create temp [dict get $corner temp] id_ua [expr {$id * 1e6}] gm_us [expr {$gm * 1e6}] \
+        density_a2hz $density gamma [expr {$density / (4 * $boltzmann * $temperature * $gm)}]
 }
 
 proc valdra::characterise::switch_figures {printed targets} {
@@ -1063,7 +1102,6 @@ proc valdra::characterise::process_text {source kit targets process} {
     variable switch_device
     set mismatch [dict get $targets mismatch]
     set noise [dict get $targets noise]
-    set reference [dict get $targets reference]
     set small [dict get $process small_signal]
 
     set text "# Written by tclsh bin/valdra characterise from $source and the $kit models. Do not edit.\n\n"
@@ -1092,10 +1130,19 @@ proc valdra::characterise::process_text {source kit targets process} {
     append text "    \}\n"
     append text "    mim [list [record [dict get $small mim]]]\n"
 
-    set device [list w [dict get $noise w] l [dict get $noise l] vs [dict get $noise vs] \
-        vg [dict get $noise vg] vd [dict get $noise vd] temp [dict get $reference temp] \
-        frequency [dict get $noise frequency] {*}[record [dict get $small noise]]]
-    append text "    noise [list [list pfet $device]]\n"
+    # Bias of the noise device, then one line a corner
+    set bias [list w [dict get $noise w] l [dict get $noise l] vs [dict get $noise vs] \
+        vg [dict get $noise vg] vd [dict get $noise vd] frequency [dict get $noise frequency]]
+    append text "    noise \{\n"
+    append text "        [dict get $noise kind] \{\n"
+    append text "            $bias\n"
+    append text "            corners \{\n"
+    dict for {name figures} [dict get $process noise] {
+        append text "                $name [list [record $figures]]\n"
+    }
+    append text "            \}\n"
+    append text "        \}\n"
+    append text "    \}\n"
 
     append text [curves switches [dict get $process switches]]
     append text [curves sampler [dict get $process sampler]]

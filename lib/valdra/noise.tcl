@@ -131,7 +131,10 @@ proc valdra::noise::level_source {offsets decisions period} {
 }
 
 # Noise current source across each device of the pair and the latch, from
-# its gm at the integration-phase bias
+# its gm at the integration-phase bias. Every device takes the input nfet's
+# gamma at the run's corner, the only one characterised, which is rough for
+# the latch pfets but matters little because the latch carries almost no
+# current at that bias.
 proc valdra::noise::device_sources {devices gamma temperature step} {
     set roles $valdra::noise_model::roles
     set cards {}
@@ -205,16 +208,19 @@ proc valdra::noise::measure {options} {
 
     set result [dict create temperature $temperature decisions $decisions step $step]
     if {[dict get $options --sources] eq "sized"} {
+        # Pick the corner's gamma before any run
+        set characterised [valdra::noise_model::corner_gamma [dict get $options --process] \
+            [valdra::noise_model::signoff_corner]]
+        set gamma [dict get $characterised gamma]
+        puts [format "channel noise factor %.4g of corner %s in %s" $gamma [dict get $characterised name] \
+            [dict get $options --process]]
+        flush stdout
+
         # Bias of each device at mid-integration
         set model [valdra::noise_model::measure [dict get $options --model-deck] $netlist $cell $header \
             [file join $work model]]
         set bias [dict get $model bias]
         set devices [dict get $model devices]
-        set constants [valdra::read_variable [dict get $options --process] process "process file"]
-        if {![dict exists $constants noise pfet gamma]} {
-            fail "[dict get $options --process]: noise pfet has no gamma"
-        }
-        set gamma [dict get $constants noise pfet gamma]
 
         # The integration phase is taken as twice the time from the clock
         # edge to mid-integration, so that the static bias lies at its middle

@@ -4,6 +4,7 @@ package require Tcl 8.6
 package require valdra::options
 package require valdra::subcircuit
 package require valdra::characterise
+package require valdra::comparator
 
 namespace eval valdra::noise_model {
     # Decision transient, times in s. The small differential input makes a
@@ -48,11 +49,95 @@ proc valdra::noise_model::signoff_options {defaults arguments} {
 }
 
 proc valdra::noise_model::main {arguments} {
-    set options [signoff_options [dict create --deck benches/noise_model.sp --cell comparator] $arguments]
+    set options [signoff_options [dict create --deck benches/noise_model.sp --cell comparator \
+        --process design/process.tcl] $arguments]
+
+    # Pick the corner's gamma before any run
+    set characterised [corner_gamma [dict get $options --process] [signoff_corner]]
+    puts [format "channel noise factor %.4g of corner %s in %s" [dict get $characterised gamma] \
+        [dict get $characterised name] [dict get $options --process]]
+    flush stdout
 
     set result [measure [dict get $options --deck] [dict get $options --netlist] [dict get $options --cell] \
         [dict get $options --header] [dict get $options --work]]
+    dict set result static coefficient [coefficient [dict get $characterised gamma]]
     report $result
+}
+
+# Model's density at 1 S and 1 K (V^2 S / Hz K), which the run scales by T / gm
+proc valdra::noise_model::coefficient {gamma} {
+    valdra::comparator::noise_density 1.0 $gamma 1.0
+}
+
+# Process, temperature and supply of the run, as signoff sets them
+proc valdra::noise_model::signoff_corner {} {
+    set corner [dict create]
+    foreach {key name} {process SIGNOFF_PROCESS temp SIGNOFF_TEMP vdd SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set, so the corner's channel noise factor cannot be chosen"
+        }
+        dict set corner $key $::env($name)
+    }
+    valdra::comparator::real SIGNOFF_TEMP [dict get $corner temp] any
+    valdra::comparator::real SIGNOFF_VDD [dict get $corner vdd]
+    return $corner
+}
+
+# Name and gamma of the characterised corner with the run's process,
+# temperature and supply. A run moved off its corner by signoff's at keeps
+# the corner's name, so the name is not matched.
+proc valdra::noise_model::corner_gamma {path corner} {
+    set process [valdra::read_variable $path process "process file"]
+    if {![valdra::is_dict $process] || ![dict exists $process corners]
+            || ![valdra::is_dict [dict get $process corners]]} {
+        fail "$path: process has no corners"
+    }
+
+    # Find the corner
+    set match ""
+    set known {}
+    dict for {name record} [dict get $process corners] {
+        foreach key {process temp vdd} {
+            if {![valdra::is_dict $record] || ![dict exists $record $key]} {
+                fail "$path: corner $name has no $key"
+            }
+        }
+        foreach key {temp vdd} {
+            if {![string is double -strict [dict get $record $key]]} {
+                fail "$path: corner $name $key is '[dict get $record $key]', not a number"
+            }
+        }
+        lappend known [format "%s (%s %g C %g V)" $name [dict get $record process] \
+            [dict get $record temp] [dict get $record vdd]]
+        if {$match eq "" && [dict get $record process] eq [dict get $corner process]
+                && abs([dict get $record temp] - [dict get $corner temp]) < 1e-6
+                && abs([dict get $record vdd] - [dict get $corner vdd]) < 1e-6} {
+            set match $name
+        }
+    }
+    if {$match eq ""} {
+        fail [format "%s: no characterised corner is %s at %g C and %g V, so it has no channel noise factor\
+            (corners: %s)" $path [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] \
+            [join $known {, }]]
+    }
+
+    # Read its gamma
+    if {![dict exists $process noise nfet corners]} {
+        fail "$path: noise nfet has no corners, so it predates the noise runs at every corner"
+    }
+    set figures [dict get $process noise nfet corners]
+    if {![valdra::is_dict $figures] || ![dict exists $figures $match]} {
+        fail "$path: noise nfet has no figures for corner $match, which the run's corner matches"
+    }
+    set record [dict get $figures $match]
+    if {![valdra::is_dict $record] || ![dict exists $record gamma]} {
+        fail "$path: noise nfet corners $match is '$record', with no gamma"
+    }
+    set gamma [dict get $record gamma]
+    if {![string is double -strict $gamma] || [string match -nocase *n* $gamma] || $gamma <= 0} {
+        fail "$path: noise nfet corners $match gamma is '$gamma', not a positive number"
+    }
+    dict create name $match gamma $gamma
 }
 
 # Read the temperature that the header sets, in C
@@ -226,8 +311,9 @@ proc valdra::noise_model::at {table name t} {
 }
 
 # Mid-integration: the integration ends when the first output falls through
-# half supply, and its midpoint is the time at which the mean of xp and xm
-# reaches half its value at that decision. Returns the clock edge, the
+# half supply, and its midpoint is the time at which the mean of xp and xm,
+# which start at VDD and fall, has fallen half of the way from its value at
+# the clock edge to its value at that decision. Returns the clock edge, the
 # decision and the midpoint (s), and xp, xm, their mean and the pair
 # current there.
 proc valdra::noise_model::mid_integration {table} {
@@ -260,7 +346,7 @@ proc valdra::noise_model::mid_integration {table} {
         fail "no output fell through half supply, so the comparator did not decide in the transient"
     }
 
-    # Find half the common-mode swing of the integration nets
+    # Find half the common-mode fall of the integration nets
     set means {}
     foreach xp [dict get $table xp] xm [dict get $table xm] {
         lappend means [expr {($xp + $xm) / 2.0}]
@@ -268,13 +354,13 @@ proc valdra::noise_model::mid_integration {table} {
     dict set table mean $means
     set end [at $table mean $decision]
     set begin [at $table mean $edge]
-    if {$end <= $begin} {
-        fail "the integration nets did not rise between the clock edge and the decision"
+    if {$end >= $begin} {
+        fail "the integration nets did not fall between the clock edge and the decision"
     }
-    set level [expr {$begin + ($end - $begin) / 2.0}]
-    set middle [crossing $table mean $level rise $start]
+    set level [expr {$begin - ($begin - $end) / 2.0}]
+    set middle [crossing $table mean $level fall $start]
     if {![llength $middle] || [lindex $middle 0] > $decision} {
-        fail "the integration nets never reach half their swing before the decision"
+        fail "the integration nets never fall half their swing before the decision"
     }
     set time [lindex $middle 0]
     dict create edge $edge decision $decision time $time \
@@ -315,7 +401,7 @@ proc valdra::noise_model::measure {deck netlist cell header work} {
         [dict create static [static_deck $header $text $bench $xbias $roles]] 1]
     set run [dict get $runs static]
     set figures [dict create temperature $temperature xbias $xbias]
-    foreach name {pair_current transfer density coefficient} {
+    foreach name {pair_current transfer density} {
         dict set figures $name [valdra::characterise::scalar $run $name]
     }
     set devices {}

@@ -8,8 +8,8 @@ package require valdra::characterise
 namespace eval valdra::schematic {
     # Device kind of each role
     variable roles {
-        clock_n nfet clock_p pfet tail pfet pair pfet latch_p pfet latch_n nfet
-        reset nfet out_p pfet out_n nfet trim_inv_p pfet trim_inv_n nfet trim_unit nfet
+        clock_n nfet clock_p pfet tail nfet pair nfet latch_p pfet latch_n nfet
+        reset pfet out_p pfet out_n nfet trim_inv_p pfet trim_inv_n nfet trim_unit nfet
         cancel_cap mim
     }
 
@@ -275,49 +275,55 @@ proc valdra::schematic::schematic_text {comparator source} {
         emit "C {devices/$symbol.sym} $x $y 0 0 {name=p$number lab=$name}"
     }
 
-    # Clock inverter
-    text -80 $heading "Clock inverter"
-    role_device $comparator clock_p MCKP 0 0 clkb CLKC VDD VDD
-    role_device $comparator clock_n MCKN 0 $row clkb CLKC VSS VSS
+    # Clock inverters, CLKC to clkb and clkb to clk
+    text -80 $heading "Clock inverters"
+    foreach node {clkb clk} input {CLKC clkb} name {CB CK} column {0 1} {
+        role_device $comparator clock_p M${name}P [expr {$column * $pitch}] 0 $node $input VDD VDD
+        role_device $comparator clock_n M${name}N [expr {$column * $pitch}] $row $node $input VSS VSS
+    }
 
     # Tail and input pair
-    set x [expr {2 * $pitch}]
+    set x [expr {3 * $pitch}]
     text [expr {$x - 80}] $heading "Tail and input pair"
-    role_device $comparator tail MT [expr {$x + $pitch / 2}] 0 tail clkb VDD VDD
-    role_device $comparator pair MIP $x $row xp VIP tail VDD
-    role_device $comparator pair MIM [expr {$x + $pitch}] $row xm VIM tail VDD
+    role_device $comparator pair MIP $x 0 xp VIP tail VSS
+    role_device $comparator pair MIM [expr {$x + $pitch}] 0 xm VIM tail VSS
+    role_device $comparator tail MT [expr {$x + $pitch / 2}] $row tail clk VSS VSS
 
-    # Latch
-    set x [expr {5 * $pitch}]
+    # Latch, its nfets on the integration nets
+    set x [expr {6 * $pitch}]
     text [expr {$x - 80}] $heading Latch
-    role_device $comparator latch_p MLPP $x 0 lp lm xp VDD
-    role_device $comparator latch_p MLMP [expr {$x + $pitch}] 0 lm lp xm VDD
-    role_device $comparator latch_n MLPN $x $row lp lm VSS VSS
-    role_device $comparator latch_n MLMN [expr {$x + $pitch}] $row lm lp VSS VSS
+    role_device $comparator latch_p MLPP $x 0 lp lm VDD VDD
+    role_device $comparator latch_p MLMP [expr {$x + $pitch}] 0 lm lp VDD VDD
+    role_device $comparator latch_n MLPN $x $row lp lm xp VSS
+    role_device $comparator latch_n MLMN [expr {$x + $pitch}] $row lm lp xm VSS
 
-    # Resets
-    set x [expr {8 * $pitch}]
+    # Resets to VDD while clk is low
+    set x [expr {9 * $pitch}]
     text [expr {$x - 80}] $heading Resets
     foreach net {xp xm lp lm} column {0 1 0 1} line {0 0 1 1} {
         role_device $comparator reset MR$net [expr {$x + $column * $pitch}] [expr {$line * $row}] \
-            $net clkb VSS VSS
+            $net clk VDD VDD
     }
 
-    # Kickback cancellation, falling clkb against the pair's channel charge
+    # Kickback cancellation, rising clk against the pair's channel charge
     set x [expr {-2 * $pitch}]
     text [expr {$x - 80}] [expr {$row + 160}] "Kickback cancellation"
     foreach name {CKP CKM} rail {VIP VIM} column {0 1} {
         capacitor $name [dict get $comparator cancel_cap w] [dict get $comparator cancel_cap l] \
-            [expr {$x + $column * $pitch / 2}] [expr {2 * $row + 160}] clkb $rail
+            [expr {$x + $column * $pitch / 2}] [expr {2 * $row + 160}] clk $rail
     }
 
-    # Output inverters
-    set x [expr {11 * $pitch}]
-    text [expr {$x - 80}] $heading "Output inverters"
-    foreach side {P M} node {lp lm} output {OUTP OUTM} column {0 1} {
+    # Output buffers. lp falls when VIP wins, so OUTM follows lp and OUTP lm.
+    set x [expr {12 * $pitch}]
+    text [expr {$x - 80}] $heading "Output buffers"
+    foreach side {P M} node {lp lm} inverted {bp bm} output {OUTM OUTP} column {0 2} {
         set left [expr {$x + $column * $pitch}]
-        role_device $comparator out_p MO${side}P $left 0 $output $node VDD VDD
-        role_device $comparator out_n MO${side}N $left $row $output $node VSS VSS
+        role_device $comparator out_p MB${side}P $left 0 $inverted $node VDD VDD
+        role_device $comparator out_n MB${side}N $left $row $inverted $node VSS VSS
+        set right [expr {$left + $pitch}]
+        set name [expr {$output eq "OUTP" ? "P" : "M"}]
+        role_device $comparator out_p MO${name}P $right 0 $output $inverted VDD VDD
+        role_device $comparator out_n MO${name}N $right $row $output $inverted VSS VSS
     }
 
     # Offset trim, an inverter and 2^k unit capacitors for bit k

@@ -5,7 +5,7 @@ proc valdra::size::comparator_figures {targets process limits context chosen} {
     set bits [dict get $context bits]
     set dnl_limit [dict get $context dnl_limit]
     set pair [need $targets {comparator pair} targets]
-    set mismatch [need $process {mismatch pfet} process]
+    set mismatch [need $process {mismatch nfet} process]
     set avt [number $mismatch avt_mv_um process]
     set share [number $targets {measured pair_share} targets]
     set measured [number $targets {measured offset_sigma_mv} targets]
@@ -19,7 +19,7 @@ proc valdra::size::comparator_figures {targets process limits context chosen} {
     set model_width [expr {1e6 * [valdra::comparator::pair_width $avt $length $aim $share]}]
 
     # Noise density of the pair at its mid-integration bias
-    set noise [need $process {noise pfet} process]
+    set noise [reference_noise $process]
     set temperature [kelvin [number $noise temp process]]
     set density [valdra::comparator::noise_density [expr {1e-6 * [number $noise gm_us process]}] \
         [number $noise gamma process] $temperature]
@@ -69,4 +69,25 @@ proc valdra::size::comparator_figures {targets process limits context chosen} {
         offset_missing_mv [expr {1e3 * [valdra::prs::offset_for_code_dnl $bits 1.0 $vref $k1 $kb]}] \
         trim [dict create residual_mv $residual_mv step_mv $step_mv range_mv $range_mv units $units \
             bits $trim_bits share_lsb $residual_share step_cold_mv $smallest step_hot_mv $largest]
+}
+
+# Noise figures of the pair device at the tt 27 C corner, which the note quotes
+proc valdra::size::reference_noise {process} {
+    set reference ""
+    dict for {name corner} [need $process corners process] {
+        if {[dict exists $corner process] && [dict get $corner process] eq "tt"
+                && [dict exists $corner temp] && [string is double -strict [dict get $corner temp]]
+                && [dict get $corner temp] == 27} {
+            set reference $name
+            break
+        }
+    }
+    if {$reference eq ""} {
+        fail "process has no tt corner at 27 C for the comparator's noise"
+    }
+    set figures [need $process [list noise nfet corners $reference] process]
+    if {![valdra::is_dict $figures]} {
+        fail "process noise nfet corners $reference is '$figures', not a list of names and figures"
+    }
+    return $figures
 }

@@ -144,16 +144,17 @@ proc valdra::subcircuit::joins {device first second} {
 # need: tail, pair_p, pair_m, latch_pp, latch_mp, latch_pn, latch_mn. The
 # extracted netlist splits devices into fingers and may swap drain and
 # source, so a role is found by its gate and channel nets. Each required
-# role must be found, and the others are given where they are.
+# role must be found, and the others are given where they are, in the
+# order of the rules.
 proc valdra::subcircuit::comparator_roles {subcircuit {required {tail pair_p pair_m latch_pp latch_mp latch_pn latch_mn}}} {
     set rules {
-        tail     {pfet clkb tail {}}
-        pair_p   {pfet vip tail xp}
-        pair_m   {pfet vim tail xm}
-        latch_pp {pfet lm xp lp}
-        latch_mp {pfet lp xm lm}
-        latch_pn {nfet lm lp vss}
-        latch_mn {nfet lp lm vss}
+        tail     {nfet clk tail {}}
+        pair_p   {nfet vip tail xp}
+        pair_m   {nfet vim tail xm}
+        latch_pp {pfet lm lp vdd}
+        latch_mp {pfet lp lm vdd}
+        latch_pn {nfet lm lp xp}
+        latch_mn {nfet lp lm xm}
     }
     set path [dict get $subcircuit path]
 
@@ -171,7 +172,7 @@ proc valdra::subcircuit::comparator_roles {subcircuit {required {tail pair_p pai
     }
 
     # Sort the transistors
-    set roles [dict create]
+    set found [dict create]
     foreach device [devices $subcircuit] {
         set gate [string tolower [dict get $device gate]]
         set ends [list [string tolower [dict get $device drain]] [string tolower [dict get $device source]]]
@@ -186,14 +187,22 @@ proc valdra::subcircuit::comparator_roles {subcircuit {required {tail pair_p pai
                 set match [joins $device $first $second]
             }
             if {$match} {
-                dict lappend roles $role $device
+                dict lappend found $role $device
             }
         }
     }
     foreach role $required {
-        if {![dict exists $roles $role]} {
+        if {![dict exists $found $role]} {
             lassign [dict get $rules $role] kind gate first second
             fail "$path: comparator has no $kind of role $role (gate $gate, channel on $first)"
+        }
+    }
+
+    # List the roles in the rules' order, whatever the netlist's
+    set roles [dict create]
+    foreach role [dict keys $rules] {
+        if {[dict exists $found $role]} {
+            dict set roles $role [dict get $found $role]
         }
     }
     return $roles
@@ -201,7 +210,9 @@ proc valdra::subcircuit::comparator_roles {subcircuit {required {tail pair_p pai
 
 # Write the subcircuit under a new name with the integration nets xp and xm
 # added as ports, a zero-volt source vtail_sense in series with every tail
-# transistor (its current flows into tail) and any extra cards before .ends
+# transistor and any extra cards before .ends. The tail current flows from
+# tail to VSS, so the source is placed with its plus node on tail to read
+# the pair's current as positive.
 proc valdra::subcircuit::probed {subcircuit name {extra {}}} {
     variable sense
     set path [dict get $subcircuit path]
@@ -222,6 +233,7 @@ proc valdra::subcircuit::probed {subcircuit name {extra {}}} {
     }
     set tails [lmap device [dict get $roles tail] {dict get $device name}]
 
+    # Move every tail transistor's tail terminal onto the sense net
     set text ".subckt $name [join [dict get $subcircuit ports]] xp xm\n"
     foreach card [dict get $subcircuit cards] {
         set device [transistor $card]
@@ -235,7 +247,7 @@ proc valdra::subcircuit::probed {subcircuit name {extra {}}} {
         }
         append text $card \n
     }
-    append text "vtail_sense $sense tail 0\n"
+    append text "vtail_sense tail $sense 0\n"
     foreach card $extra {
         append text $card \n
     }

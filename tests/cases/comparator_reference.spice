@@ -1,22 +1,28 @@
-* Reference comparator netlist of the first-cut sizes that tests/cases/sizes_reference.tcl repeats, first written by a stand-in script and kept fixed as a test input, with the two kickback cancellation capacitors added since
+* Reference comparator netlist of the first-cut sizes that tests/cases/sizes_reference.tcl repeats, kept fixed as a test input. It holds the NMOS input pair under the mirrored latch, resets to VDD and two inverters on each output.
 .subckt comparator VDD VSS VIP VIM CLKC OUTP OUTM TRIMP[4] TRIMP[3] TRIMP[2] TRIMP[1] TRIMP[0] TRIMN[4] TRIMN[3] TRIMN[2] TRIMN[1] TRIMN[0]
-XMCKN clkb CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XMCKP clkb CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
-XMT tail clkb VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
-XMIP xp VIP tail VDD sky130_fd_pr__pfet_01v8 w=32.0 l=0.15
-XMIM xm VIM tail VDD sky130_fd_pr__pfet_01v8 w=32.0 l=0.15
-XMLPP lp lm xp VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15
-XMLMP lm lp xm VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15
-XMLPN lp lm VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
-XMLMN lm lp VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
-XMRxp xp clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMRxm xm clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMRlp lp clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMRlm lm clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMOPP OUTP lp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMOPN OUTP lp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMOMP OUTM lm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMOMN OUTM lm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMCBP clkb CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XMCBN clkb CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMCKP clk clkb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XMCKN clk clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMT tail clk VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15
+XMIP xp VIP tail VSS sky130_fd_pr__nfet_01v8 w=32.0 l=0.15
+XMIM xm VIM tail VSS sky130_fd_pr__nfet_01v8 w=32.0 l=0.15
+XMLPN lp lm xp VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
+XMLMN lm lp xm VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
+XMLPP lp lm VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15
+XMLMP lm lp VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15
+XMRxp xp clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMRxm xm clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMRlp lp clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMRlm lm clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMBPP bp lp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMBPN bp lp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMOMP OUTM bp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMOMN OUTM bp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMBMP bm lm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMBMN bm lm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMOPP OUTP bm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMOPN OUTP bm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMTIPP0 trimpb0 TRIMP[0] VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMTIPN0 trimpb0 TRIMP[0] VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMTCP0_0 trimpb0 xp trimpb0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -99,6 +105,6 @@ XMTCM4_12 trimmb4 xm trimmb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMTCM4_13 trimmb4 xm trimmb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMTCM4_14 trimmb4 xm trimmb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMTCM4_15 trimmb4 xm trimmb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCKP clkb VIP sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 m=1
-XCKM clkb VIM sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 m=1
+XCKP clk VIP sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 m=1
+XCKM clk VIM sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 m=1
 .ends comparator

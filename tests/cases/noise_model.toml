@@ -2,7 +2,8 @@
 
 # Each figure that a test reads is a row here, with bounds wide enough to
 # pass, except error, which holds the specification's 30 % so that a test
-# sees the row fail.
+# sees the row fail. valdra is the command's script, which a test points
+# at a copy with a planted fault.
 
 kind = "analog"
 kit = "sky130"
@@ -10,6 +11,7 @@ kit = "sky130"
 [vars]
 comparator = "tests/cases/comparator_noise_standin.spice"
 deck = "benches/noise_model.sp"
+valdra = "bin/valdra"
 
 [[corner]]
 name = "tt_27"
@@ -36,7 +38,7 @@ schematic = "$comparator"
 
 [[bench]]
 name = "noise_model"
-command = "tclsh bin/valdra noise-model --deck $deck"
+command = "tclsh $valdra noise-model --deck $deck"
 cell = "comparator"
 as_printed = ["xbias_v", "mid_ns", "decision_ns", "pair_current_transient_ua", "pair_current_static_ua",
     "current_gap_pct", "gm_ms", "gm_devices_ms", "noise_nv2hz", "model_nv2hz", "error_signed_pct", "error_pct"]

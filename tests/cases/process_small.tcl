@@ -11,15 +11,27 @@ set process {
         ff_125_1v62 {process ff temp 125 vdd 1.62}
     }
     mismatch {
-        pfet {w 44.0 l 0.15 samples 200 seed 1 avt_mv_um 6.0 abeta_pct_um 0.0}
-        nfet {w 2.0 l 0.15 samples 200 seed 1 avt_mv_um 5.0 abeta_pct_um 0.0}
+        pfet {w 4.0 l 0.15 samples 200 seed 1 avt_mv_um 5.0 abeta_pct_um 0.0}
+        nfet {w 32.0 l 0.15 samples 200 seed 1 avt_mv_um 6.0 abeta_pct_um 0.0}
     }
     capacitance {
         nfet {l 0.15 cox_ff_um2 8.0 gate_ff_um 1.5 overlap_ff_um 0.5 junction_ff_um 1.0}
         pfet {l 0.15 cox_ff_um2 8.0 gate_ff_um 1.5 overlap_ff_um 0.5 junction_ff_um 1.0}
     }
     mim {area_ff_um2 2.0 perimeter_ff_um 0.2}
-    noise {pfet {w 44.0 l 0.15 vs 1.78 vg 0.9 vd 0.9 temp 27 frequency 1e8 id_ua 100 gm_us 1000 density_a2hz 1e-23 gamma 1.0}}
+    noise {
+        nfet {
+            w 32.0 l 0.15 vs 0.14 vg 0.9 vd 0.93 frequency 1e8
+            corners {
+                tt_27  {temp 27 id_ua 100 gm_us 1000 density_a2hz 1e-23 gamma 1.0}
+                ss_125 {temp 125 id_ua 110 gm_us 900 density_a2hz 1.2e-23 gamma 0.9}
+                ff_m40 {temp -40 id_ua 105 gm_us 1400 density_a2hz 2.5e-23 gamma 1.4}
+                ss_m40 {temp -40 id_ua 30 gm_us 400 density_a2hz 4e-24 gamma 0.8}
+                ff_125 {temp 125 id_ua 250 gm_us 1600 density_a2hz 3e-23 gamma 1.2}
+                ff_125_1v62 {temp 125 id_ua 250 gm_us 1600 density_a2hz 3e-23 gamma 1.2}
+            }
+        }
+    }
     switches {
         {wn 0.42 wp 0.84 l 0.15} {
             tt_27  {volts {0.45 0.9 1.35} kohm {6 10 6} leakage_pa 1}

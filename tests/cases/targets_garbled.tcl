@@ -7,8 +7,8 @@ set targets {
     }
 
     mismatch {
-        pfet {w 44.0 l 0.15}
-        nfet {w 2.0 l 0.15}
+        pfet {w 4.0 l 0.15}
+        nfet {w 32.0 l 0.15}
         samples 20
         seed 1
     }

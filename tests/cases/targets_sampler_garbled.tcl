@@ -11,13 +11,13 @@ set targets {
     }
 
     mismatch {
-        pfet {w 44.0 l 0.15}
-        nfet {w 2.0 l 0.15}
+        pfet {w 4.0 l 0.15}
+        nfet {w 32.0 l 0.15}
         samples 20
         seed 1
     }
 
-    noise_bias {w 44.0 l 0.15 vs 1.78 vg 0.9 vd 0.9 frequency 1e8}
+    noise_bias {kind nfet w 32.0 l 0.15 vs 0.14 vg 0.9 vd 0.93 frequency 1e8}
 
     switches {
         nfet_widths {0.42}

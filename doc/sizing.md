@@ -123,17 +123,17 @@ The largest switch parasitic ratio beta and cross-parasitic ratio gamma that kee
 
 ## Comparator
 
-The offset model is Pelgrom's, with the pfet's AVT of 5.17 mV um from the device pairs of the characterisation and the pair's share of the variance measured on the extracted cell (0.89). It predicts 3.02 mV for the drawn pair, against 3.3 mV on the 40 sign-off samples (-9 %). For the aim of 3.4 mV the model asks for a pair of 34.6 um a side.
+The offset model is Pelgrom's, with the input nfet's AVT of 4.66 mV um from the device pairs of the characterisation and the pair's share of the variance measured on the extracted cell (0.87). It predicts 3.04 mV for the drawn pair, against 3.39 mV on the 40 sign-off samples (-10 %). For the aim of 3.4 mV the model asks for a pair of 28.8 um a side.
 
-The pair's input-referred thermal noise density is 2.49e-17 V^2/Hz at mid-integration (gm 1.47e+03 uS, channel noise factor 1.11 from the .noise run).
+The pair's input-referred noise density at 100 MHz is 2.62e-17 V^2/Hz at mid-integration (gm 3.04e+03 uS, channel noise factor 2.40 from the .noise run at tt 27 C).
 
-An offset Vos gives code 128 a DNL of (7 + k8 - k1) Vos/(Vref/64), because its lower edge is decided at step 1 and its upper at step 8. That is 0.562 LSB a millivolt at ss_125, so 1.60 mV reaches the DNL row and 1.78 mV loses a code. The trim residual may cost 0.35 LSB, so it must stay within 0.62 mV and the step within 1.25 mV. One trim unit steps 0.77 mV at its hottest, inside that bound. The range of 11.5 mV is 3.5 times the measured offset and takes 26 units at the coldest step of 0.46 mV, so 5 bits on each side.
+An offset Vos gives code 128 a DNL of (7 + k8 - k1) Vos/(Vref/64), because its lower edge is decided at step 1 and its upper at step 8. That is 0.562 LSB a millivolt at ss_125, so 1.60 mV reaches the DNL row and 1.78 mV loses a code. The trim residual may cost 0.35 LSB, so it must stay within 0.62 mV and the step within 1.25 mV. One trim unit steps 0.77 mV at its hottest, inside that bound. The range of 11.9 mV is 3.5 times the measured offset and takes 26 units at the coldest step of 0.46 mV, so 5 bits on each side.
 
 ## Power budget
 
 | Part | Budget | Figure |
 |---|---|---|
-| comparator | 8 uW | 10.90 uW |
+| comparator | 8 uW | 9.82 uW |
 | switches | 3 uW | 4.27 uW |
 | references | 1 uW | 0.38 uW |
 | margin | 3 uW |  |
