@@ -501,8 +501,8 @@ Each was fixed in the plan.
      - The ``stress`` bench measures the second conversion. Its stand-ins
        with a boost of 0.19 V (the reset case) and 0.99 V must fail the
        run, and 1.01 V must pass. The sizing's boost floor of 1.25 V keeps
-       1.03 V at ff 125 C and 1.62 V. The datasheet's note on the first
-       conversion comes with the views (``valdra:build:views``).
+       1.03 V at ff 125 C and 1.62 V. The README and the switch note tell
+       the user to discard the first conversion after power-up.
    * - R29
      - The track budget was charged with the pedestal, which is linear in
        the input and moves no transition.

@@ -31,7 +31,7 @@ The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signe
 
 The testbenches are xschem schematics written by `tclsh bin/valdra bench` from `design/sizes.tcl` into `design/xschem/tb_BENCH.sch`, and xschem netlists each into the deck `benches/BENCH.sp` that sign-off runs. The parameters and the `.control` part of each bench are kept in `lib/valdra/controls/`, and a changed size reaches the decks through `make update`.
 
-The PRS SAR sequencing is the thesis's eight-state FSM, written by `valdra bench` as the XSPICE digital subcircuit `prs_fsm` into `benches/prs_fsm.sp`. Its states, controls and timing are in `doc/fsm.md`, and the `fsm` bench runs one conversion from a stand-in comparator with a fixed sequence of decisions.
+The PRS SAR sequencing is the thesis's eight-state FSM, written by `valdra bench` as the XSPICE digital subcircuit `prs_fsm` into `benches/prs_fsm.sp`. Its states, controls and timing are in `doc/fsm.md`, and the `fsm` bench runs one conversion from a stand-in comparator with a fixed sequence of decisions. The first conversion after power-up is invalid, because the sampler's boost capacitor starts discharged. Discard it.
 
 The `noise_model` bench is a command, `tclsh bin/valdra noise-model`, because it must hold the comparator's integration nets, which no deck can reach inside the subcircuit. It runs a decision transient and then the static deck `benches/noise_model.sp`, also written by `valdra bench`, and computes the noise model with the channel noise factor of its corner from `design/process.tcl`. `make decks` copies the fresh decks over the committed ones, as the planted fault `noise_kt` needs. The method and figures are in `doc/comparator.md`.
 
@@ -94,6 +94,6 @@ The channel noise factor gamma of these sources, and of the model that the `nois
 
 The comparator, an NMOS input pair under a cross-coupled latch, is drawn, extracted and signed off for DRC, LVS and extraction. On its extracted netlist it meets offset sigma, decision time, input-referred noise and the noise model's distance from .noise at the three locked corners, and the project's own rows for the decision at -40 C at every process (`crossing_decision_cold`), at -40 C and 1.62 V (`crossing_decision_low_supply`) and for the kickback that it leaves on the rails (`budget_kickback`). Its energy a decision is over its share of the power row and stands in `signoff/pending`. Its design and figures are in `doc/comparator.md`, and the design review of the plan with what covers each finding is in `doc/design_review.rst`.
 
-The transmission gate `tgate` and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn from the sizing and signed off for DRC, LVS and extraction. The sizing closes the full scale at about +/-0.81 V with a 75 fF unit and Vref = 0.9 V. C0 is sampled by the bootstrapped `sampler` (a 0.75 um nfet on each plate with a 1.25 V boost), which is drawn with mirrored halves and signed off for DRC, LVS and extraction. On its extraction it meets its own rows at the three locked corners: the track leaves under 0.2 uV, the pedestal bends by at most 0.154 mV from its endpoint line, the hold droop is under 0.003 code step, and its `stress` bench keeps every device inside the kit's model ranges (at most 1.898 V against 1.95 V, also at -40 C at every process). The sizing still misses beta, in the thesis's model, and the 3 uW switch share, because the drawn sampler draws 2.1 uW. The sharing, step and leakage budgets are met on the unit's benches, whose rails and windows are still best cases. The switch and sampler figures are in `doc/switches.md`.
+The transmission gate `tgate` and the DAC unit `dac_unit` (two MIM halves in anti-parallel with four tgates on each plate) are drawn from the sizing and signed off for DRC, LVS and extraction. The sizing closes the full scale at about +/-0.81 V with a 75 fF unit and Vref = 0.9 V. C0 is sampled by the bootstrapped `sampler` (a 0.75 um nfet on each plate with a 1.25 V boost), which is drawn with mirrored halves and signed off for DRC, LVS and extraction. On its extraction it meets its own rows at the three locked corners: the track leaves under 0.2 uV, the pedestal bends by at most 0.154 mV from its endpoint line, the hold droop is under 0.003 code step, and its `stress` bench keeps every device inside the kit's model ranges (at most 1.898 V against 1.95 V, also at -40 C at every process). The sampler's figures are taken from an ideal source. The sampler draws charge from VIP and VIM as it opens, so a resistive source bends the pedestal: from 100 Ohm it fails `budget_pedestal`, and from 1 kOhm it bends by more than one LSB. Drive the inputs from a low-impedance source. The sizing still misses beta, in the thesis's model, and the 3 uW switch share, because the drawn sampler draws 2.1 uW. The sharing, step and leakage budgets are met on the unit's benches, whose rails and windows are still best cases. The switch and sampler figures are in `doc/switches.md`.
 
 The sizing commands, the testbench writer and the FSM are built. The whole core, its layout rule script and the settling, power, carry, trimmed and linearity benches are not built yet. Each of them, and every figure that is not met, stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN` until they are.

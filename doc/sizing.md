@@ -127,7 +127,7 @@ The offset model is Pelgrom's, with the input nfet's AVT of 4.66 mV um from the 
 
 The pair's input-referred noise density at 100 MHz is 2.62e-17 V^2/Hz at mid-integration (gm 3.04e+03 uS, channel noise factor 2.40 from the .noise run at tt 27 C).
 
-An offset Vos gives code 128 a DNL of (7 + k8 - k1) Vos/(Vref/64), because its lower edge is decided at step 1 and its upper at step 8. That is 0.562 LSB a millivolt at ss_125, so 1.60 mV reaches the DNL row and 1.78 mV loses a code. The trim residual may cost 0.35 LSB, so it must stay within 0.62 mV and the step within 1.25 mV. One trim unit steps 0.77 mV at its hottest, inside that bound. The range of 11.9 mV is 3.5 times the measured offset and takes 26 units at the coldest step of 0.46 mV, so 5 bits on each side.
+An offset Vos gives code 128 a DNL of (7 + k8 - k1) Vos/(Vref/64), because its lower edge is decided at step 1 and its upper at step 8. That is 0.562 LSB a millivolt at ss_125, so 1.60 mV reaches the DNL row and 1.78 mV loses a code. The trim residual may cost 0.35 LSB, so it must stay within 0.62 mV and the step within 1.25 mV. In the model one trim unit steps 0.77 mV at its hottest, and a range of 11.9 mV, 3.5 times the measured offset, takes 26 units at its coldest step of 0.46 mV, so 5 bits on each side. The drawn trim falls short of this sizing. A unit steps about half the 0.77 mV that the model gives, inside the 1.25 mV bound, and code 31 reaches the 11.9 mV range at tt and ss 125 C and falls short at tt 27 C and most in the cold (the comparator design note, section Offset trim).
 
 ## Power budget
 

@@ -134,7 +134,7 @@ The table was read on the mirrored draw before the `middle` shield was added, wh
 
 ### Benches
 
-Every bench holds the sampler with C0, an extracted `dac_unit` whose plates are strapped to VCP and VCM and whose own switches are open, and 185 fF from each rail to ground (the whole core's Cg at step 1, which counts C0's own unit twice and so errs on the slow side). Each runs two conversions from reset and measures the second.
+Every bench holds the sampler with C0, an extracted `dac_unit` whose plates are strapped to VCP and VCM and whose own switches are open, and 185 fF from each rail to ground (the whole core's Cg at step 1, which counts C0's own unit twice and so errs on the slow side). Each runs two conversions from reset and measures the second. The first conversion after power-up is invalid, because the sampler's boost capacitor starts discharged. Discard it.
 
 | Bench | Measures | Row |
 |---|---|---|
@@ -148,7 +148,7 @@ Every bench holds the sampler with C0, an extracted `dac_unit` whose plates are 
     signoff sim signoff/prs_core.toml stress track pedestal hold --corner tt_27
     signoff sim signoff/crossings.toml stress track pedestal hold --corner ss_m40
 
-The figures below come from those commands on the extracted sampler.
+The figures below come from those commands on the extracted sampler. The sampler's figures are taken from an ideal source. The sampler draws charge from VIP and VIM as it opens, so a resistive source bends the pedestal: from 100 Ohm it fails `budget_pedestal`, and from 1 kOhm it bends by more than one LSB. Drive the inputs from a low-impedance source.
 
 | Figure | tt 27 C | ss 125 C | ff -40 C | ss -40 C | ff 125 C, 1.62 V |
 |---|---|---|---|---|---|
