@@ -209,12 +209,7 @@ proc valdra::noise::measure {options} {
     set result [dict create temperature $temperature decisions $decisions step $step]
     if {[dict get $options --sources] eq "sized"} {
         # Pick the corner's gamma before any run
-        set characterised [valdra::noise_model::corner_gamma [dict get $options --process] \
-            [valdra::noise_model::signoff_corner]]
-        set gamma [dict get $characterised gamma]
-        puts [format "channel noise factor %.4g of corner %s in %s" $gamma [dict get $characterised name] \
-            [dict get $options --process]]
-        flush stdout
+        set gamma [valdra::noise_model::run_gamma [dict get $options --process]]
 
         # Bias of each device at mid-integration
         set model [valdra::noise_model::measure [dict get $options --model-deck] $netlist $cell $header \

@@ -53,20 +53,26 @@ proc valdra::noise_model::main {arguments} {
         --process design/process.tcl] $arguments]
 
     # Pick the corner's gamma before any run
-    set characterised [corner_gamma [dict get $options --process] [signoff_corner]]
-    puts [format "channel noise factor %.4g of corner %s in %s" [dict get $characterised gamma] \
-        [dict get $characterised name] [dict get $options --process]]
-    flush stdout
+    set gamma [run_gamma [dict get $options --process]]
 
     set result [measure [dict get $options --deck] [dict get $options --netlist] [dict get $options --cell] \
         [dict get $options --header] [dict get $options --work]]
-    dict set result static coefficient [coefficient [dict get $characterised gamma]]
+    dict set result static coefficient [coefficient $gamma]
     report $result
 }
 
 # Model's density at 1 S and 1 K (V^2 S / Hz K), which the run scales by T / gm
 proc valdra::noise_model::coefficient {gamma} {
     valdra::comparator::noise_density 1.0 $gamma 1.0
+}
+
+# gamma of the corner that signoff gives the run, printed with its corner
+proc valdra::noise_model::run_gamma {path} {
+    set characterised [corner_gamma $path [signoff_corner]]
+    puts [format "channel noise factor %.4g of corner %s in %s" [dict get $characterised gamma] \
+        [dict get $characterised name] $path]
+    flush stdout
+    return [dict get $characterised gamma]
 }
 
 # Process, temperature and supply of the run, as signoff sets them
